@@ -1,0 +1,2 @@
+.SUBCKT FILL1 VDD VSS
+.ENDS

@@ -1,0 +1,2 @@
+.SUBCKT TAP VDD VSS
+.ENDS

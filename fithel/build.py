@@ -1,0 +1,72 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from fithel import draw, geometry, place, route, schematic, spec
+from fithel import template as template_module
+from fithel.views import lef
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("INVX1", "TH22X1", "TAP", "FILL1")
+WIDER = 2
+ERRORS = (spec.SpecError, template_module.TemplateError, place.PlaceError, route.RouteError,
+          draw.DrawError, lef.LefError)
+
+
+def build(name, root, build_dir, report):
+    template = template_module.load(root / "template" / "fithel11t.toml")
+    cell = spec.cell(name, path=root / "specs" / "cells.toml")
+    views = build_dir / "cells" / name
+    cdl = schematic.write(name, root, views)
+    gds = build_dir / "gds" / f"{name}.gds"
+    if cell.function == "tap":
+        canvas = draw.tap_cell(name, template, gds)
+        report(f"{name}: {template.tap_sites} sites, drawn")
+    elif cell.function == "fill":
+        canvas = draw.fill_cell(name, template, gds)
+        report(f"{name}: 1 site, drawn")
+    else:
+        cell_name, ports, devices = schematic.read_cdl(cdl)
+        # a route proved infeasible sends the placer one site wider, up to WIDER times
+        for wider in range(WIDER + 1):
+            placement = place.place(name, devices, ports, template, wider=wider)
+            report(f"{name}: place {placement.sites} sites, width solve {placement.status} in "
+                   f"{placement.deterministic_time:.3f}, span solve {placement.span_status} in "
+                   f"{placement.span_time:.3f} deterministic s")
+            shapes = geometry.build(placement, template)
+            try:
+                routing = route.route(name, placement, shapes, template)
+                break
+            except route.RouteError as error:
+                if error.status != "INFEASIBLE" or wider == WIDER:
+                    raise
+                report(f"{name}: route infeasible in {placement.sites} sites")
+        report(f"{name}: route wire {routing.wire}, pins {sum(map(len, routing.pins.values()))}, "
+               f"{routing.status} in {routing.deterministic_time:.3f} deterministic s")
+        canvas = draw.logic_cell(name, placement, shapes, routing, template, gds)
+    lef.write_cell(name, gds, template, views / f"{name}.lef", cell)
+    return gds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fithel.build")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    args = parser.parse_args(argv)
+    build_dir = Path(args.build)
+    try:
+        template = template_module.load(ROOT / "template" / "fithel11t.toml")
+        lef.write_site(template, build_dir / "lef" / "fithel11t.lef")
+        for name in args.cells:
+            start = time.monotonic()
+            build(name, ROOT, build_dir, print)
+            print(f"{name}: built in {time.monotonic() - start:.1f} s")
+    except ERRORS as error:
+        print(f"fithel: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+import itertools
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from fithel import spec
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+    width: float
+    length: float
+
+    @property
+    def bulk(self):
+        return "VSS" if self.model == NMOS else "VDD"
+
+    @property
+    def kind(self):
+        return "n" if self.model == NMOS else "p"
+
+
+def series(prefix, model, gates, top, bottom, width, length, node):
+    devices = []
+    nets = [top] + [f"{node}{index}" for index in range(1, len(gates))] + [bottom]
+    for index, gate in enumerate(gates):
+        devices.append(Device(f"{prefix}{index}", nets[index], gate, nets[index + 1],
+                              model, width, length))
+    return devices
+
+
+def devices(cell, sizes):
+    if cell.function in ("tap", "fill"):
+        return []
+    length = sizes["length"]
+    if cell.function == "inverter":
+        a, y = cell.inputs[0], cell.outputs[0]
+        return [Device("MN0", y, a, "VSS", NMOS, sizes["n"], length),
+                Device("MP0", y, a, "VDD", PMOS, sizes["p"], length)]
+    if cell.function == "threshold" and cell.hold and cell.reset == "none":
+        data, q = cell.data_inputs, cell.outputs[0]
+        result = []
+        # set network: one series branch for each M-subset of the inputs
+        for index, group in enumerate(itertools.combinations(data, cell.m)):
+            node = "set" if cell.m == cell.n else f"set{index}_"
+            prefix = "MNS" if cell.m == cell.n else f"MNS{index}_"
+            result += series(prefix, NMOS, group, "inner", "VSS", sizes["set_n"], length, node)
+        result += series("MPR", PMOS, data, "inner", "VDD",
+                         sizes["reset_p"], length, "reset")
+        result += [Device("MNO", q, "inner", "VSS", NMOS, sizes["out_n"], length),
+                   Device("MPO", q, "inner", "VDD", PMOS, sizes["out_p"], length),
+                   Device("MNK", "inner", q, "VSS", NMOS, sizes["keep_n"], length),
+                   Device("MPK", "inner", q, "VDD", PMOS, sizes["keep_p"], length)]
+        return result
+    raise spec.SpecError(f"{cell.name}: no schematic for this kind of cell yet")
+
+
+def ports(cell):
+    return list(cell.inputs) + list(cell.outputs) + ["VDD", "VSS"]
+
+
+def cdl(cell, sizes):
+    lines = [f".SUBCKT {cell.name} {' '.join(ports(cell))}"]
+    for device in devices(cell, sizes):
+        lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
+                     f"{device.model} w={device.width:.2f}u l={device.length:.2f}u")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def read_cdl(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise spec.SpecError(f"{path}: {error.strerror}") from None
+    name, pins, found = None, [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT" and len(words) >= 2:
+            name, pins = words[1], words[2:]
+        elif head == ".ENDS":
+            break
+        elif head.startswith("M") and len(words) == 8 and name:
+            parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            try:
+                width = float(parameters["w"].rstrip("u"))
+                length = float(parameters["l"].rstrip("u"))
+            except (KeyError, ValueError):
+                raise spec.SpecError(f"{path}:{number}: garbled device line") from None
+            if words[5] not in (NMOS, PMOS):
+                raise spec.SpecError(f"{path}:{number}: unknown device {words[5]}")
+            found.append(Device(words[0], words[1], words[2], words[3], words[5], width, length))
+        else:
+            raise spec.SpecError(f"{path}:{number}: unparsed line")
+    if name is None:
+        raise spec.SpecError(f"{path}: no .SUBCKT")
+    return name, pins, found
+
+
+def write(name, root=ROOT, folder=None):
+    cell = spec.cell(name, path=root / "specs" / "cells.toml")
+    sizes = {} if cell.function in ("tap", "fill") else spec.sizes(name, path=root / "specs" / "sizes.toml")
+    path = Path(folder or root / "build" / "cells" / name) / f"{name}.cdl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    partial.write_text(cdl(cell, sizes))
+    partial.replace(path)
+    return path
+
+
+def main(argv):
+    try:
+        for name in argv[1:]:
+            write(name)
+    except spec.SpecError as error:
+        print(f"fithel: schematic: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
