@@ -1,4 +1,5 @@
 import argparse
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("INVX1", "TH22X1", "TAP", "FILL1")
 WIDER = 2
 ERRORS = (spec.SpecError, template_module.TemplateError, place.PlaceError, route.RouteError,
-          draw.DrawError, lef.LefError)
+          draw.DrawError, lef.LefError, OSError)
 
 
 def build(name, root, build_dir, report):
@@ -57,10 +58,18 @@ def main(argv=None):
     build_dir = Path(args.build)
     try:
         template = template_module.load(ROOT / "template" / "fithel11t.toml")
+        for name in args.cells:
+            spec.cell(name, path=ROOT / "specs" / "cells.toml")
         lef.write_site(template, build_dir / "lef" / "fithel11t.lef")
         for name in args.cells:
             start = time.monotonic()
-            build(name, ROOT, build_dir, print)
+            try:
+                build(name, ROOT, build_dir, print)
+            except ERRORS:
+                # leave no half-built cell behind
+                shutil.rmtree(build_dir / "cells" / name, ignore_errors=True)
+                (build_dir / "gds" / f"{name}.gds").unlink(missing_ok=True)
+                raise
             print(f"{name}: built in {time.monotonic() - start:.1f} s")
     except ERRORS as error:
         print(f"fithel: {error}", file=sys.stderr)

@@ -132,7 +132,8 @@ def tap_cell(name, template, path):
     size = template.device_contact
     tie = template.tap_substrate_tie_half
     psd = template.tap_substrate_psd_half
-    canvas.box("psd", Box(0, -psd, width, psd))
+    overhang = template.tap_substrate_psd_overhang
+    canvas.box("psd", Box(-overhang, -psd, width + overhang, psd))
     canvas.box("activ", Box(0, -tie, width, tie))
     for j in range(template.tap_sites):
         x = template.metal2_track(j)

@@ -166,7 +166,7 @@ def main(argv):
         try:
             name, ports, found = schematic.read_cdl(cdl)
             result = place(name, found, ports)
-        except (PlaceError, Exception) as error:
+        except (PlaceError, schematic.spec.SpecError) as error:
             print(f"fithel: {error}", file=sys.stderr)
             return 1
         print(f"{name}: {result.sites} sites, {result.status} in {result.deterministic_time:.3f}")

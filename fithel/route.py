@@ -24,6 +24,7 @@ class Routing:
     vertical: dict = field(default_factory=dict)
     pads: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
+    step: int = 0
     status: str = ""
     deterministic_time: float = 0.0
     wire: int = 0
@@ -82,7 +83,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     pin_nets = [p for p in placement.ports if p not in RAILS]
     nets = sorted(n for n in set(strips) | set(pad_columns) | set(pin_nets) if n not in RAILS)
     if not nets:
-        return Routing(status="OPTIMAL")
+        return Routing(step=grid.step, status="OPTIMAL")
 
     use = {(n, i, k): model.new_bool_var(f"u_{n}_{i}_{k}") for n in nets for i in columns for k in TRACKS}
     horizontal = {}
@@ -281,7 +282,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     if status != "OPTIMAL":
         raise RouteError(f"{name}: route: solve ended {status}, not OPTIMAL", status)
 
-    result = Routing(status=status, deterministic_time=solver.deterministic_time,
+    result = Routing(step=grid.step, status=status, deterministic_time=solver.deterministic_time,
                      wire=int(solver.objective_value))
     for key, var in use.items():
         if solver.value(var):
@@ -298,5 +299,4 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     for (n, k, first, last), var in pins.items():
         if solver.value(var):
             result.pins.setdefault(n, []).append((k, first, last))
-    result.step = grid.step
     return result

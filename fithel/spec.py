@@ -1,5 +1,3 @@
-"""Cell specifications of the library and the reference model of their logic."""
-
 import argparse
 import itertools
 import sys
@@ -21,7 +19,7 @@ FIXED_INPUTS = {"inverter": 1, "buffer": 1, "tie": 0, "tap": 0, "fill": 0}
 
 
 class SpecError(Exception):
-    """A specification file is missing, garbled or inconsistent."""
+    pass
 
 
 @dataclass(frozen=True)
@@ -41,7 +39,6 @@ class Cell:
         return tuple(pin for pin in self.inputs if pin != RESET_PIN)
 
     def next_q(self, values: dict[str, int], q: int) -> int:
-        """Return the output once the inputs have settled at `values`, from present output `q`."""
         if self.function in ("tie", "tap", "fill"):
             raise SpecError(f"{self.name}: {self.function} cells have no logic function")
         for pin in self.inputs:
@@ -65,7 +62,6 @@ class Cell:
 
 
 def load(path="specs/cells.toml") -> dict[str, Cell]:
-    """Read and check every cell of the cell file at `path`."""
     return {name: _cell(path, name, fields) for name, fields in _read(path).items()}
 
 
@@ -77,11 +73,6 @@ def cell(name, path="specs/cells.toml") -> Cell:
 
 
 def sizes(name, path="specs/sizes.toml") -> dict[str, float]:
-    """Return the transistor widths and length, in um, of cell `name`.
-
-    The keys a table needs follow from the cell's function, which is read
-    from cells.toml in the same directory as `path`.
-    """
     spec = cell(name, Path(path).with_name("cells.toml"))
     table = _read(path).get(name)
     if table is None:

@@ -44,12 +44,14 @@ def up(value, step):
 
 def kit_file(root, relative):
     path = Path(root) / relative
-    if not path.is_file():
+    if not path.exists():
         raise DeriveError(f"kit file {path} is missing")
     try:
-        return path.read_text()
+        return path.read_bytes().decode("utf-8")
     except OSError as error:
         raise DeriveError(f"kit file {path} is unreadable: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise DeriveError(f"kit file {path} is not UTF-8 text") from None
 
 
 def read_rules(root):
@@ -57,7 +59,9 @@ def read_rules(root):
     try:
         params = json.loads(text)["techParams"]
     except (ValueError, KeyError, TypeError):
-        raise DeriveError(f"{Path(root) / RULES}: not a rule table with techParams") from None
+        params = None
+    if not isinstance(params, dict):
+        raise DeriveError(f"{Path(root) / RULES}: not a rule table with techParams")
 
     def rule(name):
         value = params.get(name)
@@ -213,6 +217,7 @@ def derive(root):
         "Cnt.a / 2 + Cnt.c, centred on VSS across the whole cell, contacts at site centres, "
         "so ties of taps in the rows above and below merge")
     put("tap", "substrate_psd_half", substrate_psd, "substrate tie + pSD.c1")
+    put("tap", "substrate_psd_overhang", rule("pSD_c1"), "pSD.c1 beyond the sides, past the tie's ends")
     put("tap", "sites", TAP_SITES, "two contacts across (Cnt.a, Cnt.b, Cnt.c, Act.b / 2)")
     reach = min(rule("LU_a"), rule("LU_b"))
     put("tap", "pitch", 2 * (reach - nm(TAP_MARGIN_UM)),
@@ -263,8 +268,12 @@ def main(argv):
         return 1
     text = render(entries, layers)
     partial = output.with_suffix(".partial")
-    partial.write_text(text)
-    partial.replace(output)
+    try:
+        partial.write_text(text)
+        partial.replace(output)
+    except OSError as error:
+        print(f"fithel: template: cannot write {output}: {error.strerror}", file=sys.stderr)
+        return 1
     return 0
 
 

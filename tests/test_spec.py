@@ -102,7 +102,6 @@ TABLES = {
 
 
 def edit(source, tmp_path, name, old, new):
-    """Copy `source` to tmp_path with `old` replaced by `new` in the table of cell `name`."""
     text = source.read_text()
     start = text.index(f"[{name}]\n")
     end = text.find("\n[", start)
