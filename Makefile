@@ -30,10 +30,11 @@ signoff: all
 	signoff run signoff/fithel.toml
 
 test: $(VENV)/installed
-	@stage() { start=$$(date +%s); "$$@"; status=$$?; echo "stage $$*: $$(( $$(date +%s) - start )) s"; return $$status; }; \
-	stage $(MAKE) --no-print-directory all && \
-	stage $(MAKE) --no-print-directory pytest && \
-	stage signoff run signoff/fithel.toml
+	@stage() { name=$$1; shift; start=$$(date +%s); "$$@"; status=$$?; \
+	  echo "stage $$name: $$(( $$(date +%s) - start )) s"; return $$status; }; \
+	stage build $(MAKE) --no-print-directory all && \
+	stage tests $(MAKE) --no-print-directory pytest && \
+	stage signoff signoff run signoff/fithel.toml
 
 clean:
 	rm -rf build

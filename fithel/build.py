@@ -1,4 +1,5 @@
 import argparse
+import os
 import shutil
 import sys
 import time
@@ -7,6 +8,7 @@ from pathlib import Path
 from fithel import draw, geometry, place, route, schematic, spec
 from fithel import template as template_module
 from fithel.views import lef
+from template import derive
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("INVX1", "TH22X1", "TAP", "FILL1")
@@ -50,6 +52,19 @@ def build(name, root, build_dir, report):
     return gds
 
 
+def check_template(root):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise template_module.TemplateError("template: PDK_ROOT is not set")
+    try:
+        text = derive.render(*derive.derive(kit))
+    except derive.DeriveError as error:
+        raise template_module.TemplateError(f"template: {error}") from None
+    committed = root / "template" / "fithel11t.toml"
+    if not committed.is_file() or committed.read_text() != text:
+        raise template_module.TemplateError(f"template: {committed} differs from the kit's rules: run make template")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fithel.build")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
@@ -57,6 +72,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     build_dir = Path(args.build)
     try:
+        check_template(ROOT)
         template = template_module.load(ROOT / "template" / "fithel11t.toml")
         for name in args.cells:
             spec.cell(name, path=ROOT / "specs" / "cells.toml")

@@ -56,10 +56,22 @@ def test_garbled_spec(tmp_path):
     assert not list(build_dir.rglob("*"))
 
 
-def test_inverter_views(tmp_path):
-    # the build reads the committed template, so it runs without the kit
+@pytest.mark.parametrize("kit", [None, "nokit"])
+def test_build_needs_kit(tmp_path, kit):
+    environment = without_kit()
+    if kit:
+        environment["PDK_ROOT"] = str(tmp_path / kit)
     folder = tmp_path / "tmp_build"
-    result = run("-m", "fithel.build", "INVX1", "--build", str(folder), environment=without_kit())
+    result = run("-m", "fithel.build", "INVX1", "--build", str(folder), environment=environment)
+    assert result.returncode == 1
+    [line] = result.stderr.splitlines()
+    assert line.startswith("fithel: template: ")
+    assert not folder.exists()
+
+
+def test_inverter_views(tmp_path):
+    folder = tmp_path / "tmp_build"
+    result = run("-m", "fithel.build", "INVX1", "--build", str(folder))
     assert result.returncode == 0, result.stderr
     gds = folder / "gds" / "INVX1.gds"
     layout = db.Layout()
@@ -69,3 +81,13 @@ def test_inverter_views(tmp_path):
         built = folder / "cells" / "INVX1" / f"INVX1.{suffix}"
         assert built.read_text() == (ROOT / "cells" / "INVX1" / f"INVX1.{suffix}").read_text()
     assert (folder / "lef" / "fithel11t.lef").read_text() == (ROOT / "lef" / "fithel11t.lef").read_text()
+
+
+def test_stale_template(tmp_path):
+    (tmp_path / "template").mkdir()
+    text = (ROOT / "template" / "fithel11t.toml").read_text()
+    (tmp_path / "template" / "fithel11t.toml").write_text(text.replace("height = 4.620", "height = 4.200"))
+    with pytest.raises(build.template_module.TemplateError, match="differs from the kit's rules"):
+        build.check_template(tmp_path)
+    (tmp_path / "template" / "fithel11t.toml").write_text(text)
+    build.check_template(tmp_path)
