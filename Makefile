@@ -2,8 +2,10 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := INVX1 TH22X1 TAP FILL1
+LOGIC := INVX1 TH22X1
+CORNERS := tt ss
 
-.PHONY: all views template test pytest signoff clean
+.PHONY: all views template test pytest signoff sequences verdicts clean
 
 all: $(VENV)/installed
 	$(PY) -m fithel.build $(CELLS)
@@ -26,15 +28,25 @@ template: $(VENV)/installed
 pytest: $(VENV)/installed
 	$(PY) -m pytest -q tests
 
-signoff: all
+# the extracted netlist is the one signoff writes
+sequences:
+	signoff extract signoff/fithel.toml $(LOGIC)
+	for corner in $(CORNERS); do $(PY) -m fithel.sequences $(LOGIC) --corner $$corner --build build || exit 1; done
+
+verdicts:
+	$(PY) -m fithel.verdicts --folder build/verdicts --cells $(LOGIC) --corners $(CORNERS)
+
+signoff:
 	signoff run signoff/fithel.toml
 
 test: $(VENV)/installed
 	@stage() { name=$$1; shift; start=$$(date +%s); "$$@"; status=$$?; \
 	  echo "stage $$name: $$(( $$(date +%s) - start )) s"; return $$status; }; \
 	stage build $(MAKE) --no-print-directory all && \
+	stage sequences $(MAKE) --no-print-directory sequences && \
 	stage tests $(MAKE) --no-print-directory pytest && \
-	stage signoff signoff run signoff/fithel.toml
+	stage signoff signoff run signoff/fithel.toml && \
+	stage verdicts $(MAKE) --no-print-directory verdicts
 
 clean:
 	rm -rf build

@@ -26,11 +26,11 @@ EVENTS = {
 
 
 class SequenceError(Exception):
-    """A cell cannot be put through its sequence."""
+    pass
 
 
 class WaveformError(Exception):
-    """A waveform file is missing, garbled or short."""
+    pass
 
 
 @dataclass(frozen=True)
@@ -81,7 +81,6 @@ class Verdict:
 
 
 def steps(cell: spec.Cell) -> list[Step]:
-    """Return the settle step, the DATA and NULL cycle and the judged events of `cell`."""
     if cell.name not in EVENTS:
         raise SequenceError(f"{cell.name}: no event list")
     if len(cell.outputs) != 1:
@@ -162,7 +161,6 @@ def deck(cell: spec.Cell, netlist: Path, corner, plan: list[Step]) -> str:
 
 
 def read_waveform(path: Path, output: str, stop: float) -> tuple[list[float], list[float]]:
-    """Read a wrdata file of time and v(`output`) covering 0 to `stop`, or raise WaveformError."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -233,7 +231,6 @@ def judge_step(step: Step, start: float, times, values, vdd: float) -> Result:
 
 
 def judge(path: Path, output: str, plan: list[Step], vdd: float) -> Verdict:
-    """Judge the waveform at `path` step by step against `plan`, steps STEP long from 0 s."""
     try:
         times, values = read_waveform(path, output, len(plan) * STEP)
     except WaveformError as error:
@@ -244,7 +241,6 @@ def judge(path: Path, output: str, plan: list[Step], vdd: float) -> Verdict:
 
 def sequence(name: str, corner_name: str, build: Path,
              cells: Path = ROOT / "specs" / "cells.toml") -> Verdict:
-    """Simulate the extracted netlist of cell `name` at a corner and judge it; raise if it cannot run."""
     corner = CORNERS[corner_name]
     try:
         cell = spec.cell(name, path=cells)

@@ -14,7 +14,6 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\baborted\b|timestep too small", r
 
 
 class SpiceError(Exception):
-    """An ngspice run could not start, failed or ran too long."""
 
     def __init__(self, folder, reason):
         super().__init__(f"{folder}: {reason}")
@@ -44,10 +43,6 @@ CORNERS = {
 
 
 def run(deck: str, folder: Path) -> str:
-    """Run `deck` in batch mode in `folder` and return what ngspice printed.
-
-    $PDK_ROOT in the deck and in bench/spiceinit is replaced by its value.
-    """
     folder = Path(folder)
     kit = os.environ.get("PDK_ROOT")
     if not kit:

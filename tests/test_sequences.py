@@ -22,7 +22,6 @@ RISE = [Step("settle", None, None, 0, 0), Step("event", "B", 1, 0, 1)]
 
 
 def write_wave(path, plan, shape, output="q"):
-    """Write a wrdata file of `plan`, sampled every 10 ps; shape(step, time in step) gives volts."""
     count = round(len(plan) * STEP / SAMPLE)
     lines = [f" time            v({output})"]
     for index in range(count + 1):
@@ -38,7 +37,6 @@ def flat(plan):
 
 
 def pulse(plan, peak, start=500e-12, width=100e-12):
-    """Hold the rails of `plan` with one pulse to `peak` (a fraction of VDD) in the last step."""
     def shape(step, time):
         if step == len(plan) - 1 and start <= time <= start + width:
             return peak * VDD
@@ -47,7 +45,6 @@ def pulse(plan, peak, start=500e-12, width=100e-12):
 
 
 def edges(times):
-    """Rise in step 1 at the first time, then toggle at each further time."""
     def shape(step, time):
         if step == 0:
             return 0.0

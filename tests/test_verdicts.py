@@ -1,0 +1,32 @@
+from fithel import verdicts
+
+
+def write(folder, name, text):
+    (folder / f"{name}.txt").write_text(text)
+
+
+def test_all_pass(tmp_path):
+    write(tmp_path, "sequences.INVX1.tt", "pass\nstep 1 ok\n")
+    write(tmp_path, "sequences.INVX1.ss", "pass\n")
+    assert verdicts.collect(tmp_path, ["sequences.INVX1.tt", "sequences.INVX1.ss"]) == []
+
+
+def test_a_fail_in_either_order(tmp_path):
+    write(tmp_path, "a", "pass\n")
+    write(tmp_path, "b", "fail\nstep 2: Q left its rail\n")
+    assert verdicts.collect(tmp_path, ["a", "b"]) == ["b: fail"]
+    assert verdicts.collect(tmp_path, ["b", "a"]) == ["b: fail"]
+
+
+def test_missing_empty_and_garbled(tmp_path):
+    write(tmp_path, "empty", "")
+    write(tmp_path, "garbled", "passed?\n")
+    assert verdicts.collect(tmp_path, ["gone", "empty", "garbled"]) == [
+        "gone: no verdict", "empty: unreadable verdict ''", "garbled: unreadable verdict 'passed?'"]
+
+
+def test_command_exit(tmp_path):
+    write(tmp_path, "sequences.INVX1.tt", "pass\n")
+    arguments = ["--folder", str(tmp_path), "--cells", "INVX1", "--corners"]
+    assert verdicts.main(arguments + ["tt"]) == 0
+    assert verdicts.main(arguments + ["tt", "ss"]) == 1
