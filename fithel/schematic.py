@@ -72,7 +72,7 @@ def cdl(cell, sizes):
     lines = [f".SUBCKT {cell.name} {' '.join(ports(cell))}"]
     for device in devices(cell, sizes):
         lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
-                     f"{device.model} w={device.width:.2f}u l={device.length:.2f}u")
+                     f"{device.model} w={device.width:.3f}u l={device.length:.3f}u")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 
@@ -80,9 +80,11 @@ def cdl(cell, sizes):
 def read_cdl(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_bytes().decode("utf-8")
     except OSError as error:
         raise spec.SpecError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise spec.SpecError(f"{path}: not UTF-8 text") from None
     name, pins, found = None, [], []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -102,7 +104,10 @@ def read_cdl(path):
                 raise spec.SpecError(f"{path}:{number}: garbled device line") from None
             if words[5] not in (NMOS, PMOS):
                 raise spec.SpecError(f"{path}:{number}: unknown device {words[5]}")
-            found.append(Device(words[0], words[1], words[2], words[3], words[5], width, length))
+            device = Device(words[0], words[1], words[2], words[3], words[5], width, length)
+            if words[4] != device.bulk:
+                raise spec.SpecError(f"{path}:{number}: bulk {words[4]}, not {device.bulk}")
+            found.append(device)
         else:
             raise spec.SpecError(f"{path}:{number}: unparsed line")
     if name is None:

@@ -19,9 +19,9 @@ def sizes(name):
     return spec.sizes(name, path=SIZES)
 
 
-def read(tmp_path, name, cell_sizes=None):
+def read(tmp_path, name, table=None):
     path = tmp_path / f"{name}.cdl"
-    path.write_text(schematic.cdl(cell(name), cell_sizes or sizes(name)))
+    path.write_text(schematic.cdl(cell(name), table or sizes(name)))
     return schematic.read_cdl(path)
 
 
@@ -77,10 +77,7 @@ def test_c_element_stacks(tmp_path):
     assert stacks(devices, "sg13_lv_pmos", "Q", "VDD") == [("inner",)]
 
 
-def test_bulk_ties(tmp_path):
-    _, _, devices = read(tmp_path, "TH22X1")
-    for device in devices:
-        assert device.bulk == ("VSS" if device.kind == "n" else "VDD")
+def test_bulk_ties():
     text = schematic.cdl(cell("TH22X1"), sizes("TH22X1"))
     for line in text.splitlines()[1:-1]:
         words = line.split()
@@ -95,25 +92,22 @@ def test_inverter(tmp_path):
     assert stacks(devices, "sg13_lv_pmos", "Y", "VDD") == [("A",)]
 
 
+@pytest.mark.parametrize("name, changes", [
+    ("INVX1", {}),
+    ("TH22X1", {}),
+    # widths on the kit's 5 nm grid, as the sizer may write them
+    ("TH22X1", {"set_n": 0.505, "keep_p": 0.155}),
+], ids=["INVX1", "TH22X1", "TH22X1 on 5 nm"])
+def test_round_trip(tmp_path, name, changes):
+    table = {**sizes(name), **changes}
+    assert read(tmp_path, name, table) == (name, schematic.ports(cell(name)),
+                                           schematic.devices(cell(name), table))
+
+
 @pytest.mark.parametrize("name", ["INVX1", "TH22X1"])
-def test_round_trip(tmp_path, name):
-    table = sizes(name)
-    assert read(tmp_path, name) == (name, schematic.ports(cell(name)),
-                                     schematic.devices(cell(name), table))
-
-
-def test_round_trip_on_kit_grid(tmp_path):
-    # the sizer may write any width on the kit's 5 nm grid
-    table = {**sizes("TH22X1"), "set_n": 0.505, "keep_p": 0.155}
-    _, _, devices = read(tmp_path, "TH22X1", table)
-    assert {device.name: device.width for device in devices if device.name in ("MNS0", "MPK")} == {
-        "MNS0": 0.505, "MPK": 0.155}
-
-
-def test_committed_cdl(tmp_path):
-    for name in ("INVX1", "TH22X1"):
-        committed = ROOT / "cells" / name / f"{name}.cdl"
-        assert schematic.cdl(cell(name), sizes(name)) == committed.read_text()
+def test_committed_cdl(name):
+    committed = ROOT / "cells" / name / f"{name}.cdl"
+    assert schematic.cdl(cell(name), sizes(name)) == committed.read_text()
 
 
 GOOD = """.SUBCKT INVX1 A Y VDD VSS
@@ -124,7 +118,7 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 
 
 @pytest.mark.parametrize("text, message", [
-    ("* INVX1, empty\n", "no .SUBCKT"),
+    ("* INVX1, empty\n", ": no .SUBCKT"),
     (GOOD.replace(".ENDS", "R0 Y VSS 1k\n.ENDS"), ":4: unparsed line"),
     (GOOD.replace("w=0.74u", "w=garbage"), ":2: garbled device line"),
     (GOOD.replace("sg13_lv_pmos", "nokit"), ":3: unknown device nokit"),
@@ -132,7 +126,7 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 def test_bad_cdl(tmp_path, text, message):
     path = tmp_path / "INVX1.cdl"
     path.write_text(text)
-    with pytest.raises(SpecError, match=re.escape(f"{path}") + ".*" + re.escape(message)):
+    with pytest.raises(SpecError, match=re.escape(f"{path}{message}")):
         schematic.read_cdl(path)
 
 

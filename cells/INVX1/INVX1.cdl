@@ -1,4 +1,4 @@
 .SUBCKT INVX1 A Y VDD VSS
-MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN0 Y A VSS VSS sg13_lv_nmos w=0.740u l=0.130u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.120u l=0.130u
 .ENDS

@@ -41,7 +41,10 @@ def read_metal(gds, template):
         layout.read(str(gds))
     except RuntimeError as error:
         raise LefError(f"{gds}: unreadable: {error}") from None
-    top = layout.top_cell()
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LefError(f"{gds}: {len(tops)} top cells, not one")
+    top = tops[0]
     metal = layout.find_layer(*template.layers["metal1"])
     text = layout.find_layer(*template.layers["metal1_text"])
     boundary = layout.find_layer(*template.layers["boundary"])
@@ -68,11 +71,16 @@ def write_cell(name, gds, template, path, cell):
     if size.left != 0 or size.bottom != 0:
         raise LefError(f"{gds}: boundary does not start at the origin")
     owner = {}
+    placed = set()
     for polygon in pieces.each():
         hits = {label for label, point in labels if polygon.inside(point)}
         if len(hits) > 1:
             raise LefError(f"{name}: lef: one Metal1 piece carries labels {sorted(hits)}")
+        placed |= hits
         owner.setdefault(hits.pop() if hits else None, []).append(polygon)
+    stray = sorted({label for label, _ in labels} - placed)
+    if stray:
+        raise LefError(f"{name}: lef: labels {stray} lie on no Metal1")
     pins = []
     directions = {**{p: "INPUT" for p in cell.inputs}, **{p: "OUTPUT" for p in cell.outputs}}
     for pin in list(cell.inputs) + list(cell.outputs) + ["VDD", "VSS"]:
