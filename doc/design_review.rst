@@ -21,9 +21,9 @@ the row says so and the same case stands in ``signoff/pending``.
      - high
      - Own checks write a verdict file and go on; a last step fails the build on a failed or missing
        verdict; faults on own checks use ``command`` and ``says``.
-     - Pending: the checker, the pin-access report and the last step are not built
-       (``part:check``, ``part:pins``, ``part:verdicts``). ``fithel/sequences.py`` already writes
-       verdict files and exits 0 on a fail.
+     - ``make verdicts`` (``fithel/verdicts.py``, ``tests/test_verdicts.py``) fails the build on a
+       failed or missing sequence verdict; ``fithel/sequences.py`` writes its verdicts and exits 0 on a
+       fail. The checker and the pin-access report are pending (``part:check``, ``part:pins``).
    * - L2
      - A pin with three access points, shifted by 0.24 um, still encloses two Via1 landings, so the
        pin-shift fault is not caught.
@@ -62,8 +62,11 @@ the row says so and the same case stands in ``signoff/pending``.
      - high
      - One DATA and NULL cycle runs before the judged events; Q stays within 20 % of VDD of its rail
        throughout a held step and crosses 50 % once in a changing step.
-     - ``tests/test_sequences.py`` holds the rule for INVX1 and TH22X1 at tt. TH33X1 and the full
-       walks are pending (``cell:TH33X1``, ``case:sequence-pulse``); nothing was simulated on TH33X1.
+     - ``fithel/sequences.py`` applies the rule to INVX1 and TH22X1 after extraction at tt and ss
+       (``make sequences``). ``tests/test_sequences.py`` runs the case on the TH33X1 schematic with
+       the provisional sizes at tt and ss: A, then B, then C, after a DATA and NULL cycle; Q stays
+       within the 20 % band. The TH33X1 layout and the full walks are pending (``cell:TH33X1``,
+       ``case:sequence-pulse``).
    * - S2
      - With GatPoly and Cont on one 0.12 um grid, no contact fits between gates 0.60 um apart: the
        nearest grid points lie 0.24 um from a gate, under 0.255 um, so the placer's proved width

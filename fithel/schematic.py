@@ -77,6 +77,14 @@ def cdl(cell, sizes):
     return "\n".join(lines) + "\n"
 
 
+def spice(cell, sizes):
+    # the kit's models are subcircuits in ngspice, so each device becomes an X instance
+    lines = cdl(cell, sizes).splitlines()
+    result = [f".subckt {lines[0].split(None, 1)[1]}"]
+    result += [f"X{line}" for line in lines[1:-1]]
+    return "\n".join(result + [".ends"]) + "\n"
+
+
 def read_cdl(path):
     path = Path(path)
     try:

@@ -22,6 +22,9 @@ WAVEFORM = "wave.txt"
 EVENTS = {
     "INVX1": ("A up", "A down"),
     "TH22X1": ("A up", "B up", "A down", "B down", "B up", "A up", "B down", "A down"),
+    # A, nearest the inner node, first and C late, so that the inner node shares its charge
+    # with the stack nodes left low by the cycle
+    "TH33X1": ("A up", "B up", "C up", "A down", "B down", "C down"),
 }
 
 

@@ -47,3 +47,13 @@ def test_limit_reached(inverter):
     with pytest.raises(RouteError) as error:
         route(name, placement, shapes, loaded, limit=1e-9)
     assert error.value.status == "UNKNOWN"
+
+
+def test_limit_reached_with_a_route():
+    # at 4 deterministic seconds the solver holds a route of TH22X1 but has not proved it least
+    loaded = template.load()
+    name, ports, devices = schematic.read_cdl(ROOT / "cells" / "TH22X1" / "TH22X1.cdl")
+    placement = place(name, devices, ports, loaded, wider=1)
+    with pytest.raises(RouteError) as error:
+        route(name, placement, geometry.build(placement, loaded), loaded, limit=4.0)
+    assert error.value.status == "FEASIBLE"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from fithel import sequences, spec
+from fithel import schematic, sequences, spec
 from fithel.sequences import RAMP, STEP, Step, judge
 from fithel.spice import CORNERS, SpiceError, run
 
@@ -280,3 +280,16 @@ def test_inverter_fall_time(tmp_path, netlists):
     before = sequences.value_at(times, values, moment - 20e-12)
     after = sequences.value_at(times, values, moment + 20e-12)
     assert before > corner.vdd / 2 > after
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_th33_schematic_holds_through_charge_sharing(tmp_path, corner):
+    # TH33X1 has no layout yet, so its schematic stands in for the extracted netlist
+    cell = spec.cell("TH33X1")
+    netlist = tmp_path / "extracted" / "TH33X1.spice"
+    netlist.parent.mkdir()
+    netlist.write_text(schematic.spice(cell, spec.sizes("TH33X1")))
+    verdict = sequences.sequence("TH33X1", corner, tmp_path)
+    held = [result for result in verdict.results if result.step.kind == "event" and not result.step.changes]
+    assert [result.step.event for result in held][:2] == ["A up", "B up"]
+    assert verdict.passed, verdict.text()

@@ -3,15 +3,16 @@
 Fithel is a library of NCL threshold gates with hysteresis for IHP SG13G2. Every cell is generated from
 its specification: the schematic comes from `specs/cells.toml` and `specs/sizes.toml`, OR-Tools CP-SAT
 places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tracks of 0.42 um, sites of
-0.48 um), and klayout.db draws it with the kit's layer names. The design is described in the project's
-architecture; the review of its plan is kept in `doc/design_review.rst`.
+0.48 um), and klayout.db draws it with the kit's layer names. The design is described in Fithel architecture; the review of its plan is kept in `doc/design_review.rst`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages into `.venv` by pip and builds every cell into `build/` |
-| `make test` | builds every cell from source, runs the tests and the whole sign-off |
+| `make test` | builds every cell from source, runs the sequences on the extracted cells, the tests, the whole sign-off and the verdicts |
+| `make sequences` | extracts INVX1 and TH22X1 with `signoff extract` and runs their input sequences at tt and ss |
+| `make verdicts` | fails when a sequence verdict in `build/verdicts/` is a fail or is missing |
 | `make views` | copies the views just built over the committed CDL and LEF |
 | `make template` | derives `template/fithel11t.toml` again from the kit's rule values |
 
