@@ -24,10 +24,10 @@ def build(name, root, build_dir, report):
     cdl = schematic.write(name, root, views)
     gds = build_dir / "gds" / f"{name}.gds"
     if cell.function == "tap":
-        canvas = draw.tap_cell(name, template, gds)
+        draw.tap_cell(name, template, gds)
         report(f"{name}: {template.tap_sites} sites, drawn")
     elif cell.function == "fill":
-        canvas = draw.fill_cell(name, template, gds)
+        draw.fill_cell(name, template, gds)
         report(f"{name}: 1 site, drawn")
     else:
         cell_name, ports, devices = schematic.read_cdl(cdl)
@@ -47,7 +47,7 @@ def build(name, root, build_dir, report):
                 report(f"{name}: route infeasible in {placement.sites} sites")
         report(f"{name}: route wire {routing.wire}, pins {sum(map(len, routing.pins.values()))}, "
                f"{routing.status} in {routing.deterministic_time:.3f} deterministic s")
-        canvas = draw.logic_cell(name, placement, shapes, routing, template, gds)
+        draw.logic_cell(name, shapes, routing, template, gds)
     lef.write_cell(name, gds, template, views / f"{name}.lef", cell)
     return gds
 

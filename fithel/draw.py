@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from fithel.geometry import RAILS, Box, contact_stack
+from fithel.geometry import Box, contact_stack
 
 
 class DrawError(Exception):
@@ -55,7 +55,7 @@ def frame(canvas, width, pmos=True):
         canvas.label(net, width // 2, y)
 
 
-def metal1_rectangles(routing, grid_step, template, devices):
+def metal1_rectangles(routing, grid_step, template):
     half = template.device_metal1_width // 2
     tall = template.row_landing_height // 2
     rects = []
@@ -83,7 +83,7 @@ def pin_boxes(routing, template):
     return boxes
 
 
-def logic_cell(name, placement, devices, routing, template, path):
+def logic_cell(name, devices, routing, template, path):
     canvas = Canvas(name, template)
     width = devices.width
     frame(canvas, width)
@@ -104,7 +104,7 @@ def logic_cell(name, placement, devices, routing, template, path):
         canvas.box("metal1", strip.box)
         for box in strip.contacts:
             canvas.box("cont", box)
-    for net, box in metal1_rectangles(routing, routing.step, template, devices):
+    for net, box in metal1_rectangles(routing, routing.step, template):
         canvas.box("metal1", box)
     for net, box in pin_boxes(routing, template):
         canvas.box("metal1", box)

@@ -58,7 +58,7 @@ def contact_stack(low, high, template):
     return [start + index * (size + space) for index in range(count)]
 
 
-def snap_strip(box, net, template, width):
+def snap_strip(box, template):
     # grow the strip over every track node closer than M1.b, so that no notch is left
     half, space = template.row_landing_height // 2, template.device_metal1_space
     tracks = []
@@ -149,7 +149,7 @@ def build(placement, template):
             elif net == "VDD":
                 top = template.row_height + rail
             box = Box(x - size // 2, bottom, x + size // 2, top)
-            box, tracks = snap_strip(box, net, template, width)
+            box, tracks = snap_strip(box, template)
             result.strips.append(Strip(net, kind, x, box, contacts, tracks))
     n_boxes = [b for b in result.activ if b.bottom == base["n"]]
     p_boxes = [b for b in result.activ if b.top == base["p"]]

@@ -1,4 +1,3 @@
-import sys
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model

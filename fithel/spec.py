@@ -82,12 +82,8 @@ def sizes(name, path="specs/sizes.toml") -> dict[str, float]:
         fail(None, "is not a table")
 
     keys = _size_keys(spec)
-    for key in table:
-        if key not in keys:
-            fail(key, "unknown field")
+    _known(fail, table, keys)
     for key in keys:
-        if key not in table:
-            fail(key, "missing")
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             fail(key, f"{_show(value)} is not a number")
@@ -118,6 +114,15 @@ def _failure(path, name):
     return fail
 
 
+def _known(fail, table, fields):
+    for field in table:
+        if field not in fields:
+            fail(field, "unknown field")
+    for field in fields:
+        if field not in table:
+            fail(field, "missing")
+
+
 def _show(value):
     if isinstance(value, bool):
         return str(value).lower()
@@ -130,12 +135,7 @@ def _cell(path, name, fields):
     fail = _failure(path, name)
     if not isinstance(fields, dict):
         fail(None, "is not a table")
-    for field in fields:
-        if field not in FIELDS:
-            fail(field, "unknown field")
-    for field in FIELDS:
-        if field not in fields:
-            fail(field, "missing")
+    _known(fail, fields, FIELDS)
     function, m, n, hold, reset, drive, inputs, outputs = (fields[field] for field in FIELDS)
 
     # types and ranges
