@@ -44,7 +44,8 @@ def build(name, root, build_dir, report):
             except route.RouteError as error:
                 if error.status != "INFEASIBLE" or wider == WIDER:
                     raise
-                report(f"{name}: route infeasible in {placement.sites} sites")
+                report(f"{name}: route INFEASIBLE in {placement.sites} sites, proved in "
+                       f"{error.deterministic_time:.3f} deterministic s")
         report(f"{name}: route wire {routing.wire}, pins {sum(map(len, routing.pins.values()))}, "
                f"{routing.status} in {routing.deterministic_time:.3f} deterministic s")
         draw.logic_cell(name, shapes, routing, template, gds)

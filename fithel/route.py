@@ -11,9 +11,10 @@ REACH = 5
 
 
 class RouteError(Exception):
-    def __init__(self, message, status=""):
+    def __init__(self, message, status="", deterministic_time=0.0):
         super().__init__(message)
         self.status = status
+        self.deterministic_time = deterministic_time
 
 
 @dataclass
@@ -279,7 +280,8 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     model.minimize(horizontal_length + vertical_length)
     solver, status = solve(model, limit)
     if status != "OPTIMAL":
-        raise RouteError(f"{name}: route: solve ended {status}, not OPTIMAL", status)
+        raise RouteError(f"{name}: route: solve ended {status}, not OPTIMAL", status,
+                         solver.deterministic_time)
 
     result = Routing(step=grid.step, status=status, deterministic_time=solver.deterministic_time,
                      wire=int(solver.objective_value))
