@@ -30,7 +30,7 @@ def build(name, root, build_dir, report):
         draw.fill_cell(name, template, gds)
         report(f"{name}: 1 site, drawn")
     else:
-        cell_name, ports, devices = schematic.read_cdl(cdl)
+        _, ports, devices = schematic.read_cdl(cdl)
         # a route proved infeasible sends the placer one site wider, up to WIDER times
         for wider in range(WIDER + 1):
             placement = place.place(name, devices, ports, template, wider=wider)

@@ -55,7 +55,8 @@ def frame(canvas, width, pmos=True):
         canvas.label(net, width // 2, y)
 
 
-def metal1_rectangles(routing, grid_step, template):
+def metal1_rectangles(routing, template):
+    grid_step = routing.step
     half = template.device_metal1_width // 2
     tall = template.row_landing_height // 2
     rects = []
@@ -104,7 +105,7 @@ def logic_cell(name, devices, routing, template, path):
         canvas.box("metal1", strip.box)
         for box in strip.contacts:
             canvas.box("cont", box)
-    for net, box in metal1_rectangles(routing, routing.step, template):
+    for net, box in metal1_rectangles(routing, template):
         canvas.box("metal1", box)
     for net, box in pin_boxes(routing, template):
         canvas.box("metal1", box)

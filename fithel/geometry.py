@@ -47,6 +47,19 @@ class Devices:
     p_bottom: int = 0
 
 
+def terminal_counts(devices):
+    counts = {}
+    for device in devices:
+        for net in (device.drain, device.source, device.gate):
+            counts[net] = counts.get(net, 0) + 1
+    return counts
+
+
+def needs_contact(net, counts, ports):
+    # a diffusion shared by two series devices and nothing else needs no contact
+    return counts[net] > 2 or net in RAILS or net in ports
+
+
 def contact_stack(low, high, template):
     size, space = template.device_contact, template.device_contact_space
     count = (high - low - size) // (size + space) + 1
@@ -65,7 +78,7 @@ def snap_strip(box, template):
     changed = True
     while changed:
         changed = False
-        for k in range(1, 11):
+        for k in template.signal_tracks():
             y = template.track(k)
             node = Box(box.left, y - half, box.right, y + half)
             if k in tracks:
@@ -88,12 +101,7 @@ def build(placement, template):
     least = size + 2 * enclosure
     offset = -(-template.device_contact_to_gate // template.grid_contact) * template.grid_contact
     base = {"n": template.nmos_activ_bottom, "p": template.pmos_activ_top}
-    counts = {}
-    for row in placement.rows.values():
-        for slot in row:
-            for net in (slot.device.drain, slot.device.source, slot.device.gate):
-                counts[net] = counts.get(net, 0) + 1
-    ports = set(placement.ports)
+    counts = terminal_counts(slot.device for row in placement.rows.values() for slot in row)
 
     def span(kind, height):
         if kind == "n":
@@ -113,7 +121,7 @@ def build(placement, template):
             right = row[c] if c < columns else None
             if left and right and left.right == right.left:
                 net = left.right
-                contacted = counts[net] > 2 or net in RAILS or net in ports
+                contacted = needs_contact(net, counts, placement.ports)
                 regions.append((c, net, contacted, left, right, None))
             else:
                 if left:

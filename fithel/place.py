@@ -1,10 +1,10 @@
 import sys
-from collections import Counter
 from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
 from fithel import template as template_module
+from fithel.geometry import RAILS, needs_contact, terminal_counts
 
 SEED = 1
 DETERMINISTIC_LIMIT = 20.0
@@ -41,20 +41,11 @@ class Placement:
     span_time: float = 0.0
 
 
-def terminal_counts(devices):
-    counts = Counter()
-    for device in devices:
-        counts[device.drain] += 1
-        counts[device.source] += 1
-        counts[device.gate] += 1
-    return counts
-
-
-def pitch_units(template, shared_net, counts, fixed):
+def pitch_units(template, shared_net, counts, ports):
     step = template.grid_gate
     if shared_net is None:
         return template.pitch_broken // step
-    if counts[shared_net] == 2 and shared_net not in fixed:
+    if not needs_contact(shared_net, counts, ports):
         return template.pitch_padded // step
     return template.pitch_contacted // step
 
@@ -76,8 +67,7 @@ def place(name, devices, ports, template=None, limit=DETERMINISTIC_LIMIT, wider=
                          f"{len(rows['n'])} NMOS; this placer pairs every column")
     columns = len(rows["p"])
     counts = terminal_counts(devices)
-    rails = ("VDD", "VSS")
-    fixed = set(rails) | set(ports)
+    rails = RAILS
     step = template.grid_gate
     model = cp_model.CpModel()
     column, flip, at = {}, {}, {}
@@ -113,7 +103,7 @@ def place(name, devices, ports, template=None, limit=DETERMINISTIC_LIMIT, wider=
                             right = Slot(a, flip_a).right
                             left = Slot(b, flip_b).left
                             shared = right if right == left else None
-                            units = pitch_units(template, shared, counts, fixed)
+                            units = pitch_units(template, shared, counts, ports)
                             condition = [at[a.name, c], at[b.name, c + 1],
                                          flip[a.name] if flip_a else ~flip[a.name],
                                          flip[b.name] if flip_b else ~flip[b.name]]

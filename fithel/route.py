@@ -6,7 +6,6 @@ from fithel.geometry import RAILS, Box
 
 SEED = 1
 DETERMINISTIC_LIMIT = 60.0
-TRACKS = range(1, 11)
 REACH = 5
 
 
@@ -72,6 +71,8 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
                if i % coarse == 0 or i in strip_columns or i in (grid.columns[0], grid.columns[-1])]
     space = template.device_metal1_space
     model = cp_model.CpModel()
+    tracks = template.signal_tracks()
+    top = tracks[-1]
 
     # terminals of each net
     strips = {}
@@ -85,29 +86,30 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     if not nets:
         return Routing(step=grid.step, status="OPTIMAL")
 
-    use = {(n, i, k): model.new_bool_var(f"u_{n}_{i}_{k}") for n in nets for i in columns for k in TRACKS}
+    use = {(n, i, k): model.new_bool_var(f"u_{n}_{i}_{k}") for n in nets for i in columns for k in tracks}
     horizontal = {}
     vertical = {}
     for n in nets:
         for index, i in enumerate(columns[:-1]):
             j = columns[index + 1]
-            for k in TRACKS:
+            for k in tracks:
                 e = model.new_bool_var(f"h_{n}_{i}_{k}")
                 horizontal[n, i, k] = e
                 model.add_implication(e, use[n, i, k])
                 model.add_implication(e, use[n, j, k])
         for i in columns:
-            for k in list(TRACKS)[:-1]:
+            for k in tracks[:-1]:
                 e = model.new_bool_var(f"v_{n}_{i}_{k}")
                 vertical[n, i, k] = e
                 model.add_implication(e, use[n, i, k])
                 model.add_implication(e, use[n, i, k + 1])
     for i in columns:
-        for k in TRACKS:
+        for k in tracks:
             model.add_at_most_one(use[n, i, k] for n in nets)
-            if k < 10:
+            if k < top:
                 model.add_at_most_one(vertical[n, i, k] for n in nets)
     following = {columns[a]: columns[a + 1] for a in range(len(columns) - 1)}
+    preceding = {after: before for before, after in following.items()}
 
     # fixed shapes: strips and rails
     fixed = [(s.net, s.box) for s in devices.strips]
@@ -116,11 +118,11 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     fixed.append(("VDD", Box(0, template.row_height - rail, devices.width, template.row_height + rail)))
     forced = {}
     for owner, box in fixed:
-        strip_tracks = {k for k in TRACKS
+        strip_tracks = {k for k in tracks
                         if box.overlaps(Box(box.left, template.track(k) - grid.tall,
                                             box.right, template.track(k) + grid.tall))}
         for i in columns:
-            for k in TRACKS:
+            for k in tracks:
                 node = grid.node_box(i, k)
                 distance = node.distance(box)
                 if node.touches(box):
@@ -133,7 +135,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
                     for n in nets:
                         if n != owner or k not in strip_tracks:
                             model.add(use[n, i, k] == 0)
-                if k < 10:
+                if k < top:
                     edge = grid.vertical_box(i, k)
                     if edge.touches(box) or edge.distance(box) < space:
                         for n in nets:
@@ -149,7 +151,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     # spacing and notch rules between grid elements
     for index, i in enumerate(columns):
         near = [j for j in columns[index + 1:] if j - i <= REACH]
-        for k in TRACKS:
+        for k in tracks:
             for n in nets:
                 for j in near:
                     others = [use[m, j, k] for m in nets if m != n]
@@ -161,7 +163,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
                     # a used node, a gap, then the same net again within reach is a notch
                     for j in near[1:]:
                         model.add_bool_or([~use[n, i, k], use[n, after, k], ~use[n, j, k]])
-            if k < 10:
+            if k < top:
                 for n in nets:
                     for j in near:
                         others = [vertical[m, j, k] for m in nets if m != n]
@@ -172,7 +174,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
 
     # gate pads: one per gate column on a track clear of Activ
     reach = template.device_pad_contact_to_activ
-    legal = [k for k in TRACKS
+    legal = [k for k in tracks
              if template.track(k) - reach >= devices.n_top and template.track(k) + reach <= devices.p_bottom]
     if not legal:
         raise RouteError(f"{name}: route: no track for gate contacts between the rows")
@@ -181,10 +183,9 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     for c, x in enumerate(devices.gates):
         net = devices.gate_nets[c]
         i = column_index.get(x)
-        if i is None or following.get(i) is None:
+        if i not in following or i not in preceding:
             raise RouteError(f"{name}: route: gate column {c} is off the routing grid")
-        before = max(b for b in columns if b < i)
-        after = following[i]
+        before, after = preceding[i], following[i]
         choices = []
         for k in legal:
             p = model.new_bool_var(f"pad_{c}_{k}")
@@ -194,7 +195,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
                                 horizontal[net, before, k], horizontal[net, i, k]]).only_enforce_if(p)
         model.add_exactly_one(choices)
 
-    # pins: one Metal1 run per pin over two or more Metal2 tracks, wide enough for a Via1
+    # pins: one Metal1 run per pin over two neighbouring Metal2 tracks, wide enough for a Via1
     pins = {}
     pin_start = {}
     landing = template.device_via1 // 2 + template.device_via1_endcap
@@ -206,23 +207,23 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
         j += 1
     for n in pin_nets:
         options = []
-        for k in TRACKS:
+        for k in tracks:
             for first in metal2:
-                for last in (first + 1,):
-                    if last not in metal2:
-                        continue
-                    lows = [b for b in columns if grid.x(b) <= template.metal2_track(first) - grid.step]
-                    highs = [b for b in columns if grid.x(b) >= template.metal2_track(last) + grid.step]
-                    if not lows or not highs:
-                        continue
-                    low, high = lows[-1], highs[0]
-                    q = model.new_bool_var(f"pin_{n}_{k}_{first}_{last}")
-                    pins[n, k, first, last] = q
-                    pin_start[n, k, first, last] = low
-                    options.append(q)
-                    span = [b for b in columns if low <= b <= high]
-                    model.add_bool_and([use[n, b, k] for b in span]).only_enforce_if(q)
-                    model.add_bool_and([horizontal[n, b, k] for b in span[:-1]]).only_enforce_if(q)
+                last = first + 1
+                if last not in metal2:
+                    continue
+                lows = [b for b in columns if grid.x(b) <= template.metal2_track(first) - grid.step]
+                highs = [b for b in columns if grid.x(b) >= template.metal2_track(last) + grid.step]
+                if not lows or not highs:
+                    continue
+                low, high = lows[-1], highs[0]
+                q = model.new_bool_var(f"pin_{n}_{k}_{first}_{last}")
+                pins[n, k, first, last] = q
+                pin_start[n, k, first, last] = low
+                options.append(q)
+                span = [b for b in columns if low <= b <= high]
+                model.add_bool_and([use[n, b, k] for b in span]).only_enforce_if(q)
+                model.add_bool_and([horizontal[n, b, k] for b in span[:-1]]).only_enforce_if(q)
         if not options:
             raise RouteError(f"{name}: route: no room for pin {n}")
         model.add_exactly_one(options)
@@ -230,10 +231,10 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     # a used node carries one of its net's edges
     for n in nets:
         for i in columns:
-            for k in TRACKS:
+            for k in tracks:
                 incident = [horizontal[n, i, k]] if i in following else []
-                incident += [horizontal[n, b, k] for b in columns if following.get(b) == i]
-                incident += [vertical[n, i, k]] if k < 10 else []
+                incident += [horizontal[n, preceding[i], k]] if i in preceding else []
+                incident += [vertical[n, i, k]] if k < top else []
                 incident += [vertical[n, i, k - 1]] if k > 1 else []
                 model.add_bool_or(incident).only_enforce_if(use[n, i, k])
 
@@ -261,7 +262,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
             if m == n:
                 arcs += [((i, k), (i, k + 1), e), ((i, k + 1), (i, k), e)]
         for index, sink in enumerate(sinks):
-            balance = {(i, k): [] for i in columns for k in TRACKS}
+            balance = {(i, k): [] for i in columns for k in tracks}
             for a, b, e in arcs:
                 f = model.new_bool_var(f"f_{n}_{index}_{a}_{b}")
                 model.add_implication(f, e)

@@ -24,6 +24,10 @@ class Template:
     def track(self, k):
         return self.row_metal1_offset + k * self.row_metal1_pitch
 
+    def signal_tracks(self):
+        # tracks 0 and the last lie under the rails
+        return range(1, self.row_height // self.row_metal1_pitch)
+
     def metal2_track(self, j):
         return self.row_metal2_offset + j * self.row_metal2_pitch
 
