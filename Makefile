@@ -1,14 +1,23 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := INVX1 TH22X1 TAP FILL1
-LOGIC := INVX1 TH22X1
+CELLS := TH33X1 TH22X1 TH12X1 INVX1 TAP FILL1
+LOGIC := INVX1 TH22X1 TH33X1 TH12X1
+PROBE := TH23X1 TH34X1 TH44X1
 CORNERS := tt ss
 
-.PHONY: all views template test pytest signoff sequences verdicts clean
+.PHONY: all views template test pytest signoff sequences verdicts probe clean
 
 all: $(VENV)/installed
 	$(PY) -m fithel.build $(CELLS)
+
+# cells outside the library: their widths and solve times are reported, and a cell that fails
+# is a listed miss in signoff/pending, so the target reports the build's status and goes on
+probe: $(VENV)/installed
+	mkdir -p build/probe
+	$(PY) -m fithel.build $(PROBE) --build build/probe > build/probe/report.txt 2>&1; \
+	  echo "probe: build exit $$?" >> build/probe/report.txt
+	cat build/probe/report.txt
 
 $(VENV)/installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)

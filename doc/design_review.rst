@@ -2,7 +2,10 @@ Design review
 =============
 
 Each row is a finding from a review of the plan: L1 to L5 from the first review (limits and errors),
-S1 to S3 from the second review of the plan and the specification. A row gives the failing case, its
+S1 to S3 from the second review of the plan and the specification, and the later findings of the design
+review of the architecture, each group under the section of its name: O1 to O5 (ordinary operation),
+B1 to B6 (budgets), M1 to M3 (measurements of the first cells) and R1 to R4 (review of the changes).
+B6 is a budget finding that stands under the review of the changes. A row gives the failing case, its
 severity, the fix in the design and the test or run that covers it. Where the part is not built yet,
 the row says so and the same case stands in ``signoff/pending``.
 
@@ -84,3 +87,200 @@ the row says so and the same case stands in ``signoff/pending``.
      - The template keeps Metal1 other than the rails M1.b / 2 from the side, and the router has no
        node whose Metal1 would enter it.
      - ``signoff run`` abutment, every pair and flip of the four cells, in rows that share rails.
+   * - O1
+     - The completion tree of the first block, of TH44X1, TH33X1 and TH22X1, has 7 leaves for 5
+       registered bits; a spare leaf tied to 0 keeps the tree at NULL, so Ko never falls and the
+       four-phase loop deadlocks. TH44X1 and BUFX2 are not central cells.
+     - high
+     - The block generator builds the tree from the bit count with central cells (for 5 bits, TH33X1
+       and TH22X1 joined by TH22X1); Ki fans out from its pin until BUFX2 exists; spare leaves stay
+       outside the loop.
+     - Pending: ``part:demo``, with the testbench on the block's Verilog that runs one DATA and NULL
+       cycle and sees Ko toggle twice.
+   * - O2
+     - An active-high R on one device cannot reset the semi-static TH22RX1 cleanly: an NMOS on R from
+       Q fights the 1.12 um output PMOS and leaves a ratioed level with a DC path, and one on the inner
+       node pulls it the wrong way.
+     - high
+     - An inner inverter gives RN; a PMOS on RN lies in parallel with the reset stack and an NMOS on
+       RN in series with the set stack. The reset term, R dominant, stands in the reference model, the
+       statetable and the UDP.
+     - ``tests/test_spec.py::test_truth_table`` checks the reference model of TH22RX1, R dominant,
+       against its table. Pending: ``cell:TH22RX1`` (the schematic, and the sequences with R at tt and
+       ss) and ``fault:swap-reset``; the statetable and the UDP wait for ``part:views``.
+   * - O3
+     - The block router's tracks miss the pins: the kit's technology LEF puts Metal2 at offset 0, on
+       the site edges, the platform track script gives a Metal2 x pitch of 0.42 um and a Metal1 y
+       pitch of 0.48 um, and a core origin off the 0.48 um grid shifts the tracks again.
+     - high
+     - The block's flow script sets its own tracks, Metal2 at an x pitch of 0.48 um and an offset of
+       (core x + 0.24 um) mod 0.48 um, Metal1 at a y pitch of 0.42 um through the rails, and does not
+       source the platform script.
+     - Pending: ``part:demo`` and ``fithel:routed``, with the test of every access point of every
+       placed instance against the DEF tracks.
+   * - O4
+     - Via1 with V1.c1 needs a 0.29 x 0.21 um Metal1 pad, wider than the router's model of an access
+       point; a strap of another net at the next half column leaves 0.015 um, where M1.b needs
+       0.18 um.
+     - high
+     - Pins are 0.21 um high, and an access point counts only where the whole pad lies inside the
+       pin; the router keeps the pad and M1.b clear of other nets; the pin-access report reads the pad
+       from the kit's Via1_XX or Via1_XY, whose pad a 0.21 um pin holds.
+     - ``tests/test_lef.py::test_input_pin_spans_two_metal2_tracks``: pin A of INVX1 holds the
+       0.29 x 0.21 um pad at both of its Metal2 tracks. Pending: ``part:pins`` (the report and its
+       hand count) and ``fault:pin-shift``.
+   * - O5
+     - Rails centred on tracks 0 and 11 and wider than 0.30 um need M1.e (0.22 um) to a pin, so
+       tracks 1 and 10 are lost.
+     - medium
+     - Rails are 0.27 um wide at offset 0, and tracks 1 to 10 carry signals; the router and the pin
+       count take the tracks from the template.
+     - ``template/derive.py`` derives the rail width as 2 (Metal1 pitch - M1.b - landing / 2), so
+       that a pin on track 1 clears the rail, and refuses a rail over 0.30 um;
+       ``tests/test_template.py::test_committed_template_is_fresh`` checks the committed template
+       against that derivation. The router and the geometry take tracks 1 to 10 from
+       ``Template.signal_tracks``. No test checks the rail against a pin on track 1 yet; the pin count
+       is pending (``part:pins``).
+   * - B1
+     - The router passes its limit at 10 devices: TH33X1 finds no route at 7 or 8 sites and a route at
+       9 not proved least within 60 deterministic s, so the build fails, and TH44X1 fares the same at
+       10 sites. The placer cannot seat the 5 PMOS and 8 NMOS of TH23X1. The model grows from 11,094
+       variables for TH22X1 to 21,384 for TH44X1, at 1.6 to 2.9 wall s a deterministic s.
+     - high
+     - The placer seats unequal P and N counts in columns that hold a P finger alone or an N finger
+       alone. Set networks are factored (``SET_NETWORKS`` in ``fithel/schematic.py``: 5 NMOS for
+       TH23X1, 8 for TH34X1). An order the router cannot route is cut from the placer's model and the
+       next order of the same width is tried before the cell widens (``fithel/search.py``). Each cell
+       has a solve budget in ``specs/budgets.toml``, and the build fails a cell over it.
+     - ``tests/test_place.py::test_unpaired_columns``: TH23X1, 5 PMOS and 7 NMOS, places in 7
+       columns, two of them an NMOS alone. ``tests/test_switch.py::test_generated_cells_match`` checks
+       the factored networks of TH23X1 and TH34X1 against the reference model in every state, as
+       ``fithel/build.py`` does for each cell it builds, and ``::test_planted_logic`` catches a branch
+       left out of each. The build writes each cell's solves and their deterministic times to
+       ``build/cells/CELL/CELL.solves``, and ``tests/test_search.py`` holds the budget (a total just
+       past it fails), cuts and widens on a stand-in router, and checks that every library cell
+       has a budget. TH33X1 routes in 9 sites within its budget. The router keeps a Boolean flow a
+       sink: one integer flow a net was built and measured weaker, and did not prove TH22X1's net
+       Q alone within 60 deterministic s, where the Boolean flows take 0.5 s. Pending:
+       ``part:route-flow``, ``cell:TH23X1``, which does not route, and ``cell:TH44X1``.
+   * - B2
+     - CI passes 60 minutes: a 4-input walk is 15 steps after its DATA and NULL cycle, and 0.21 s of
+       model load a process and 0.012 s a step give 25 to 44 minutes of sequences on 8 cores; a
+       serial build takes 18 minutes or more.
+     - high
+     - Cells are built one a process; many walks run in one process; the stage budget table is
+       printed beside the stage times.
+     - ``fithel/build.py`` builds one cell a process across the cores and prints the build's wall time
+       and core-minutes beside its budget of 12;
+       ``tests/test_build.py::test_parallel_build_matches_serial`` checks that three processes write
+       the same views and report as one, and the form of that line. ``make test`` prints the wall time
+       of each stage. Core-minutes of the other stages, and the budget table, are not printed yet.
+       The walks are pending (``part:sequences``).
+   * - B3
+     - BUFX2 (1.48 um NMOS, 2.24 um PMOS) and the 2.4 um reset PMOS of TH44X1 and TH34X1 are wider
+       than the bands, 0.98 um NMOS and 1.58 um PMOS: they run past the NWell edge and leave no
+       gate-pad track.
+     - high
+     - A device wider than its band is folded into equal fingers that share its source and drain
+       (``fithel/place.py``, ``fold``); a finger wider than its band is refused.
+     - ``tests/test_place.py::test_bands_from_template`` (the bands against the template by hand),
+       ``::test_fold`` (finger counts and widths, BUFX2's devices and the 2.4 um PMOS among them) and
+       ``::test_finger_wider_than_band_is_refused``. Pending: ``cell:BUFX2``, ``cell:TH34X1`` and
+       ``cell:TH44X1``, which are not signed off.
+   * - B4
+     - The 1 ms hold test at the sequence step of 10 ps costs 13,500 CPU-s a hold state, so 74 states
+       take 35 hours on 8 cores.
+     - high
+     - The bench sets the state at the sequence step, then holds it with a maximum step of 1 us, about
+       0.3 s a state; R3 gives the states that catch a cut keeper.
+     - Pending: ``part:hold``, with its run time, and ``fault:keeper-cut``.
+   * - B5
+     - Waveforms of every walk fill the build: 22,476 walks leave about 2.3 GB in 90,000 files, copied
+       for each of four faults.
+     - medium
+     - Runs keep their verdict lines, and waveforms only of failing walks; CI prints the build size.
+     - ``fithel/sequences.py`` writes one verdict file a cell and corner, a line a step, and keeps the
+       waveform of every run, passing or failing. Pending: ``part:sequences``. The build size is not
+       printed yet.
+   * - B6
+     - The budget assumed 8 cores, but a machine of the project may have 2: the 57-minute table of R1
+       is about 450 core-minutes, and the sequences alone, about 180 core-minutes for the two 4-input
+       cells run whole from NULL, pass 60 minutes on 2 cores.
+     - high
+     - Budgets are in core-minutes, 110 in all, so that CI fits 60 minutes on 2 cores. Walks form a
+       tree, and each event is simulated once from its parent's saved node voltages (5,460 steps a
+       corner for a 4-input cell instead of 61,440); a test compares forked and whole walks on a
+       fixed sample.
+     - ``fithel/build.py`` prints the build's core-minutes beside its budget of 12, and
+       ``tests/test_build.py::test_parallel_build_matches_serial`` checks the form of that line.
+       Core-minutes of the other stages are not printed yet. Pending: ``part:sequences``, with the
+       forked walks and their test.
+   * - M1
+     - At fs, 1.08 V, -40 C the inner node of the provisional TH22X1 stalls at 0.44 V against the
+       output threshold, Q stays at 1.07 V and 97 of 200 random steps fail; at tt the margin is only
+       167 mV. The keeper fight costs 63 % of the cycle energy and makes TH22X1 1.19 to 1.38 times
+       slower than a C-element from kit cells.
+     - high
+     - The sizer admits only stacks that overpower the keeper at every process corner, at 1.08 and
+       1.32 V and at -40 and 125 C, with a stated margin.
+     - Pending: ``part:size``; ``specs/sizes.toml`` holds provisional widths. The sequences run at tt
+       and ss only (``fithel/spice.py``), and the run at fs, -40 C is not yet listed as a miss in
+       ``signoff/pending``.
+   * - M2
+     - In a routed trial block the block router dropped a Via1 on TH22X1's Q at x = 3.12 um, where the
+       0.29 um pad sticks out 0.065 um past the 0.16 um bar; clean there, but a neighbour at M1.b
+       would fail.
+     - medium
+     - As O4: only points whose whole pad lies inside the pin count, and the router keeps the pad and
+       M1.b clear of other nets.
+     - Pending: ``part:pins`` and ``figure:pin-access``, the pin-access report and its hand count for
+       one cell.
+   * - M3
+     - ``tapcell`` staggers taps and left rows without one, and an unfilled trial block of 24 x 37 um
+       failed the kit's global density rules (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g).
+     - high
+     - A script places taps in every row, and the block is filled to the kit's density rules where
+       the ``routed`` check runs them.
+     - Pending: ``fithel:routed`` and ``part:demo``.
+   * - R1
+     - The sequence stage does not fit its line of the budget: step costs at ss of 0.019 s (extracted
+       TH22X1), 0.032 s (folded TH44X1 stand-in) and 0.040 s (TH34X1 stand-in) give about 18 minutes
+       for the two 4-input cells and 22 minutes in all, against 15; the sizer and the hold test had
+       no line.
+     - medium
+     - The budget table has lines for the sizer and the hold test, 57 minutes in all, which B6 restates
+       in core-minutes; the step length comes from settling at ss with the end band unchanged;
+       4-input cells start first; CI prints each cell's step cost.
+     - ``make test`` prints the wall time of each stage; the budget table and each cell's step cost
+       are not printed yet. Pending: ``part:sequences``, ``part:size`` and ``part:hold``.
+   * - R2
+     - Swapping two fingers of a device, or mirroring the row, gives the same layout as another
+       assignment: 32 assignments for the folded reset stack of TH44X1, 8 for BUFX2. A cut count below
+       that may never reach a second order, and each repeat reruns a router proof of up to 60
+       deterministic s.
+     - high
+     - Fingers with the same nets and size, the fingers of one device among them, keep a fixed order,
+       and a lexicographic constraint rules out the mirror image, so cuts count classes.
+     - ``tests/test_place.py::test_two_cuts_give_two_other_orders``: on the folded TH44X1 of
+       ``tests/cases/TH44X1_folded.cdl``, three placements at the least width, each with the orders
+       before it cut, give three different layouts, none the mirror image of another;
+       ``::test_classes_of_the_c_element``: cuts on TH22X1 at 12 sites run through its 12 orders of
+       four columns, none the mirror image of another; ``::test_fingers_keep_their_order``.
+   * - R3
+     - The stated reason for the hold step was wrong: with the keeper cut at its output, a held Q = 1
+       is still at 1.08 V after 1 us, 0.19 V at 10 us and 0 V at 100 us, and a held Q = 0 moves by
+       11 uV, so only Q = 1 states catch the cut.
+     - medium
+     - The bench holds every Q = 1 state, and the keeper-cut fault's test confirms that one of them
+       fails.
+     - Pending: ``part:hold`` and ``fault:keeper-cut``.
+   * - R4
+     - With X = 1, Y = 0 and C = 0, the TH13X1 on the 0-rails rises while the carry of that sense is
+       0, and nothing sees it or its return; a slow return corrupts the next DATA wave, with S0 and S1
+       both 1.
+     - high
+     - Each sum rail is a TH12X1 of a TH33X1 on the three rails and a TH13X1 of three TH22X1, each
+       TH22X1 joining the opposite carry rail with one input rail; only wire forks stay
+       unacknowledged.
+     - Pending: ``part:demo``, with the block testbench that delays the TH13X1 return in a copy, and
+       ``cell:TH13X1``.

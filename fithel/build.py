@@ -1,20 +1,24 @@
 import argparse
+import multiprocessing
 import os
+import resource
 import shutil
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
-from fithel import draw, geometry, place, route, schematic, spec
+from fithel import draw, geometry, place, route, schematic, search, spec, switch
 from fithel import template as template_module
 from fithel.views import lef
 from template import derive
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("INVX1", "TH22X1", "TAP", "FILL1")
-WIDER = 2
+CELLS = ("TH23X1", "TH33X1", "TH22X1", "TH12X1", "INVX1", "TAP", "FILL1")
+CORE_MINUTES_BUDGET = 12
 ERRORS = (spec.SpecError, template_module.TemplateError, place.PlaceError, route.RouteError,
-          draw.DrawError, lef.LefError, OSError)
+          geometry.GeometryError, search.SearchError, draw.DrawError, lef.LefError, OSError)
 
 
 def build(name, root, build_dir, report):
@@ -30,24 +34,13 @@ def build(name, root, build_dir, report):
         draw.fill_cell(name, template, gds)
         report(f"{name}: 1 site, drawn")
     else:
+        switch.check(cell, cdl)
+        report(f"{name}: schematic matches the reference model in every state")
         _, ports, devices = schematic.read_cdl(cdl)
-        # a route proved infeasible sends the placer one site wider, up to WIDER times
-        for wider in range(WIDER + 1):
-            placement = place.place(name, devices, ports, template, wider=wider)
-            report(f"{name}: place {placement.sites} sites, width solve {placement.status} in "
-                   f"{placement.deterministic_time:.3f}, span solve {placement.span_status} in "
-                   f"{placement.span_time:.3f} deterministic s")
-            shapes = geometry.build(placement, template)
-            try:
-                routing = route.route(name, placement, shapes, template)
-                break
-            except route.RouteError as error:
-                if error.status != "INFEASIBLE" or wider == WIDER:
-                    raise
-                report(f"{name}: route INFEASIBLE in {placement.sites} sites, proved in "
-                       f"{error.deterministic_time:.3f} deterministic s")
-        report(f"{name}: route wire {routing.wire}, pins {sum(map(len, routing.pins.values()))}, "
-               f"{routing.status} in {routing.deterministic_time:.3f} deterministic s")
+        layout = search.search(name, devices, ports, template, report)
+        (views / f"{name}.solves").write_text("\n".join(layout.lines) + "\n")
+        search.check_budget(name, layout.total, root / "specs" / "budgets.toml")
+        shapes, routing = layout.shapes, layout.routing
         draw.logic_cell(name, shapes, routing, template, gds)
     lef.write_cell(name, gds, template, views / f"{name}.lef", cell)
     return gds
@@ -66,32 +59,88 @@ def check_template(root):
         raise template_module.TemplateError(f"template: {committed} differs from the kit's rules: run make template")
 
 
+def remove_cell(name, build_dir):
+    shutil.rmtree(build_dir / "cells" / name, ignore_errors=True)
+    (build_dir / "gds" / f"{name}.gds").unlink(missing_ok=True)
+
+
+def build_cell(name, build_dir):
+    lines = []
+    start = time.monotonic()
+    try:
+        build(name, ROOT, build_dir, lines.append)
+    except ERRORS as error:
+        # leave no half-built cell behind
+        remove_cell(name, build_dir)
+        return lines, str(error)
+    lines.append(f"{name}: built in {time.monotonic() - start:.1f} s")
+    return lines, None
+
+
+def build_cells(names, build_dir, jobs):
+    if jobs == 1:
+        for name in names:
+            yield build_cell(name, build_dir)
+        return
+    # spawn the workers, never fork them: numpy's BLAS threads already run here and a fork copies their locks
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(jobs, mp_context=context) as pool:
+        futures = [pool.submit(build_cell, name, build_dir) for name in names]
+        for name, future in zip(names, futures):
+            try:
+                yield future.result()
+            except BrokenProcessPool:
+                remove_cell(name, build_dir)
+                yield [], f"{name}: the process building the cell ended abruptly"
+
+
+def core_minutes():
+    seconds = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        seconds += usage.ru_utime + usage.ru_stime
+    return seconds / 60
+
+
+def job_count(text):
+    jobs = int(text)
+    if jobs < 1:
+        raise argparse.ArgumentTypeError(f"{text}: give one job or more")
+    return jobs
+
+
 def main(argv=None):
+    start = time.monotonic()
     parser = argparse.ArgumentParser(prog="fithel.build")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--jobs", type=job_count, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     build_dir = Path(args.build)
+    # build a name given twice once, as two workers would write the same files
+    names = list(dict.fromkeys(args.cells))
     try:
         check_template(ROOT)
         template = template_module.load(ROOT / "template" / "fithel11t.toml")
-        for name in args.cells:
+        for name in names:
             spec.cell(name, path=ROOT / "specs" / "cells.toml")
         lef.write_site(template, build_dir / "lef" / "fithel11t.lef")
-        for name in args.cells:
-            start = time.monotonic()
-            try:
-                build(name, ROOT, build_dir, print)
-            except ERRORS:
-                # leave no half-built cell behind
-                shutil.rmtree(build_dir / "cells" / name, ignore_errors=True)
-                (build_dir / "gds" / f"{name}.gds").unlink(missing_ok=True)
-                raise
-            print(f"{name}: built in {time.monotonic() - start:.1f} s")
     except ERRORS as error:
         print(f"fithel: {error}", file=sys.stderr)
         return 1
-    return 0
+    failed = False
+    for lines, error in build_cells(names, build_dir, min(args.jobs, len(names))):
+        for line in lines:
+            print(line)
+        # flush before the message so that a log of both streams keeps each cell together
+        sys.stdout.flush()
+        if error is not None:
+            print(f"fithel: {error}", file=sys.stderr, flush=True)
+            failed = True
+    cells = "cell" if len(names) == 1 else "cells"
+    print(f"build: {len(names)} {cells} in {time.monotonic() - start:.1f} s wall, "
+          f"{core_minutes():.1f} core-minutes (budget {CORE_MINUTES_BUDGET})")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

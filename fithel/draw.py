@@ -34,7 +34,11 @@ class Canvas:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         partial = path.with_suffix(".partial.gds")
-        self.layout.write(str(partial))
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        # zero the timestamps so that a rebuild gives the same bytes
+        options.gds2_write_timestamps = False
+        self.layout.write(str(partial), options)
         partial.replace(path)
 
 

@@ -3,6 +3,10 @@ from dataclasses import dataclass, field
 RAILS = ("VDD", "VSS")
 
 
+class GeometryError(Exception):
+    pass
+
+
 @dataclass(frozen=True)
 class Box:
     left: int
@@ -101,7 +105,7 @@ def build(placement, template):
     least = size + 2 * enclosure
     offset = -(-template.device_contact_to_gate // template.grid_contact) * template.grid_contact
     base = {"n": template.nmos_activ_bottom, "p": template.pmos_activ_top}
-    counts = terminal_counts(slot.device for row in placement.rows.values() for slot in row)
+    counts = terminal_counts(slot.device for row in placement.rows.values() for slot in row if slot)
 
     def span(kind, height):
         if kind == "n":
@@ -112,7 +116,12 @@ def build(placement, template):
         columns = len(row)
         regions = []
         for c, slot in enumerate(row):
+            if slot is None:
+                continue
             w = int(round(slot.device.width * 1000))
+            if w > template.band(kind):
+                raise GeometryError(f"{placement.cell}: geometry: finger {slot.device.name} of {w} nm is "
+                                    f"wider than the {kind.upper()} band of {template.band(kind)} nm")
             low, high = span(kind, w)
             result.activ.append(Box(gates[c] - step, low, gates[c] + step, high))
         # left end, gaps, right end
@@ -164,7 +173,7 @@ def build(placement, template):
     result.n_top = max(b.top for b in n_boxes)
     result.p_bottom = min(b.bottom for b in p_boxes)
     for c, x in enumerate(gates):
-        net = placement.rows["n"][c].device.gate
+        net = (placement.rows["n"][c] or placement.rows["p"][c]).device.gate
         result.gates.append(x)
         result.gate_nets.append(net)
     return result

@@ -1,5 +1,6 @@
+import dataclasses
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
@@ -8,6 +9,8 @@ from fithel.geometry import RAILS, needs_contact, terminal_counts
 
 SEED = 1
 DETERMINISTIC_LIMIT = 20.0
+# column counts tried above the least, since an unpaired finger can save a diffusion break
+EXTRA_COLUMNS = 2
 
 
 class PlaceError(Exception):
@@ -29,6 +32,26 @@ class Slot:
 
 
 @dataclass
+class Solve:
+    stage: str
+    sites: int
+    columns: int
+    status: str
+    deterministic_time: float
+
+    def line(self, name):
+        return (f"{name}: {self.stage}, {self.columns} columns, {self.sites} sites: {self.status} "
+                f"in {self.deterministic_time:.3f} deterministic s")
+
+
+@dataclass(frozen=True)
+class Order:
+    # the column of every finger: one class of placements, which a cut removes
+    columns: int
+    slots: tuple
+
+
+@dataclass
 class Placement:
     cell: str
     ports: list
@@ -37,8 +60,33 @@ class Placement:
     rows: dict
     status: str
     deterministic_time: float
-    span_status: str = ""
-    span_time: float = 0.0
+    order: Order = None
+    solves: list = field(default_factory=list)
+
+    @property
+    def columns(self):
+        return len(self.gates)
+
+
+def fold(devices, template):
+    # a device taller than its band becomes equal fingers on the kit grid that share source and drain
+    grid = template.kit_grid
+    fingers = []
+    for device in devices:
+        width = round(device.width * 1000)
+        count = -(-width // template.band(device.kind))
+        if count == 1:
+            fingers.append(device)
+            continue
+        finger = round(width / count / grid) * grid
+        for index in range(count):
+            fingers.append(dataclasses.replace(device, name=f"{device.name}.{index}",
+                                               width=finger / 1000))
+    for finger in fingers:
+        if round(finger.width * 1000) > template.band(finger.kind):
+            raise PlaceError(f"{finger.name}: place: finger of {finger.width:.3f} um is wider "
+                             f"than the {finger.kind.upper()} band of {template.band(finger.kind) / 1000:.3f} um")
+    return fingers
 
 
 def pitch_units(template, shared_net, counts, ports):
@@ -50,6 +98,14 @@ def pitch_units(template, shared_net, counts, ports):
     return template.pitch_contacted // step
 
 
+def least_columns(fingers):
+    # every P and N finger with the same gate net may share a column
+    pairs = 0
+    for net in {f.gate for f in fingers}:
+        pairs += min(sum(f.gate == net and f.kind == kind for f in fingers) for kind in "pn")
+    return len(fingers) - pairs
+
+
 def solve(model, limit):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
@@ -59,95 +115,217 @@ def solve(model, limit):
     return solver, solver.status_name(status)
 
 
-def place(name, devices, ports, template=None, limit=DETERMINISTIC_LIMIT, wider=0):
-    template = template or template_module.load()
-    rows = {"p": [d for d in devices if d.kind == "p"], "n": [d for d in devices if d.kind == "n"]}
-    if len(rows["p"]) != len(rows["n"]):
-        raise PlaceError(f"{name}: place: the rows hold {len(rows['p'])} PMOS and "
-                         f"{len(rows['n'])} NMOS; this placer pairs every column")
-    columns = len(rows["p"])
-    counts = terminal_counts(devices)
-    rails = RAILS
-    step = template.grid_gate
-    model = cp_model.CpModel()
-    column, flip, at = {}, {}, {}
-    for kind, members in rows.items():
-        for device in members:
-            column[device.name] = model.new_int_var(0, columns - 1, f"column_{device.name}")
-            flip[device.name] = model.new_bool_var(f"flip_{device.name}")
+class Placer:
+    def __init__(self, name, devices, ports, template=None, limit=DETERMINISTIC_LIMIT):
+        self.name = name
+        self.ports = list(ports)
+        self.template = template or template_module.load()
+        self.limit = limit
+        self.fingers = fold(devices, self.template)
+        self.rows = {kind: [f for f in self.fingers if f.kind == kind] for kind in "pn"}
+        self.counts = terminal_counts(self.fingers)
+        self.least = least_columns(self.fingers)
+        most = max(len(self.rows["p"]) + len(self.rows["n"]), self.least)
+        self.column_counts = list(range(self.least, min(self.least + EXTRA_COLUMNS, most) + 1))
+        # fingers with the same nets and size are one class, kept in a fixed order
+        self.classes = {}
+        for kind, members in self.rows.items():
+            keys = []
+            for finger in members:
+                key = (finger.gate, frozenset((finger.drain, finger.source)), finger.width)
+                if key not in keys:
+                    keys.append(key)
+                self.classes[finger.name] = keys.index(key) + 1
+        self.n_classes = max([self.classes[f.name] for f in self.rows["n"]], default=0)
+        self.solves = []
+
+    def model(self, columns, sites=None, cuts=()):
+        template = self.template
+        step = template.grid_gate
+        model = cp_model.CpModel()
+        at = {}
+        for kind, members in self.rows.items():
+            for finger in members:
+                at[finger.name] = [model.new_bool_var(f"at_{finger.name}_{c}") for c in range(columns)]
+                model.add_exactly_one(at[finger.name])
             for c in range(columns):
-                at[device.name, c] = model.new_bool_var(f"at_{device.name}_{c}")
-                model.add(column[device.name] == c).only_enforce_if(at[device.name, c])
-                model.add(column[device.name] != c).only_enforce_if(~at[device.name, c])
-        model.add_all_different(column[d.name] for d in members)
-    # a column's P and N share one vertical gate
-    for p in rows["p"]:
-        for n in rows["n"]:
-            if p.gate != n.gate:
-                model.add(column[p.name] != column[n.name])
+                model.add_at_most_one(at[f.name][c] for f in members)
+        flip = {f.name: model.new_bool_var(f"flip_{f.name}") for f in self.fingers}
+        column = {f.name: sum(c * at[f.name][c] for c in range(columns)) for f in self.fingers}
+        empty = {}
+        for kind, members in self.rows.items():
+            for c in range(columns):
+                empty[kind, c] = model.new_bool_var(f"empty_{kind}_{c}")
+                model.add(empty[kind, c] + sum(at[f.name][c] for f in members) == 1)
+        for c in range(columns):
+            model.add_bool_or([~empty["p", c], ~empty["n", c]])
+        # a column's P and N share one vertical gate
+        for p in self.rows["p"]:
+            for n in self.rows["n"]:
+                if p.gate != n.gate:
+                    for c in range(columns):
+                        model.add_bool_or([~at[p.name][c], ~at[n.name][c]])
+        # one assignment a layout: a class in fixed order, the mirror image ruled out
+        for members in self.rows.values():
+            for a, b in zip(members, members[1:]):
+                if self.classes[a.name] == self.classes[b.name]:
+                    model.add(column[a.name] < column[b.name])
+        code = [sum(self.weight(f) * at[f.name][c] for f in self.fingers) for c in range(columns)]
+        equal = None
+        for c in range(columns // 2):
+            mirror = columns - 1 - c
+            constraint = model.add(code[c] <= code[mirror])
+            if equal is not None:
+                constraint.only_enforce_if(equal)
+            same = model.new_bool_var(f"same_{c}")
+            model.add(code[c] == code[mirror]).only_enforce_if(same)
+            model.add(code[c] != code[mirror]).only_enforce_if(~same)
+            if equal is None:
+                equal = same
+            else:
+                both = model.new_bool_var(f"equal_{c}")
+                model.add_bool_and([equal, same]).only_enforce_if(both)
+                model.add_bool_or([~equal, ~same]).only_enforce_if(~both)
+                equal = both
+        for cut in cuts:
+            model.add_bool_or([~at[name][c] for name, c in cut])
 
-    largest = max(template.pitch_broken // step, 1)
-    x = [model.new_int_var(0, 4 * columns * largest + 100, f"x_{c}") for c in range(columns)]
-    model.add(x[0] >= template.side_first_gate // step)
-    need = [model.new_int_var(0, largest, f"need_{c}") for c in range(columns - 1)]
-    spare = [model.new_bool_var(f"spare_{c}") for c in range(columns - 1)]
-    for c in range(columns - 1):
-        model.add(x[c + 1] - x[c] >= need[c] + spare[c])
-        for kind, members in rows.items():
-            for a in members:
-                for b in members:
-                    if a is b:
-                        continue
-                    for flip_a in (False, True):
-                        for flip_b in (False, True):
-                            right = Slot(a, flip_a).right
-                            left = Slot(b, flip_b).left
-                            shared = right if right == left else None
-                            units = pitch_units(template, shared, counts, ports)
-                            condition = [at[a.name, c], at[b.name, c + 1],
-                                         flip[a.name] if flip_a else ~flip[a.name],
-                                         flip[b.name] if flip_b else ~flip[b.name]]
-                            model.add(need[c] >= units).only_enforce_if(condition)
-    site_units = template.row_site_width // step
-    end_units = -(-(template.side_contact + template.device_contact_to_gate) // step)
-    most_sites = (4 * columns * largest + 100) // site_units + 2
-    sites = model.new_int_var(1, most_sites, "sites")
-    model.add(site_units * sites >= x[columns - 1] + end_units)
-    model.minimize(sites)
-    solver, status = solve(model, limit)
-    if status != "OPTIMAL":
-        raise PlaceError(f"{name}: place: width solve ended {status}, not OPTIMAL")
-    width_time = solver.deterministic_time
-    best = solver.value(sites)
+        # gate positions and the pitch each neighbour pair needs
+        largest = max(template.pitch_broken // step, 1)
+        contacted = template.pitch_contacted // step
+        bound = 4 * columns * largest + 100
+        x = [model.new_int_var(0, bound, f"x_{c}") for c in range(columns)]
+        model.add(x[0] >= template.side_first_gate // step)
+        need = [model.new_int_var(0, largest, f"need_{c}") for c in range(columns - 1)]
+        spare = [model.new_bool_var(f"spare_{c}") for c in range(columns - 1)]
+        for c in range(columns - 1):
+            model.add(x[c + 1] - x[c] >= need[c] + spare[c])
+            for kind, members in self.rows.items():
+                for a in members:
+                    # a diffusion that ends beside a column with no finger in this row
+                    model.add(need[c] >= contacted).only_enforce_if([at[a.name][c], empty[kind, c + 1]])
+                    model.add(need[c] >= contacted).only_enforce_if([empty[kind, c], at[a.name][c + 1]])
+                    for b in members:
+                        if a is b:
+                            continue
+                        for flip_a in (False, True):
+                            for flip_b in (False, True):
+                                right = Slot(a, flip_a).right
+                                left = Slot(b, flip_b).left
+                                shared = right if right == left else None
+                                units = pitch_units(template, shared, self.counts, self.ports)
+                                condition = [at[a.name][c], at[b.name][c + 1],
+                                             flip[a.name] if flip_a else ~flip[a.name],
+                                             flip[b.name] if flip_b else ~flip[b.name]]
+                                model.add(need[c] >= units).only_enforce_if(condition)
+        site_units = template.row_site_width // step
+        end_units = -(-(template.side_contact + template.device_contact_to_gate) // step)
+        width = model.new_int_var(1, bound // site_units + 2, "sites")
+        model.add(site_units * width >= x[columns - 1] + end_units)
+        if sites is None:
+            model.minimize(width)
+            return model, width, None
 
-    # second solve: the width plus any widening the router asked for, least summed span of the
-    # nets, then one spare grid step in as many gaps as fit, then packed to the left
-    model.clear_objective()
-    best += wider
-    model.add(sites == best)
-    spans = []
-    nets = sorted({net for d in devices for net in (d.drain, d.source, d.gate)} - set(rails))
-    for net in nets:
-        touching = [d for d in devices if net in (d.drain, d.source, d.gate)]
-        if len(touching) < 2:
-            continue
-        low = model.new_int_var(0, columns - 1, f"low_{net}")
-        high = model.new_int_var(0, columns - 1, f"high_{net}")
-        model.add_min_equality(low, [column[d.name] for d in touching])
-        model.add_max_equality(high, [column[d.name] for d in touching])
-        spans.append(high - low)
-    model.minimize(sum(spans) * 100000 - sum(spare) * 1000 + sum(x))
-    solver, span_status = solve(model, limit)
-    if span_status != "OPTIMAL":
-        raise PlaceError(f"{name}: place: span solve ended {span_status}, not OPTIMAL")
+        # at a set width: least summed span of the nets; then the most shared diffusion, since
+        # every break adds contact strips that the Metal1 routes must pass, the fewest crossed
+        # columns, one spare grid step in as many gaps as fit, and packed to the left
+        model.add(width == sites)
+        spans = []
+        nets = sorted({n for f in self.fingers for n in (f.drain, f.source, f.gate)} - set(RAILS))
+        for net in nets:
+            touching = [f for f in self.fingers if net in (f.drain, f.source, f.gate)]
+            if len(touching) < 2:
+                continue
+            low = model.new_int_var(0, columns - 1, f"low_{net}")
+            high = model.new_int_var(0, columns - 1, f"high_{net}")
+            model.add_min_equality(low, [column[f.name] for f in touching])
+            model.add_max_equality(high, [column[f.name] for f in touching])
+            spans.append(high - low)
+        # a net that a column's P and N fingers share sits on the same side of both, so that
+        # the Metal1 joining them does not wall off the other nets of the cell
+        crossed = [model.new_bool_var(f"crossed_{c}") for c in range(columns)]
+        for p in self.rows["p"]:
+            for n in self.rows["n"]:
+                if p.gate != n.gate:
+                    continue
+                for flip_p in (False, True):
+                    for flip_n in (False, True):
+                        top, bottom = Slot(p, flip_p), Slot(n, flip_n)
+                        if not ({top.left, bottom.right} - set(RAILS) and top.left == bottom.right
+                                or {top.right, bottom.left} - set(RAILS) and top.right == bottom.left):
+                            continue
+                        for c in range(columns):
+                            model.add_bool_or([~at[p.name][c], ~at[n.name][c],
+                                               ~flip[p.name] if flip_p else flip[p.name],
+                                               ~flip[n.name] if flip_n else flip[n.name], crossed[c]])
+        span = sum(spans)
+        model.minimize(span)
+        return model, width, (at, flip, x, span,
+                              sum(need) * 1000000 + sum(crossed) * 100000 - sum(spare) * 1000 + sum(x))
 
-    gates = [solver.value(x[c]) * step for c in range(columns)]
-    placed = {kind: [None] * columns for kind in rows}
-    for kind, members in rows.items():
-        for device in members:
-            placed[kind][solver.value(column[device.name])] = Slot(device, bool(solver.value(flip[device.name])))
-    return Placement(name, list(ports), best, gates, placed, status, width_time, span_status,
-                     solver.deterministic_time)
+    def weight(self, finger):
+        # a column's code: its P class and its N class, zero where the slot is empty
+        if finger.kind == "p":
+            return self.classes[finger.name] * (self.n_classes + 1)
+        return self.classes[finger.name]
+
+    def least_width(self):
+        best = None
+        for columns in self.column_counts:
+            model, width, _ = self.model(columns)
+            solver, status = solve(model, self.limit)
+            sites = solver.value(width) if status == "OPTIMAL" else 0
+            self.solves.append(Solve("place: width", sites, columns, status, solver.deterministic_time))
+            if status == "INFEASIBLE":
+                continue
+            if status != "OPTIMAL":
+                raise PlaceError(f"{self.name}: place: width solve at {columns} columns ended {status}, not OPTIMAL")
+            best = sites if best is None else min(best, sites)
+        if best is None:
+            raise PlaceError(f"{self.name}: place: no column count gives a placement")
+        return best
+
+    def place(self, sites, cuts=()):
+        # least-span placement in the given width, other than the cut orders
+        for columns in self.column_counts:
+            own = [cut.slots for cut in cuts if cut.columns == columns]
+            model, _, (at, flip, x, span, packing) = self.model(columns, sites, own)
+            solver, status = solve(model, self.limit)
+            self.solves.append(Solve("place: span", sites, columns, status, solver.deterministic_time))
+            if status == "INFEASIBLE":
+                continue
+            if status != "OPTIMAL":
+                raise PlaceError(f"{self.name}: place: span solve at {columns} columns ended {status}, not OPTIMAL")
+            # then spare steps and packing at that span, solved apart because the sum is hard to prove
+            model.add(span == round(solver.objective_value))
+            model.minimize(packing)
+            for variable in [*x, *flip.values(), *(v for row in at.values() for v in row)]:
+                model.add_hint(variable, solver.value(variable))
+            solver, status = solve(model, self.limit)
+            self.solves.append(Solve("place: packing", sites, columns, status, solver.deterministic_time))
+            if status != "OPTIMAL":
+                raise PlaceError(f"{self.name}: place: packing solve at {columns} columns ended {status}, not OPTIMAL")
+            rows = {kind: [None] * columns for kind in self.rows}
+            order = []
+            for kind, members in self.rows.items():
+                for finger in members:
+                    c = next(c for c in range(columns) if solver.value(at[finger.name][c]))
+                    rows[kind][c] = Slot(finger, bool(solver.value(flip[finger.name])))
+                    order.append((finger.name, c))
+            step = self.template.grid_gate
+            gates = [solver.value(x[c]) * step for c in range(columns)]
+            return Placement(self.name, self.ports, sites, gates, rows, status, solver.deterministic_time,
+                             Order(columns, tuple(sorted(order))), list(self.solves))
+        return None
+
+
+def place(name, devices, ports, template=None, limit=DETERMINISTIC_LIMIT, wider=0):
+    placer = Placer(name, devices, ports, template, limit)
+    sites = placer.least_width() + wider
+    placement = placer.place(sites)
+    if placement is None:
+        raise PlaceError(f"{name}: place: no placement in {sites} sites")
+    return placement
 
 
 def main(argv):
@@ -159,11 +337,15 @@ def main(argv):
         except (PlaceError, schematic.spec.SpecError) as error:
             print(f"fithel: {error}", file=sys.stderr)
             return 1
-        print(f"{name}: {result.sites} sites, {result.status} in {result.deterministic_time:.3f}")
+        for solve_line in result.solves:
+            print(solve_line.line(name))
         for c, x in enumerate(result.gates):
-            p, n = result.rows["p"][c], result.rows["n"][c]
-            print(f"  x={x / 1000:.2f} P {p.device.name} {p.left}|{p.device.gate}|{p.right}"
-                  f"  N {n.device.name} {n.left}|{n.device.gate}|{n.right}")
+            words = [f"  x={x / 1000:.2f}"]
+            for kind in "pn":
+                slot = result.rows[kind][c]
+                words.append(f"{kind.upper()} {slot.device.name} {slot.left}|{slot.device.gate}|{slot.right}"
+                             if slot else f"{kind.upper()} -")
+            print("  ".join(words))
     return 0
 
 

@@ -5,15 +5,20 @@ from ortools.sat.python import cp_model
 from fithel.geometry import RAILS, Box
 
 SEED = 1
-DETERMINISTIC_LIMIT = 60.0
+DETERMINISTIC_LIMIT = 120.0
 REACH = 5
+# a net's window reaches this many Metal2 pitches past its outermost terminals
+WINDOW = 2
+FLOOR_LIMIT = 2.0
 
 
 class RouteError(Exception):
-    def __init__(self, message, status="", deterministic_time=0.0):
+    def __init__(self, message, status="", deterministic_time=0.0, routing=None):
         super().__init__(message)
         self.status = status
         self.deterministic_time = deterministic_time
+        # the route found when the limit stopped the proof, kept as a hint for the next solve
+        self.routing = routing
 
 
 @dataclass
@@ -62,7 +67,7 @@ def solve(model, limit):
     return solver, status
 
 
-def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
+def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, hint=None):
     grid = Grid(template, devices.width)
     # nodes on the gate grid, at the strips, and at the first and last legal column
     strip_columns = {s.x // grid.step for s in devices.strips}
@@ -70,9 +75,10 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     columns = [i for i in grid.columns
                if i % coarse == 0 or i in strip_columns or i in (grid.columns[0], grid.columns[-1])]
     space = template.device_metal1_space
-    model = cp_model.CpModel()
     tracks = template.signal_tracks()
     top = tracks[-1]
+    following = {columns[a]: columns[a + 1] for a in range(len(columns) - 1)}
+    preceding = {after: before for before, after in following.items()}
 
     # terminals of each net
     strips = {}
@@ -86,204 +92,270 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     if not nets:
         return Routing(step=grid.step, status="OPTIMAL")
 
-    use = {(n, i, k): model.new_bool_var(f"u_{n}_{i}_{k}") for n in nets for i in columns for k in tracks}
-    horizontal = {}
-    vertical = {}
-    for n in nets:
-        for index, i in enumerate(columns[:-1]):
-            j = columns[index + 1]
-            for k in tracks:
-                e = model.new_bool_var(f"h_{n}_{i}_{k}")
-                horizontal[n, i, k] = e
-                model.add_implication(e, use[n, i, k])
-                model.add_implication(e, use[n, j, k])
-        for i in columns:
-            for k in tracks[:-1]:
-                e = model.new_bool_var(f"v_{n}_{i}_{k}")
-                vertical[n, i, k] = e
-                model.add_implication(e, use[n, i, k])
-                model.add_implication(e, use[n, i, k + 1])
-    for i in columns:
-        for k in tracks:
-            model.add_at_most_one(use[n, i, k] for n in nets)
-            if k < top:
-                model.add_at_most_one(vertical[n, i, k] for n in nets)
-    following = {columns[a]: columns[a + 1] for a in range(len(columns) - 1)}
-    preceding = {after: before for before, after in following.items()}
+    def formulate(nets):
+        model = cp_model.CpModel()
+        # each net keeps to a window around its terminals
+        margin = WINDOW * template.row_metal2_pitch
+        window = {}
+        for n in nets:
+            xs = [s.x for s in strips.get(n, [])] + [devices.gates[c] for c in pad_columns.get(n, [])]
+            low, high = (min(xs) - margin, max(xs) + margin) if xs else (0, devices.width)
+            window[n] = {i for i in columns if low <= grid.x(i) <= high}
 
-    # fixed shapes: strips and rails
-    fixed = [(s.net, s.box) for s in devices.strips]
-    rail = template.row_rail_width // 2
-    fixed.append(("VSS", Box(0, -rail, devices.width, rail)))
-    fixed.append(("VDD", Box(0, template.row_height - rail, devices.width, template.row_height + rail)))
-    forced = {}
-    for owner, box in fixed:
-        strip_tracks = {k for k in tracks
-                        if box.overlaps(Box(box.left, template.track(k) - grid.tall,
-                                            box.right, template.track(k) + grid.tall))}
+        use = {(n, i, k): model.new_bool_var(f"u_{n}_{i}_{k}") for n in nets for i in columns
+               if i in window[n] for k in tracks}
+        horizontal = {}
+        vertical = {}
+        for n in nets:
+            for i in columns:
+                if i not in window[n]:
+                    continue
+                j = following.get(i)
+                for k in tracks:
+                    if j in window[n]:
+                        e = model.new_bool_var(f"h_{n}_{i}_{k}")
+                        horizontal[n, i, k] = e
+                        model.add_implication(e, use[n, i, k])
+                        model.add_implication(e, use[n, j, k])
+                    if k < top:
+                        e = model.new_bool_var(f"v_{n}_{i}_{k}")
+                        vertical[n, i, k] = e
+                        model.add_implication(e, use[n, i, k])
+                        model.add_implication(e, use[n, i, k + 1])
+
+        def nodes_at(i, k, table=use, skip=None):
+            return [table[m, i, k] for m in nets if m != skip and (m, i, k) in table]
+
         for i in columns:
             for k in tracks:
-                node = grid.node_box(i, k)
-                distance = node.distance(box)
-                if node.touches(box):
-                    for n in nets:
-                        if n != owner:
-                            model.add(use[n, i, k] == 0)
-                    if owner in nets and box.overlaps(node) and box.left <= node.left and box.right >= node.right:
-                        forced.setdefault(owner, set()).add((i, k))
-                elif distance < space:
-                    for n in nets:
-                        if n != owner or k not in strip_tracks:
-                            model.add(use[n, i, k] == 0)
+                model.add_at_most_one(nodes_at(i, k))
                 if k < top:
-                    edge = grid.vertical_box(i, k)
-                    if edge.touches(box) or edge.distance(box) < space:
+                    model.add_at_most_one(nodes_at(i, k, vertical))
+
+        # fixed shapes: strips and rails
+        fixed = [(s.net, s.box) for s in devices.strips]
+        rail = template.row_rail_width // 2
+        fixed.append(("VSS", Box(0, -rail, devices.width, rail)))
+        fixed.append(("VDD", Box(0, template.row_height - rail, devices.width, template.row_height + rail)))
+        forced = {}
+        for owner, box in fixed:
+            strip_tracks = {k for k in tracks
+                            if box.overlaps(Box(box.left, template.track(k) - grid.tall,
+                                                box.right, template.track(k) + grid.tall))}
+            for i in columns:
+                for k in tracks:
+                    node = grid.node_box(i, k)
+                    distance = node.distance(box)
+                    if node.touches(box):
+                        for var in nodes_at(i, k, skip=owner):
+                            model.add(var == 0)
+                        if owner in nets and box.overlaps(node) and box.left <= node.left and box.right >= node.right:
+                            forced.setdefault(owner, set()).add((i, k))
+                    elif distance < space:
                         for n in nets:
-                            if n != owner or not edge.touches(box):
-                                model.add(vertical[n, i, k] == 0)
-    for n, cells in forced.items():
-        for i, k in cells:
-            model.add(use[n, i, k] == 1)
-        for i, k in cells:
-            if (i, k + 1) in cells:
-                model.add(vertical[n, i, k] == 1)
+                            if (n != owner or k not in strip_tracks) and (n, i, k) in use:
+                                model.add(use[n, i, k] == 0)
+                    if k < top:
+                        edge = grid.vertical_box(i, k)
+                        if edge.touches(box) or edge.distance(box) < space:
+                            for n in nets:
+                                if (n != owner or not edge.touches(box)) and (n, i, k) in vertical:
+                                    model.add(vertical[n, i, k] == 0)
+        for n, cells in forced.items():
+            for i, k in cells:
+                model.add(use[n, i, k] == 1)
+            for i, k in cells:
+                if (i, k + 1) in cells:
+                    model.add(vertical[n, i, k] == 1)
 
-    # spacing and notch rules between grid elements
-    for index, i in enumerate(columns):
-        near = [j for j in columns[index + 1:] if j - i <= REACH]
-        for k in tracks:
-            for n in nets:
-                for j in near:
-                    others = [use[m, j, k] for m in nets if m != n]
-                    if others:
-                        model.add(use[n, i, k] + sum(others) <= 1)
-                if i in following:
-                    after = following[i]
-                    model.add_bool_or([~use[n, i, k], ~use[n, after, k], horizontal[n, i, k]])
-                    # a used node, a gap, then the same net again within reach is a notch
-                    for j in near[1:]:
-                        model.add_bool_or([~use[n, i, k], use[n, after, k], ~use[n, j, k]])
-            if k < top:
-                for n in nets:
-                    for j in near:
-                        others = [vertical[m, j, k] for m in nets if m != n]
-                        if others:
-                            model.add(vertical[n, i, k] + sum(others) <= 1)
-                        if j - i >= 3:
-                            model.add(vertical[n, i, k] + vertical[n, j, k] <= 1)
-
-    # gate pads: one per gate column on a track clear of Activ
-    reach = template.device_pad_contact_to_activ
-    legal = [k for k in tracks
-             if template.track(k) - reach >= devices.n_top and template.track(k) + reach <= devices.p_bottom]
-    if not legal:
-        raise RouteError(f"{name}: route: no track for gate contacts between the rows")
-    pads = {}
-    column_index = {grid.x(i): i for i in columns}
-    for c, x in enumerate(devices.gates):
-        net = devices.gate_nets[c]
-        i = column_index.get(x)
-        if i not in following or i not in preceding:
-            raise RouteError(f"{name}: route: gate column {c} is off the routing grid")
-        before, after = preceding[i], following[i]
-        choices = []
-        for k in legal:
-            p = model.new_bool_var(f"pad_{c}_{k}")
-            pads[c, k] = p
-            choices.append(p)
-            model.add_bool_and([use[net, before, k], use[net, i, k], use[net, after, k],
-                                horizontal[net, before, k], horizontal[net, i, k]]).only_enforce_if(p)
-        model.add_exactly_one(choices)
-
-    # pins: one Metal1 run per pin over two neighbouring Metal2 tracks, wide enough for a Via1
-    pins = {}
-    pin_start = {}
-    landing = template.device_via1 // 2 + template.device_via1_endcap
-    metal2 = []
-    j = 0
-    while template.metal2_track(j) + landing + template.side_metal1 <= devices.width:
-        if template.metal2_track(j) - landing >= template.side_metal1:
-            metal2.append(j)
-        j += 1
-    for n in pin_nets:
-        options = []
-        for k in tracks:
-            for first in metal2:
-                last = first + 1
-                if last not in metal2:
-                    continue
-                lows = [b for b in columns if grid.x(b) <= template.metal2_track(first) - grid.step]
-                highs = [b for b in columns if grid.x(b) >= template.metal2_track(last) + grid.step]
-                if not lows or not highs:
-                    continue
-                low, high = lows[-1], highs[0]
-                q = model.new_bool_var(f"pin_{n}_{k}_{first}_{last}")
-                pins[n, k, first, last] = q
-                pin_start[n, k, first, last] = low
-                options.append(q)
-                span = [b for b in columns if low <= b <= high]
-                model.add_bool_and([use[n, b, k] for b in span]).only_enforce_if(q)
-                model.add_bool_and([horizontal[n, b, k] for b in span[:-1]]).only_enforce_if(q)
-        if not options:
-            raise RouteError(f"{name}: route: no room for pin {n}")
-        model.add_exactly_one(options)
-
-    # a used node carries one of its net's edges
-    for n in nets:
-        for i in columns:
+        # spacing and notch rules between grid elements
+        for index, i in enumerate(columns):
+            near = [j for j in columns[index + 1:] if j - i <= REACH]
             for k in tracks:
-                incident = [horizontal[n, i, k]] if i in following else []
-                incident += [horizontal[n, preceding[i], k]] if i in preceding else []
-                incident += [vertical[n, i, k]] if k < top else []
-                incident += [vertical[n, i, k - 1]] if k > 1 else []
-                model.add_bool_or(incident).only_enforce_if(use[n, i, k])
+                for n in nets:
+                    if (n, i, k) not in use:
+                        continue
+                    for j in near:
+                        others = nodes_at(j, k, skip=n)
+                        if others:
+                            model.add(use[n, i, k] + sum(others) <= 1)
+                    if (n, i, k) in horizontal:
+                        after = following[i]
+                        model.add_bool_or([~use[n, i, k], ~use[n, after, k], horizontal[n, i, k]])
+                        # a used node, a gap, then the same net again within reach is a notch
+                        for j in near[1:]:
+                            if (n, j, k) in use:
+                                model.add_bool_or([~use[n, i, k], use[n, after, k], ~use[n, j, k]])
+                if k < top:
+                    for n in nets:
+                        if (n, i, k) not in vertical:
+                            continue
+                        for j in near:
+                            others = nodes_at(j, k, vertical, skip=n)
+                            if others:
+                                model.add(vertical[n, i, k] + sum(others) <= 1)
+                            if j - i >= 3 and (n, j, k) in vertical:
+                                model.add(vertical[n, i, k] + vertical[n, j, k] <= 1)
 
-    # connectivity: a unit flow from the root terminal to each other terminal
-    for n in nets:
-        terminals = []
-        for strip in strips.get(n, []):
-            cells = sorted(cell for cell in forced.get(n, set())
-                           if grid.x(cell[0]) == strip.x and cell[1] in strip.tracks)
-            if not cells:
-                raise RouteError(f"{name}: route: strip of {n} at x={strip.x} reaches no track")
-            terminals.append([(cells[0], None)])
-        for c in pad_columns.get(n, []):
-            i = column_index[devices.gates[c]]
-            terminals.append([((i, k), pads[c, k]) for k in legal])
-        pin_terminal = [((pin_start[key], key[1]), q) for key, q in pins.items() if key[0] == n]
-        if pin_terminal:
-            terminals.append(pin_terminal)
-        root, sinks = terminals[0], terminals[1:]
-        arcs = []
-        for (m, i, k), e in horizontal.items():
-            if m == n:
-                arcs += [((i, k), (following[i], k), e), ((following[i], k), (i, k), e)]
-        for (m, i, k), e in vertical.items():
-            if m == n:
-                arcs += [((i, k), (i, k + 1), e), ((i, k + 1), (i, k), e)]
-        for index, sink in enumerate(sinks):
-            balance = {(i, k): [] for i in columns for k in tracks}
-            for a, b, e in arcs:
-                f = model.new_bool_var(f"f_{n}_{index}_{a}_{b}")
-                model.add_implication(f, e)
-                balance[a].append(-f)
-                balance[b].append(f)
-            value = {}
-            for sign, group in ((-1, root), (1, sink)):
-                for cell, literal in group:
-                    value[cell] = value.get(cell, 0) + sign * (1 if literal is None else literal)
-            for cell, terms in balance.items():
-                model.add(sum(terms) == value.get(cell, 0))
+        # gate pads: one per gate column on a track clear of Activ
+        reach = template.device_pad_contact_to_activ
+        legal = [k for k in tracks
+                 if template.track(k) - reach >= devices.n_top and template.track(k) + reach <= devices.p_bottom]
+        if not legal:
+            raise RouteError(f"{name}: route: no track for gate contacts between the rows")
+        pads = {}
+        column_index = {grid.x(i): i for i in columns}
+        for c, x in enumerate(devices.gates):
+            net = devices.gate_nets[c]
+            if net not in nets:
+                continue
+            i = column_index.get(x)
+            if i not in following or i not in preceding:
+                raise RouteError(f"{name}: route: gate column {c} is off the routing grid")
+            before, after = preceding[i], following[i]
+            choices = []
+            for k in legal:
+                p = model.new_bool_var(f"pad_{c}_{k}")
+                pads[c, k] = p
+                choices.append(p)
+                model.add_bool_and([use[net, before, k], use[net, i, k], use[net, after, k],
+                                    horizontal[net, before, k], horizontal[net, i, k]]).only_enforce_if(p)
+            model.add_exactly_one(choices)
+    
+        # pins: one Metal1 run per pin over two neighbouring Metal2 tracks, wide enough for a Via1
+        pins = {}
+        pin_start = {}
+        landing = template.device_via1 // 2 + template.device_via1_endcap
+        metal2 = []
+        j = 0
+        while template.metal2_track(j) + landing + template.side_metal1 <= devices.width:
+            if template.metal2_track(j) - landing >= template.side_metal1:
+                metal2.append(j)
+            j += 1
+        for n in pin_nets:
+            if n not in nets:
+                continue
+            options = []
+            for k in tracks:
+                for first in metal2:
+                    last = first + 1
+                    if last not in metal2:
+                        continue
+                    lows = [b for b in columns if grid.x(b) <= template.metal2_track(first) - grid.step]
+                    highs = [b for b in columns if grid.x(b) >= template.metal2_track(last) + grid.step]
+                    if not lows or not highs:
+                        continue
+                    low, high = lows[-1], highs[0]
+                    span = [b for b in columns if low <= b <= high]
+                    if not all(b in window[n] for b in span):
+                        continue
+                    q = model.new_bool_var(f"pin_{n}_{k}_{first}_{last}")
+                    pins[n, k, first, last] = q
+                    pin_start[n, k, first, last] = low
+                    options.append(q)
+                    model.add_bool_and([use[n, b, k] for b in span]).only_enforce_if(q)
+                    model.add_bool_and([horizontal[n, b, k] for b in span[:-1]]).only_enforce_if(q)
+            if not options:
+                raise RouteError(f"{name}: route: no room for pin {n}")
+            model.add_exactly_one(options)
 
-    # least wire; pins take the shortest legal run
-    horizontal_length = sum(e * (following[i] - i) for (m, i, k), e in horizontal.items())
-    vertical_length = sum(vertical.values()) * (template.row_metal1_pitch // grid.step)
-    model.minimize(horizontal_length + vertical_length)
+        # a used node carries one of its net's edges
+        for (n, i, k), var in use.items():
+            incident = [horizontal.get((n, i, k)), horizontal.get((n, preceding.get(i), k)),
+                        vertical.get((n, i, k)), vertical.get((n, i, k - 1))]
+            model.add_bool_or([e for e in incident if e is not None]).only_enforce_if(var)
+
+        # connectivity: a Boolean flow from the root terminal to each other terminal; one integer
+        # flow a net was tried and proved far slower, since its relaxation is weaker
+        for n in nets:
+            terminals = []
+            for strip in strips.get(n, []):
+                cells = sorted(cell for cell in forced.get(n, set())
+                               if grid.x(cell[0]) == strip.x and cell[1] in strip.tracks)
+                if not cells:
+                    raise RouteError(f"{name}: route: strip of {n} at x={strip.x} reaches no track")
+                terminals.append([(cells[0], None)])
+            for c in pad_columns.get(n, []):
+                i = column_index[devices.gates[c]]
+                terminals.append([((i, k), pads[c, k]) for k in legal])
+            pin_terminal = [((pin_start[key], key[1]), q) for key, q in pins.items() if key[0] == n]
+            if pin_terminal:
+                terminals.append(pin_terminal)
+            root, sinks = terminals[0], terminals[1:]
+            arcs = []
+            for (m, i, k), e in horizontal.items():
+                if m == n:
+                    arcs += [((i, k), (following[i], k), e), ((following[i], k), (i, k), e)]
+            for (m, i, k), e in vertical.items():
+                if m == n:
+                    arcs += [((i, k), (i, k + 1), e), ((i, k + 1), (i, k), e)]
+            for index, sink in enumerate(sinks):
+                balance = {}
+                for start, end, e in arcs:
+                    f = model.new_bool_var(f"f_{n}_{index}_{start}_{end}")
+                    model.add_implication(f, e)
+                    balance.setdefault(start, []).append(-f)
+                    balance.setdefault(end, []).append(f)
+                value = {}
+                for sign, group in ((-1, root), (1, sink)):
+                    for cell, literal in group:
+                        value.setdefault(cell, []).append(sign * (1 if literal is None else literal))
+                for cell in set(balance) | set(value):
+                    model.add(sum(balance.get(cell, [])) == sum(value.get(cell, [])))
+
+        # least wire; pins take the shortest legal run
+        wire = {n: sum(e * (following[i] - i) for (m, i, k), e in horizontal.items() if m == n)
+                + sum(e for (m, i, k), e in vertical.items() if m == n) * (template.row_metal1_pitch // grid.step)
+                for n in nets}
+        model.minimize(sum(wire.values()))
+        return model, wire, (use, horizontal, vertical, pads, pins)
+
+    # any route at all first, which settles most orders that can't be routed in a few seconds
+    model, wire, variables = formulate(nets)
+    model.clear_objective()
+    if hint is not None:
+        _hint(model, hint, variables, following)
     solver, status = solve(model, limit)
-    if status != "OPTIMAL":
-        raise RouteError(f"{name}: route: solve ended {status}, not OPTIMAL", status,
-                         solver.deterministic_time)
+    spent = solver.deterministic_time
+    if status not in ("OPTIMAL", "FEASIBLE"):
+        raise RouteError(f"{name}: route: no route found, {status}", status, spent)
+    first = _result(solver, status, grid, *variables, following)
 
+    # each net alone: its least wire is a floor in the joint solve; one not proved in its
+    # short limit gives no floor
+    floors = {}
+    for n in nets:
+        model, wire, _ = formulate([n])
+        solver, status = solve(model, FLOOR_LIMIT)
+        spent += solver.deterministic_time
+        if status == "OPTIMAL":
+            floors[n] = round(solver.objective_value)
+
+    model, wire, variables = formulate(nets)
+    for n, floor in floors.items():
+        model.add(wire[n] >= floor)
+    _hint(model, first, variables, following)
+    solver, status = solve(model, limit)
+    spent += solver.deterministic_time
+    if status != "OPTIMAL":
+        raise RouteError(f"{name}: route: least-wire solve ended {status}, not OPTIMAL", status, spent,
+                         _result(solver, status, grid, *variables, following) if status == "FEASIBLE" else None)
+    result = _result(solver, status, grid, *variables, following)
+    result.deterministic_time = spent
+    return result
+
+
+def _hint(model, routing, variables, following):
+    use, horizontal, vertical, _, _ = variables
+    for (n, i, k), var in use.items():
+        model.add_hint(var, routing.nodes.get((i, k)) == n)
+    for (n, i, k), var in horizontal.items():
+        model.add_hint(var, routing.horizontal.get((i, following[i], k)) == n)
+    for (n, i, k), var in vertical.items():
+        model.add_hint(var, routing.vertical.get((i, k)) == n)
+
+
+def _result(solver, status, grid, use, horizontal, vertical, pads, pins, following):
     result = Routing(step=grid.step, status=status, deterministic_time=solver.deterministic_time,
                      wire=int(solver.objective_value))
     for key, var in use.items():

@@ -1,4 +1,3 @@
-import itertools
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,13 +28,52 @@ class Device:
         return "n" if self.model == NMOS else "p"
 
 
-def series(prefix, model, gates, top, bottom, width, length, node):
+# set networks by (m, n), as series and parallel groups of input positions; a cell with m = n
+# has one series stack, and the others are factored as in the paper's gates
+SET_NETWORKS = {
+    (2, 3): ("parallel", [("series", [0, ("parallel", [1, 2])]), ("series", [1, 2])]),
+    (3, 4): ("parallel", [("series", [0, 1, ("parallel", [2, 3])]),
+                          ("series", [2, 3, ("parallel", [0, 1])])]),
+}
+
+
+def set_network(cell):
+    if cell.m == cell.n:
+        return ("series", list(range(cell.n)))
+    if (cell.m, cell.n) not in SET_NETWORKS:
+        raise spec.SpecError(f"{cell.name}: no set network for {cell.m} of {cell.n}")
+    return SET_NETWORKS[cell.m, cell.n]
+
+
+def network(prefix, model, tree, top, bottom, width, length, node, inputs):
     devices = []
-    nets = [top] + [f"{node}{index}" for index in range(1, len(gates))] + [bottom]
-    for index, gate in enumerate(gates):
-        devices.append(Device(f"{prefix}{index}", nets[index], gate, nets[index + 1],
-                              model, width, length))
+    count = [0]
+
+    def grow(branch, high, low):
+        if not isinstance(branch, tuple):
+            devices.append(Device(f"{prefix}{len(devices)}", high, inputs[branch], low,
+                                  model, width, length))
+            return
+        kind, members = branch
+        if kind == "parallel":
+            for member in members:
+                grow(member, high, low)
+            return
+        nets = [high]
+        for _ in members[1:]:
+            count[0] += 1
+            nets.append(f"{node}{count[0]}")
+        nets.append(low)
+        for index, member in enumerate(members):
+            grow(member, nets[index], nets[index + 1])
+
+    grow(tree, top, bottom)
     return devices
+
+
+def series(prefix, model, gates, top, bottom, width, length, node):
+    return network(prefix, model, ("series", list(range(len(gates)))), top, bottom, width, length,
+                   node, gates)
 
 
 def devices(cell, sizes):
@@ -46,16 +84,18 @@ def devices(cell, sizes):
         a, y = cell.inputs[0], cell.outputs[0]
         return [Device("MN0", y, a, "VSS", NMOS, sizes["n"], length),
                 Device("MP0", y, a, "VDD", PMOS, sizes["p"], length)]
+    data, q = cell.data_inputs, cell.outputs[0]
+    if cell.function == "threshold" and not cell.hold and cell.m == 1:
+        # static OR: a NOR of the inputs and the output inverter
+        return (series("MPN", PMOS, data, "inner", "VDD", sizes["nor_p"], length, "nor")
+                + network("MNN", NMOS, ("parallel", list(range(len(data)))), "inner", "VSS",
+                          sizes["nor_n"], length, "nor", data)
+                + [Device("MNO", q, "inner", "VSS", NMOS, sizes["out_n"], length),
+                   Device("MPO", q, "inner", "VDD", PMOS, sizes["out_p"], length)])
     if cell.function == "threshold" and cell.hold and cell.reset == "none":
-        data, q = cell.data_inputs, cell.outputs[0]
-        result = []
-        # set network: one series branch for each M-subset of the inputs
-        for index, group in enumerate(itertools.combinations(data, cell.m)):
-            node = "set" if cell.m == cell.n else f"set{index}_"
-            prefix = "MNS" if cell.m == cell.n else f"MNS{index}_"
-            result += series(prefix, NMOS, group, "inner", "VSS", sizes["set_n"], length, node)
-        result += series("MPR", PMOS, data, "inner", "VDD",
-                         sizes["reset_p"], length, "reset")
+        result = network("MNS", NMOS, set_network(cell), "inner", "VSS", sizes["set_n"], length,
+                         "set", data)
+        result += series("MPR", PMOS, data, "inner", "VDD", sizes["reset_p"], length, "reset")
         result += [Device("MNO", q, "inner", "VSS", NMOS, sizes["out_n"], length),
                    Device("MPO", q, "inner", "VDD", PMOS, sizes["out_p"], length),
                    Device("MNK", "inner", q, "VSS", NMOS, sizes["keep_n"], length),

@@ -25,6 +25,14 @@ EVENTS = {
     # A, nearest the inner node, first and C late, so that the inner node shares its charge
     # with the stack nodes left low by the cycle
     "TH33X1": ("A up", "B up", "C up", "A down", "B down", "C down"),
+    # C first, alone, which opens nothing to the inner node; A and later B rise alone onto set nodes
+    # left low, and A and B fall with Q at 1 onto reset nodes left high, so that the inner node
+    # shares its charge with both
+    "TH23X1": ("C up", "B up", "A up", "A down", "B down", "C down",
+               "A up", "B up", "A down", "B down",
+               "C up", "A up", "B up", "C down", "A down", "B down",
+               "B up", "B down"),
+    "TH12X1": ("A up", "A down", "B up", "B down", "B up", "A up", "B down", "A down"),
 }
 
 

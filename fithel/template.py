@@ -31,6 +31,12 @@ class Template:
     def metal2_track(self, j):
         return self.row_metal2_offset + j * self.row_metal2_pitch
 
+    def band(self, kind):
+        # the tallest Activ of one finger, between its row edge and the gate-pad tracks
+        if kind == "n":
+            return self.nmos_activ_top_max - self.nmos_activ_bottom
+        return self.pmos_activ_top - self.pmos_activ_bottom_min
+
 
 def load(path=PATH):
     try:

@@ -1,16 +1,20 @@
+import itertools
 import os
+import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from fithel import build
+from fithel import build, draw
 from fithel.spec import SpecError
 
 ROOT = Path(__file__).resolve().parents[1]
+THREE_CELLS = ("INVX1", "TAP", "FILL1")
 
 
 def run(*arguments, environment=None):
@@ -91,3 +95,67 @@ def test_stale_template(tmp_path):
         build.check_template(tmp_path)
     (tmp_path / "template" / "fithel11t.toml").write_text(text)
     build.check_template(tmp_path)
+
+
+def test_gds_without_timestamps(tmp_path):
+    template = build.template_module.load(ROOT / "template" / "fithel11t.toml")
+    for turn in range(2):
+        if turn:
+            # wait over a second: the writer stamps time(2), whose coarse clock lags time.time() by up to a tick
+            time.sleep(1.1)
+        draw.fill_cell("FILL1", template, tmp_path / f"FILL1.{turn}.gds")
+        draw.Canvas("STAMPED", template).layout.write(str(tmp_path / f"STAMPED.{turn}.gds"))
+    assert (tmp_path / "FILL1.0.gds").read_bytes() == (tmp_path / "FILL1.1.gds").read_bytes()
+    # the default writer stamps the time, so its two files differ only if the writes were a second apart
+    assert (tmp_path / "STAMPED.0.gds").read_bytes() != (tmp_path / "STAMPED.1.gds").read_bytes()
+
+
+def build_three_cells(folder, jobs, check=True):
+    result = run("-m", "fithel.build", *THREE_CELLS, "--build", str(folder), "--jobs", str(jobs))
+    if check:
+        assert result.returncode == 0, result.stderr
+    return result
+
+
+def files(folder):
+    return {str(path.relative_to(folder)): path.read_bytes() for path in folder.rglob("*") if path.is_file()}
+
+
+def report(stdout):
+    *lines, summary = stdout.splitlines()
+    budget = build.CORE_MINUTES_BUDGET
+    assert re.fullmatch(rf"build: 3 cells in \d+\.\d s wall, \d+\.\d core-minutes \(budget {budget}\)", summary)
+    return [re.sub(r"built in \d+\.\d s$", "built", line) for line in lines]
+
+
+def cell_order(lines):
+    return [name for name, _ in itertools.groupby(line.split(":")[0] for line in lines)]
+
+
+def test_parallel_build_matches_serial(tmp_path):
+    serial = build_three_cells(tmp_path / "serial", 1)
+    parallel = build_three_cells(tmp_path / "parallel", 3)
+    built = files(tmp_path / "serial")
+    views = [f"gds/{name}.gds" for name in THREE_CELLS]
+    views += [f"cells/{name}/{name}.{suffix}" for name in THREE_CELLS for suffix in ("cdl", "lef")]
+    views += ["cells/INVX1/INVX1.solves"]
+    assert sorted(built) == sorted(views + ["lef/fithel11t.lef"])
+    assert files(tmp_path / "parallel") == built
+    assert cell_order(report(serial.stdout)) == list(THREE_CELLS)
+    assert report(parallel.stdout) == report(serial.stdout)
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_failing_cell(tmp_path, jobs):
+    folder = tmp_path / "tmp_build"
+    # a file where the folder of TAP's views goes makes TAP fail
+    (folder / "cells").mkdir(parents=True)
+    (folder / "cells" / "TAP").write_text("")
+    result = build_three_cells(folder, jobs, check=False)
+    assert result.returncode == 1
+    [line] = result.stderr.splitlines()
+    assert line.startswith("fithel:")
+    assert "TAP" in line
+    assert cell_order(report(result.stdout)) == ["INVX1", "FILL1"]
+    assert sorted(path.name for path in (folder / "gds").iterdir()) == ["FILL1.gds", "INVX1.gds"]
+    assert not list(folder.rglob("*.partial*"))

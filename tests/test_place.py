@@ -1,42 +1,138 @@
+import copy
 from pathlib import Path
 
 import pytest
 
-from fithel import schematic, template
-from fithel.place import PlaceError, place
+from fithel import geometry, schematic, spec, template
+from fithel.place import Placer, PlaceError, fold, least_columns, place
 
 ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = template.load()
 
 
-def cell(name):
-    return schematic.read_cdl(ROOT / "cells" / name / f"{name}.cdl")
+def generated(name):
+    cell = spec.cell(name)
+    devices = schematic.devices(cell, spec.sizes(name))
+    return name, devices, schematic.ports(cell)
+
+
+def folded_cell():
+    name, ports, devices = schematic.read_cdl(ROOT / "tests" / "cases" / "TH44X1_folded.cdl")
+    return name, devices, ports
+
+
+@pytest.fixture(scope="module")
+def folded_placement():
+    return place(*folded_cell(), TEMPLATE)
+
+
+def layout_of(placement):
+    # the devices of each column, fingers named by their device
+    def base(slot):
+        return slot.device.name.split(".")[0] if slot else None
+    return tuple((base(placement.rows["p"][c]), base(placement.rows["n"][c]))
+                 for c in range(placement.columns))
 
 
 def test_inverter_fits_three_sites():
-    loaded = template.load()
-    name, ports, devices = cell("INVX1")
-    placement = place(name, devices, ports, loaded)
+    placement = place(*generated("INVX1"), TEMPLATE)
     assert placement.sites == 3
     assert placement.status == "OPTIMAL"
-    assert loaded.grid_gate == 120
-    assert placement.gates
-    assert all(x % loaded.grid_gate == 0 for x in placement.gates)
+    assert TEMPLATE.grid_gate == 120
+    assert all(x % TEMPLATE.grid_gate == 0 for x in placement.gates)
 
 
 def test_threshold_gate_fits_six_sites():
-    name, ports, devices = cell("TH22X1")
-    placement = place(name, devices, ports, template.load())
+    placement = place(*generated("TH22X1"), TEMPLATE)
     assert placement.sites == 6
     assert placement.status == "OPTIMAL"
 
 
 def test_limit_too_small_to_prove():
-    name, ports, devices = cell("TH22X1")
     with pytest.raises(PlaceError, match="not OPTIMAL"):
-        place(name, devices, ports, template.load(), limit=1e-9)
+        place(*generated("TH22X1"), TEMPLATE, limit=1e-9)
 
 
 def test_same_inputs_same_placement():
-    loaded = template.load()
-    name, ports, devices = cell("TH22X1")
-    assert place(name, devices, ports, loaded) == place(name, devices, ports, loaded)
+    assert place(*generated("TH22X1"), TEMPLATE) == place(*generated("TH22X1"), TEMPLATE)
+
+
+def test_bands_from_template():
+    # row edges and the gate-pad tracks kept clear, by hand from the template's values in um
+    assert TEMPLATE.band("n") == round((1.46 - 0.48) * 1000)
+    assert TEMPLATE.band("p") == round((4.32 - 2.74) * 1000)
+
+
+@pytest.mark.parametrize("width, kind, fingers, each", [
+    (0.98, "n", 1, 0.98), (0.985, "n", 2, 0.49), (1.48, "n", 2, 0.74), (2.24, "p", 2, 1.12),
+    (2.40, "p", 2, 1.20), (1.58, "p", 1, 1.58), (3.20, "p", 3, 1.065),
+])
+def test_fold(width, kind, fingers, each):
+    model = schematic.NMOS if kind == "n" else schematic.PMOS
+    device = schematic.Device("M0", "Y", "A", "VSS" if kind == "n" else "VDD", model, width, 0.13)
+    result = fold([device], TEMPLATE)
+    assert len(result) == fingers
+    assert all(f.width == pytest.approx(each) for f in result)
+    assert all(round(f.width * 1000) <= TEMPLATE.band(kind) for f in result)
+    assert all((f.drain, f.gate, f.source) == ("Y", "A", device.source) for f in result)
+
+
+def test_finger_wider_than_band_is_refused(folded_placement):
+    placement = copy.deepcopy(folded_placement)
+    finger = next(slot for slot in placement.rows["p"] if slot and slot.device.name.startswith("MPR0"))
+    wide = type(finger)(schematic.Device("MPR0", finger.device.drain, finger.device.gate, finger.device.source,
+                                         schematic.PMOS, 2.4, 0.13), finger.flip)
+    placement.rows["p"][placement.rows["p"].index(finger)] = wide
+    with pytest.raises(geometry.GeometryError, match="wider than the P band of 1580 nm"):
+        geometry.build(placement, TEMPLATE)
+
+
+def test_fingers_keep_their_order(folded_placement):
+    placement = folded_placement
+    columns = {slot.device.name: c for row in placement.rows.values() for c, slot in enumerate(row) if slot}
+    for device in ("MPR0", "MPR1", "MPR2", "MPR3"):
+        assert columns[f"{device}.0"] < columns[f"{device}.1"]
+
+
+def test_two_cuts_give_two_other_orders():
+    # design review R2: a cut removes a class, not one of its copies
+    name, devices, ports = folded_cell()
+    placer = Placer(name, devices, ports, TEMPLATE)
+    sites = placer.least_width()
+    cuts, layouts = [], []
+    for _ in range(3):
+        placement = placer.place(sites, cuts)
+        assert placement is not None and placement.sites == sites
+        cuts.append(placement.order)
+        layouts.append(layout_of(placement))
+    assert len(set(layouts)) == 3
+    for layout in layouts:
+        assert tuple(reversed(layout)) not in layouts or layout == tuple(reversed(layout))
+
+
+def test_classes_of_the_c_element():
+    # four columns of fixed P and N pairs give 4! orders, half of them mirror images
+    name, devices, ports = generated("TH22X1")
+    placer = Placer(name, devices, ports, TEMPLATE)
+    placer.column_counts = [4]
+    cuts, layouts = [], []
+    while (placement := placer.place(12, cuts)) is not None:
+        cuts.append(placement.order)
+        layouts.append(layout_of(placement))
+    assert len(layouts) == 12
+    assert len(set(layouts)) == 12
+    assert not any(tuple(reversed(layout)) in layouts for layout in layouts)
+
+
+def test_unpaired_columns():
+    name, devices, ports = generated("TH23X1")
+    assert sum(d.kind == "p" for d in devices) == 5
+    assert sum(d.kind == "n" for d in devices) == 7
+    assert least_columns(devices) == 7
+    placement = place(name, devices, ports, TEMPLATE)
+    assert placement.columns == 7
+    assert sum(slot is None for slot in placement.rows["p"]) == 2
+    assert all(slot is not None for slot in placement.rows["n"])
+    for p, n in zip(placement.rows["p"], placement.rows["n"]):
+        if p and n:
+            assert p.device.gate == n.device.gate

@@ -224,6 +224,14 @@ def test_missing_netlist_exits_1(tmp_path):
     assert "TH22X1" in result.stderr
 
 
+def test_cell_without_event_list_exits_1(tmp_path):
+    build = tmp_path / "build"
+    result = sequences_command(build, "TH44X1")
+    assert result.returncode == 1
+    assert verdict_lines(build, "TH44X1") == ["fail", "cannot run: TH44X1: no event list"]
+    assert "TH44X1: no event list" in result.stderr
+
+
 def test_ngspice_error_raises(tmp_path):
     deck = "* broken\nxcell a b q vdd vss NOSUCHCELL\n.end\n"
     with pytest.raises(SpiceError, match="unknown subckt") as error:
@@ -282,14 +290,24 @@ def test_inverter_fall_time(tmp_path, netlists):
     assert before > corner.vdd / 2 > after
 
 
+def build_with_schematic(folder, name):
+    netlist = folder / "extracted" / f"{name}.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(schematic.spice(spec.cell(name), spec.sizes(name)))
+    return folder
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_th33_schematic_holds_through_charge_sharing(tmp_path, corner):
     # TH33X1 has no layout yet, so its schematic stands in for the extracted netlist
-    cell = spec.cell("TH33X1")
-    netlist = tmp_path / "extracted" / "TH33X1.spice"
-    netlist.parent.mkdir()
-    netlist.write_text(schematic.spice(cell, spec.sizes("TH33X1")))
-    verdict = sequences.sequence("TH33X1", corner, tmp_path)
+    verdict = sequences.sequence("TH33X1", corner, build_with_schematic(tmp_path, "TH33X1"))
     held = [result for result in verdict.results if result.step.kind == "event" and not result.step.changes]
     assert [result.step.event for result in held][:2] == ["A up", "B up"]
+    assert verdict.passed, verdict.text()
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("name", ["TH23X1", "TH12X1"])
+def test_schematic_passes_every_step(tmp_path, name, corner):
+    verdict = sequences.sequence(name, corner, build_with_schematic(tmp_path, name))
     assert verdict.passed, verdict.text()

@@ -14,7 +14,7 @@ MACRO TH22X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.52 2.835 1.4 3.045 ;
+        RECT 0.52 1.575 1.4 1.785 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO TH22X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.995 0.92 2.205 ;
+        RECT 0.095 2.835 0.92 3.045 ;
     END
   END B
   PIN Q
@@ -30,13 +30,12 @@ MACRO TH22X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.72 1.575 3.04 1.785 ;
+        RECT 1.72 2.835 2.86 3.045 ;
         RECT 2.86 0.315 3.02 1.575 ;
-        RECT 2.86 3.255 3.08 3.465 ;
-        RECT 2.86 3.465 3.02 4.305 ;
-        RECT 2.92 2.835 3.2 3.045 ;
-        RECT 2.92 3.045 3.08 3.255 ;
-        RECT 3.04 1.575 3.2 2.835 ;
+        RECT 2.86 1.575 3.2 1.785 ;
+        RECT 2.86 2.415 3.2 2.625 ;
+        RECT 2.86 2.625 3.02 4.305 ;
+        RECT 3.04 1.785 3.2 2.415 ;
     END
   END Q
   PIN VDD
@@ -63,13 +62,13 @@ MACRO TH22X1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.36 1.155 1.64 1.365 ;
-      RECT 1.36 1.365 1.52 2.205 ;
+      RECT 1.36 1.995 2.84 2.205 ;
+      RECT 1.36 2.205 1.52 3.255 ;
+      RECT 1.36 3.255 1.64 3.465 ;
       RECT 1.48 0.315 1.64 1.155 ;
-      RECT 1.48 3.255 1.76 3.465 ;
+      RECT 1.48 1.155 1.76 1.365 ;
       RECT 1.48 3.465 1.64 4.305 ;
-      RECT 1.52 1.995 2.84 2.205 ;
-      RECT 1.6 2.205 1.76 3.255 ;
+      RECT 1.6 1.365 1.76 1.995 ;
   END
 END TH22X1
 

@@ -1,0 +1,13 @@
+* TH33X1 with the gate of MNS2, the foot of the set stack, on A instead of C
+.SUBCKT TH33X1 A B C Q VDD VSS
+MNS0 inner A set1 VSS sg13_lv_nmos w=0.500u l=0.130u
+MNS1 set1 B set2 VSS sg13_lv_nmos w=0.500u l=0.130u
+MNS2 set2 A VSS VSS sg13_lv_nmos w=0.500u l=0.130u
+MPR0 inner A reset1 VDD sg13_lv_pmos w=1.500u l=0.130u
+MPR1 reset1 B reset2 VDD sg13_lv_pmos w=1.500u l=0.130u
+MPR2 reset2 C VDD VDD sg13_lv_pmos w=1.500u l=0.130u
+MNO Q inner VSS VSS sg13_lv_nmos w=0.740u l=0.130u
+MPO Q inner VDD VDD sg13_lv_pmos w=1.120u l=0.130u
+MNK inner Q VSS VSS sg13_lv_nmos w=0.150u l=0.130u
+MPK inner Q VDD VDD sg13_lv_pmos w=0.150u l=0.130u
+.ENDS

@@ -1,0 +1,109 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from fithel import build, route, schematic, search, spec, template
+from fithel.search import SearchError
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = template.load()
+
+
+def generated(name):
+    cell = spec.cell(name)
+    return name, schematic.devices(cell, spec.sizes(name)), schematic.ports(cell)
+
+
+def budgets(tmp_path, text):
+    path = tmp_path / "budgets.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("total, passes", [(12.0, True), (11.999, True), (12.001, False)])
+def test_budget_limit(tmp_path, total, passes):
+    path = budgets(tmp_path, "TH22X1 = 12\n")
+    if passes:
+        search.check_budget("TH22X1", total, path)
+    else:
+        with pytest.raises(SearchError, match="over the budget of 12"):
+            search.check_budget("TH22X1", total, path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("INVX1 = 1\n", "no positive solve budget"),
+    ("TH22X1 = 0\n", "no positive solve budget"),
+    ("TH22X1 = -3\n", "no positive solve budget"),
+    ("TH22X1 = true\n", "no positive solve budget"),
+    ("TH22X1 = \"12\"\n", "no positive solve budget"),
+    ("TH22X1 = = 12\n", "garbled"),
+])
+def test_budget_refused(tmp_path, text, message):
+    with pytest.raises(SearchError, match=message):
+        search.budget("TH22X1", budgets(tmp_path, text))
+
+
+def test_budget_file_missing(tmp_path):
+    with pytest.raises(SearchError, match="No such file"):
+        search.budget("TH22X1", tmp_path / "budgets.toml")
+
+
+def test_every_library_cell_has_a_budget():
+    for name in build.CELLS:
+        if spec.cell(name).function not in ("tap", "fill"):
+            assert search.budget(name) > 0
+
+
+def test_build_fails_over_budget(tmp_path):
+    root = tmp_path / "root"
+    for folder in ("specs", "template"):
+        shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (root / "specs" / "budgets.toml").write_text("INVX1 = 0.001\n")
+    with pytest.raises(SearchError, match="INVX1: search: .* over the budget of 0.001"):
+        build.build("INVX1", root, tmp_path / "tmp_build", print)
+
+
+class Router:
+    # stands in for the router: refuses the first orders it is given, then routes
+    def __init__(self, refusals):
+        self.refusals = refusals
+        self.orders = []
+
+    def __call__(self, name, placement, shapes, template, hint=None):
+        self.orders.append((placement.sites, placement.order))
+        if len(self.orders) <= self.refusals:
+            raise route.RouteError(f"{name}: route: refused", "INFEASIBLE", 1.5)
+        return route.Routing(status="OPTIMAL", deterministic_time=2.0, wire=10)
+
+
+@pytest.mark.parametrize("refusals, sites", [(0, 6), (1, 6), (2, 7)])
+def test_cut_then_widen(monkeypatch, refusals, sites):
+    # the C-element has two orders in its least width of 6 sites, so a third refusal widens it
+    router = Router(refusals)
+    monkeypatch.setattr(route, "route", router)
+    lines = []
+    layout = search.search(*generated("TH22X1"), TEMPLATE, lines.append)
+    assert layout.least == 6
+    assert layout.placement.sites == sites
+    assert len(router.orders) == refusals + 1
+    six = [order for width, order in router.orders if width == 6]
+    assert len(set(six)) == len(six)
+    assert sum("INFEASIBLE in 1.500" in line for line in lines) == refusals
+    assert lines[-1].startswith(f"TH22X1: {sites} sites, least placeable 6")
+    # the placer's solves take well under a deterministic second here
+    assert 1.5 * refusals + 2.0 <= layout.total < 1.5 * refusals + 3.0
+
+
+def test_no_order_routes(monkeypatch):
+    monkeypatch.setattr(route, "route", Router(1000))
+    with pytest.raises(route.RouteError, match="no order routed in 6 to 7 sites"):
+        search.search(*generated("TH22X1"), TEMPLATE, print, classes=2, wider=1)
+
+
+def test_router_error_without_status_stops(monkeypatch):
+    def broken(name, *arguments, **options):
+        raise route.RouteError(f"{name}: route: no room for pin A")
+    monkeypatch.setattr(route, "route", broken)
+    with pytest.raises(route.RouteError, match="no room for pin A"):
+        search.search(*generated("TH22X1"), TEMPLATE, print)

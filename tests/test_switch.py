@@ -1,0 +1,141 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from fithel import schematic, spec, switch
+from fithel.schematic import NMOS, PMOS, Device
+from fithel.spec import SpecError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "switch"
+BUILT = ["INVX1", "TH12X1", "TH13X1", "TH22X1", "TH23X1", "TH33X1", "TH34X1", "TH44X1"]
+
+
+def cell(name):
+    return spec.cell(name, path=ROOT / "specs" / "cells.toml")
+
+
+def generate(folder, name):
+    path = folder / f"{name}.cdl"
+    path.write_text(schematic.cdl(cell(name), spec.sizes(name, path=ROOT / "specs" / "sizes.toml")))
+    return path
+
+
+def failures(name, case):
+    with pytest.raises(SpecError) as raised:
+        switch.check(cell(name), CASES / case)
+    prefix = f"{CASES / case}: "
+    lines = str(raised.value).splitlines()
+    assert all(line.startswith(prefix) for line in lines)
+    return [line.removeprefix(prefix) for line in lines]
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_generated_cells_match(tmp_path, name):
+    assert switch.check(cell(name), generate(tmp_path, name)) == 2 ** (len(cell(name).inputs) + 1)
+
+
+def pair(down_width, up_width):
+    # both devices on, their gates tied to the rails
+    return [Device("MN", "Y", "VDD", "VSS", NMOS, down_width, 0.13),
+            Device("MP", "Y", "VSS", "VDD", PMOS, up_width, 0.13)]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["n first", "p first"])
+@pytest.mark.parametrize("down, up, value, shorted", [
+    (0.50, 0.15, 0, set()),
+    (0.15, 0.50, 1, set()),
+    (0.50, 0.50, None, {"Y"}),
+    (0.15, 0.15, None, {"Y"}),
+], ids=["strong down", "strong up", "both strong", "both weak"])
+def test_strengths(order, down, up, value, shorted):
+    # start Y at the value that should lose
+    settled = switch.settle(pair(down, up)[::order], switch.RAILS, {"Y": 0 if value == 1 else 1})
+    assert (settled.values["Y"], settled.shorted) == (value, shorted)
+
+
+def test_unknown_gate_against_a_strong_path():
+    # a strong pull-down on, a pull-up whose gate G nothing drives
+    devices = [Device("MN", "Y", "VDD", "VSS", NMOS, 0.50, 0.13),
+               Device("MP", "Y", "G", "VDD", PMOS, 0.50, 0.13)]
+    settled = switch.settle(devices, switch.RAILS, {"Y": 0})
+    assert (settled.values["Y"], settled.shorted) == (None, set())
+    assert settled.floating == {"G"}
+
+
+def test_stacks_overpower_the_keeper(tmp_path):
+    # the set and the reset stack each overpower the minimum keeper, which alone holds inner
+    devices = schematic.read_cdl(generate(tmp_path, "TH22X1"))[2]
+    for inputs, present, inner in [({"A": 1, "B": 1}, 0, 0), ({"A": 0, "B": 0}, 1, 1),
+                                   ({"A": 1, "B": 0}, 0, 1), ({"A": 1, "B": 0}, 1, 0)]:
+        settled = switch.settle(devices, {**switch.RAILS, **inputs}, {"Q": present, "inner": 1 - present})
+        assert (settled.values["inner"], settled.values["Q"]) == (inner, 1 - inner)
+        assert not settled.shorted and not settled.changing
+
+
+def test_strong_keeper_fights_both_ways():
+    assert failures("TH22X1", "TH22X1_strong_keeper.cdl") == [
+        "A=0 B=0, Q was 1: Q unknown, expected 0; inner shorted; reset1 shorted",
+        "A=1 B=1, Q was 0: Q unknown, expected 1; inner shorted; set1 shorted"]
+
+
+@pytest.mark.parametrize("name, case, lines", [
+    ("TH23X1", "TH23X1_no_bc_branch.cdl", ["A=0 B=1 C=1, Q was 0: Q settles at 0, expected 1"]),
+    ("TH34X1", "TH34X1_no_parallel_d.cdl", ["A=1 B=1 C=0 D=1, Q was 0: Q settles at 0, expected 1"]),
+    ("TH33X1", "TH33X1_wrong_gate.cdl", ["A=1 B=1 C=0, Q was 0: Q settles at 1, expected 0"]),
+    ("TH22X1", "TH22X1_no_reset.cdl", ["A=0 B=0, Q was 1: Q settles at 1, expected 0"]),
+], ids=["TH23X1 no BC", "TH34X1 no parallel D", "TH33X1 wrong gate", "TH22X1 no reset"])
+def test_planted_logic(name, case, lines):
+    assert failures(name, case) == lines
+
+
+def test_missing_keeper_floats():
+    lines = failures("TH22X1", "TH22X1_no_keeper.cdl")
+    assert [line.split(":")[0] for line in lines] == [
+        "A=0 B=1, Q was 0", "A=0 B=1, Q was 1", "A=1 B=0, Q was 0", "A=1 B=0, Q was 1"]
+    assert all(line.endswith("inner unknown; inner floats") for line in lines)
+
+
+def test_missing_output_inverter():
+    lines = failures("TH12X1", "TH12X1_no_output.cdl")
+    assert len(lines) == 8
+    assert all(line.endswith("Q floats") for line in lines)
+    assert "A=0 B=0, Q was 1: Q settles at 1, expected 0; Q floats" in lines
+
+
+def test_ring_has_no_fixed_point():
+    lines = failures("TH22X1", "TH22X1_output_rails_swapped.cdl")
+    rings = [line for line in lines if "no fixed point" in line]
+    assert [line.split(":")[0] for line in rings] == [
+        "A=0 B=1, Q was 0", "A=0 B=1, Q was 1", "A=1 B=0, Q was 0", "A=1 B=0, Q was 1"]
+    assert all(re.search(r"\bQ inner\b", line) for line in rings)
+
+
+@pytest.mark.parametrize("name, case, message", [
+    ("TH22X1", "TH22X1_unparsed.cdl", ":7: unparsed line"),
+    ("TH22X1", "TH22X1_rails_swapped_in_pins.cdl", ": pins A B Q VSS VDD, not A B Q VDD VSS"),
+    ("TH23X1", "TH22X1_no_reset.cdl", ": subcircuit TH22X1, not TH23X1"),
+], ids=["unparsed", "pins", "other cell"])
+def test_refused(name, case, message):
+    with pytest.raises(SpecError, match=re.escape(f"{CASES / case}{message}")):
+        switch.check(cell(name), CASES / case)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(SpecError, match=re.escape(f"{tmp_path / 'TH22X1.cdl'}: ")):
+        switch.check(cell("TH22X1"), tmp_path / "TH22X1.cdl")
+
+
+def test_command(tmp_path, capsys):
+    good = [str(generate(tmp_path, name)) for name in ("INVX1", "TH22X1")]
+    assert switch.main(good) == 0
+    assert capsys.readouterr().out == "INVX1: pass, 4 cases\nTH22X1: pass, 8 cases\n"
+
+    planted = tmp_path / "planted"
+    planted.mkdir()
+    (planted / "TH22X1.cdl").write_text((CASES / "TH22X1_no_reset.cdl").read_text())
+    assert switch.main([good[0], str(planted / "TH22X1.cdl"), str(tmp_path / "TH44X1.cdl")]) == 1
+    output = capsys.readouterr()
+    assert output.out == "INVX1: pass, 4 cases\nTH22X1: fail\nTH44X1: fail\n"
+    assert "A=0 B=0, Q was 1: Q settles at 1, expected 0" in output.err
