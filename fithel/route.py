@@ -13,10 +13,11 @@ FLOOR_LIMIT = 2.0
 
 
 class RouteError(Exception):
-    def __init__(self, message, status="", deterministic_time=0.0, routing=None):
+    def __init__(self, message, status="", deterministic_time=0.0, routing=None, solves=()):
         super().__init__(message)
         self.status = status
         self.deterministic_time = deterministic_time
+        self.solves = list(solves)
         # the route found when the limit stopped the proof, kept as a hint for the next solve
         self.routing = routing
 
@@ -32,6 +33,7 @@ class Routing:
     status: str = ""
     deterministic_time: float = 0.0
     wire: int = 0
+    solves: list = field(default_factory=list)
 
 
 class Grid:
@@ -310,15 +312,24 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, hint=No
         model.minimize(sum(wire.values()))
         return model, wire, (use, horizontal, vertical, pads, pins)
 
+    solves = []
+
+    def run(model, stage, limit):
+        solver, status = solve(model, limit)
+        solves.append((stage, status, solver.deterministic_time))
+        return solver, status
+
+    def spent():
+        return sum(time for _, _, time in solves)
+
     # any route at all first, which settles most orders that can't be routed in a few seconds
     model, wire, variables = formulate(nets)
     model.clear_objective()
     if hint is not None:
         _hint(model, hint, variables, following)
-    solver, status = solve(model, limit)
-    spent = solver.deterministic_time
+    solver, status = run(model, "any route", limit)
     if status not in ("OPTIMAL", "FEASIBLE"):
-        raise RouteError(f"{name}: route: no route found, {status}", status, spent)
+        raise RouteError(f"{name}: route: no route found, {status}", status, spent(), solves=solves)
     first = _result(solver, status, grid, *variables, following)
 
     # each net alone: its least wire is a floor in the joint solve; one not proved in its
@@ -326,8 +337,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, hint=No
     floors = {}
     for n in nets:
         model, wire, _ = formulate([n])
-        solver, status = solve(model, FLOOR_LIMIT)
-        spent += solver.deterministic_time
+        solver, status = run(model, f"net {n} alone", FLOOR_LIMIT)
         if status == "OPTIMAL":
             floors[n] = round(solver.objective_value)
 
@@ -335,13 +345,14 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, hint=No
     for n, floor in floors.items():
         model.add(wire[n] >= floor)
     _hint(model, first, variables, following)
-    solver, status = solve(model, limit)
-    spent += solver.deterministic_time
+    solver, status = run(model, "least wire", limit)
     if status != "OPTIMAL":
-        raise RouteError(f"{name}: route: least-wire solve ended {status}, not OPTIMAL", status, spent,
-                         _result(solver, status, grid, *variables, following) if status == "FEASIBLE" else None)
+        raise RouteError(f"{name}: route: least-wire solve ended {status}, not OPTIMAL", status, spent(),
+                         _result(solver, status, grid, *variables, following) if status == "FEASIBLE" else None,
+                         solves)
     result = _result(solver, status, grid, *variables, following)
-    result.deterministic_time = spent
+    result.deterministic_time = spent()
+    result.solves = solves
     return result
 
 

@@ -60,6 +60,10 @@ def search(name, devices, ports, template, report=print, classes=CLASSES, wider=
             total += solve.deterministic_time
         seen = len(placer.solves)
 
+    def log_router(where, solves):
+        for stage, status, time in solves:
+            log(f"{name}: route: {stage}, {where}: {status} in {time:.3f} deterministic s")
+
     least = placer.least_width()
     log_placer()
     hint = None
@@ -72,20 +76,23 @@ def search(name, devices, ports, template, report=print, classes=CLASSES, wider=
                 log(f"{name}: no order left in {sites} sites")
                 break
             shapes = geometry.build(placement, template)
+            where = f"{placement.columns} columns, {sites} sites"
             try:
                 routing = route.route(name, placement, shapes, template, hint=hint)
             except route.RouteError as error:
                 if not error.status:
                     raise
+                log_router(where, error.solves)
                 total += error.deterministic_time
-                log(f"{name}: route, {placement.columns} columns, {sites} sites: {error.status} in "
+                log(f"{name}: route, {where}: {error.status} in "
                     f"{error.deterministic_time:.3f} deterministic s")
                 if error.routing is not None:
                     hint = error.routing
                 cuts.append(placement.order)
                 continue
+            log_router(where, routing.solves)
             total += routing.deterministic_time
-            log(f"{name}: route, {placement.columns} columns, {sites} sites: {routing.status} in "
+            log(f"{name}: route, {where}: {routing.status} in "
                 f"{routing.deterministic_time:.3f} deterministic s, wire {routing.wire}")
             log(f"{name}: {sites} sites, least placeable {least}, {total:.3f} deterministic s in all")
             return Layout(placement, shapes, routing, least, lines, total)
