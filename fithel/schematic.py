@@ -133,16 +133,18 @@ def read_cdl(path):
         raise spec.SpecError(f"{path}: {error.strerror}") from None
     except UnicodeDecodeError:
         raise spec.SpecError(f"{path}: not UTF-8 text") from None
-    name, pins, found = None, [], []
+    name, pins, found, ended = None, [], [], False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].upper()
-        if head == ".SUBCKT" and len(words) >= 2:
+        if ended:
+            raise spec.SpecError(f"{path}:{number}: text after .ENDS")
+        if head == ".SUBCKT" and len(words) >= 2 and name is None:
             name, pins = words[1], words[2:]
-        elif head == ".ENDS":
-            break
+        elif head == ".ENDS" and name is not None:
+            ended = True
         elif head.startswith("M") and len(words) == 8 and name:
             parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
             try:
@@ -160,6 +162,8 @@ def read_cdl(path):
             raise spec.SpecError(f"{path}:{number}: unparsed line")
     if name is None:
         raise spec.SpecError(f"{path}: no .SUBCKT")
+    if not ended:
+        raise spec.SpecError(f"{path}: no .ENDS")
     return name, pins, found
 
 

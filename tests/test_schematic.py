@@ -122,7 +122,10 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
     (GOOD.replace(".ENDS", "R0 Y VSS 1k\n.ENDS"), ":4: unparsed line"),
     (GOOD.replace("w=0.74u", "w=garbage"), ":2: garbled device line"),
     (GOOD.replace("sg13_lv_pmos", "nokit"), ":3: unknown device nokit"),
-], ids=["no subckt", "unparsed", "garbled width", "unknown model"])
+    (GOOD.replace(".ENDS\n", ""), ": no .ENDS"),
+    (GOOD + ".SUBCKT INVX2 A Y VDD VSS\n.ENDS\n", ":5: text after .ENDS"),
+    (GOOD.replace(".ENDS", ".SUBCKT INVX2 A Y VDD VSS"), ":4: unparsed line"),
+], ids=["no subckt", "unparsed", "garbled width", "unknown model", "no ends", "after ends", "nested"])
 def test_bad_cdl(tmp_path, text, message):
     path = tmp_path / "INVX1.cdl"
     path.write_text(text)
