@@ -159,10 +159,10 @@ the row says so and the same case stands in ``signoff/pending``.
        left out of each. The build writes each cell's solves and their deterministic times to
        ``build/cells/CELL/CELL.solves``, and ``tests/test_search.py`` holds the budget (a total just
        past it fails), cuts and widens on a stand-in router, and checks that every library cell
-       has a budget. TH33X1 routes in 9 sites within its budget. The router keeps a Boolean flow a
-       sink: one integer flow a net was built and measured weaker, and did not prove TH22X1's net
-       Q alone within 60 deterministic s, where the Boolean flows take 0.5 s. Pending:
-       ``part:route-flow``, ``cell:TH23X1``, which does not route, and ``cell:TH44X1``.
+       has a budget. TH33X1 routes in 9 sites and TH23X1 in 13, each within its budget. The router
+       keeps a Boolean flow a sink: one integer flow a net was built and measured weaker, and did
+       not prove TH22X1's net Q alone within 60 deterministic s, where the Boolean flows take 0.5 s.
+       Pending: ``part:route-flow``, ``figure:build-budget``, ``cell:TH34X1`` and ``cell:TH44X1``.
    * - B2
      - CI passes 60 minutes: a 4-input walk is 15 steps after its DATA and NULL cycle, and 0.21 s of
        model load a process and 0.012 s a step give 25 to 44 minutes of sequences on 8 cores; a

@@ -144,6 +144,8 @@ def tap_cell(name, template, path):
         x = template.metal2_track(j)
         canvas.box("cont", Box(x - size // 2, -tie + enclosure, x + size // 2, tie - enclosure))
     xs = contact_stack(side + enclosure, width - side - enclosure, template)
+    psd = template.wells_psd_overhang
+    canvas.box("psd", Box(-psd, template.row_height - template.tap_psd_band, width + psd, template.row_height))
     low, high = template.tap_well_tie_bottom, template.tap_well_tie_top
     canvas.box("activ", Box(side, low, width - side, high))
     for x in xs:

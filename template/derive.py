@@ -208,10 +208,15 @@ def derive(root):
                        "pSD.c - Act.b / 2, so a cell alone encloses its PMOS")
     if activ_keepout - psd_overhang < rule("pSD_d1"):
         raise DeriveError("pSD beyond the side comes closer than pSD.d1 to a neighbour's well tie")
-    well_tie_top = put("tap", "well_tie_top", height - rule("Act_b") // 2,
-                       "height - Act.b / 2, clear of the flipped row's tie and pSD")
+    # a tap carries pSD along its top edge too, so that pSD is unbroken along the edge that
+    # flipped rows share: without it, taps placed corner to corner in two rows leave a pSD neck
+    # or gap at that edge under pSD.a or pSD.b for any side overhang
+    band = put("tap", "psd_band", rule("pSD_a"), "pSD.a along the top edge, the full width")
+    well_tie_top = put("tap", "well_tie_top", height - band - rule("pSD_d1"),
+                       "height - pSD band - pSD.d1")
     put("tap", "well_tie_bottom", well_tie_top - 2 * tie_half, "2 (Cnt.a / 2 + Cnt.c) below")
-    put("wells", "nwell_top", well_tie_top + rule("NW_e"), "well tie top + NW.e")
+    put("wells", "nwell_top", height - rule("Act_b") // 2 + rule("NW_e"),
+        "height - Act.b / 2 + NW.e, so the NWell of flipped rows merges")
     put("tap", "substrate_tie_half", tie_half,
         "Cnt.a / 2 + Cnt.c, centred on VSS across the whole cell, contacts at site centres, "
         "so ties of taps in the rows above and below merge")

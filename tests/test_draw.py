@@ -132,3 +132,14 @@ def test_tap_ties_line_up(tmp_path):
     # the row below is flipped about y = 0, and a tap there may also be mirrored in x
     assert sorted((left, -top, right, -bottom) for left, bottom, right, top in ties) == ties
     assert sorted((960 - right, bottom, 960 - left, top) for left, bottom, right, top in ties) == ties
+
+
+def test_tap_keeps_psd_along_its_top_edge(tmp_path):
+    # values of the kit's rules in nm: pSD.a 310, pSD.d1 30, and the 75 nm pSD overhang of every cell
+    path = tmp_path / "TAP.gds"
+    draw.tap_cell("TAP", TEMPLATE, path)
+    top = [box for box in boxes(path, "psd") if box[3] == HEIGHT]
+    assert top == [(-75, HEIGHT - 310, 960 + 75, HEIGHT)]
+    ties = [box for box in boxes(path, "activ") if box[1] > HEIGHT // 2]
+    assert len(ties) == 1
+    assert HEIGHT - 310 - ties[0][3] == 30

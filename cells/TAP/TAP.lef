@@ -16,7 +16,7 @@ MACRO TAP
     PORT
       LAYER Metal1 ;
         RECT 0 4.485 0.96 4.755 ;
-        RECT 0.18 4.235 0.78 4.485 ;
+        RECT 0.18 4 0.78 4.485 ;
     END
   END VDD
   PIN VSS

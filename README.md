@@ -15,7 +15,7 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 | `make verdicts` | fails when a sequence verdict in `build/verdicts/` is a fail or is missing |
 | `make views` | copies the views just built over the committed CDL and LEF |
 | `make template` | derives `template/fithel11t.toml` again from the kit's rule values |
-| `make probe` | builds TH23X1, TH34X1 and TH44X1 outside the library into `build/probe/` and reports their widths and solves |
+| `make probe` | builds TH34X1 and TH44X1 outside the library into `build/probe/` and reports their widths and solves |
 
 Both `make` and `make test` work on a fresh machine that has the tools below; `.ci/run` is what CI runs.
 
@@ -35,6 +35,7 @@ Both `make` and `make test` work on a fresh machine that has the tools below; `.
 | INVX1 | Y = !A | 3 | 6.65 |
 | TH12X1 | 1 of 2 (OR, no hold state) | 6 | 13.31 |
 | TH22X1 | 2 of 2 with hysteresis (C-element) | 7 | 15.52 |
+| TH23X1 | 2 of 3 with hysteresis | 13 | 28.83 |
 | TH33X1 | 3 of 3 with hysteresis (C-element) | 9 | 19.96 |
 | TAP | NWell to VDD, substrate to VSS | 2 | 4.44 |
 | FILL1 | one site of rails and wells | 1 | 2.22 |
