@@ -125,8 +125,8 @@ class Placer:
         self.rows = {kind: [f for f in self.fingers if f.kind == kind] for kind in "pn"}
         self.counts = terminal_counts(self.fingers)
         self.least = least_columns(self.fingers)
-        most = max(len(self.rows["p"]) + len(self.rows["n"]), self.least)
-        self.column_counts = list(range(self.least, min(self.least + EXTRA_COLUMNS, most) + 1))
+        most = min(self.least + EXTRA_COLUMNS, len(self.fingers))
+        self.column_counts = list(range(self.least, most + 1))
         # fingers with the same nets and size are one class, kept in a fixed order
         self.classes = {}
         for kind, members in self.rows.items():

@@ -94,16 +94,16 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, hint=No
     if not nets:
         return Routing(step=grid.step, status="OPTIMAL")
 
+    # each net keeps to a window around its terminals
+    margin = WINDOW * template.row_metal2_pitch
+    window = {}
+    for n in nets:
+        xs = [s.x for s in strips.get(n, [])] + [devices.gates[c] for c in pad_columns.get(n, [])]
+        low, high = (min(xs) - margin, max(xs) + margin) if xs else (0, devices.width)
+        window[n] = {i for i in columns if low <= grid.x(i) <= high}
+
     def formulate(nets):
         model = cp_model.CpModel()
-        # each net keeps to a window around its terminals
-        margin = WINDOW * template.row_metal2_pitch
-        window = {}
-        for n in nets:
-            xs = [s.x for s in strips.get(n, [])] + [devices.gates[c] for c in pad_columns.get(n, [])]
-            low, high = (min(xs) - margin, max(xs) + margin) if xs else (0, devices.width)
-            window[n] = {i for i in columns if low <= grid.x(i) <= high}
-
         use = {(n, i, k): model.new_bool_var(f"u_{n}_{i}_{k}") for n in nets for i in columns
                if i in window[n] for k in tracks}
         horizontal = {}

@@ -1,8 +1,7 @@
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fithel import geometry, place, route
+from fithel import geometry, place, route, spec
 
 BUDGETS = Path(__file__).resolve().parent.parent / "specs" / "budgets.toml"
 # orders tried at one width before the cell is widened by a site, and the widenings allowed
@@ -25,13 +24,7 @@ class Layout:
 
 
 def budget(name, path=BUDGETS):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise SearchError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SearchError(f"{path}: garbled TOML: {error}") from None
-    value = table.get(name)
+    value = spec.read_toml(path).get(name)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
         raise SearchError(f"{path}: {name}: no positive solve budget")
     return float(value)

@@ -62,7 +62,7 @@ class Cell:
 
 
 def load(path="specs/cells.toml") -> dict[str, Cell]:
-    return {name: _cell(path, name, fields) for name, fields in _read(path).items()}
+    return {name: _cell(path, name, fields) for name, fields in read_toml(path).items()}
 
 
 def cell(name, path="specs/cells.toml") -> Cell:
@@ -74,7 +74,7 @@ def cell(name, path="specs/cells.toml") -> Cell:
 
 def sizes(name, path="specs/sizes.toml") -> dict[str, float]:
     spec = cell(name, Path(path).with_name("cells.toml"))
-    table = _read(path).get(name)
+    table = read_toml(path).get(name)
     if table is None:
         raise SpecError(f"{path}: {name}: no size table")
     fail = _failure(path, name)
@@ -96,7 +96,7 @@ def sizes(name, path="specs/sizes.toml") -> dict[str, float]:
     return {key: float(table[key]) for key in keys}
 
 
-def _read(path):
+def read_toml(path):
     try:
         with open(path, "rb") as file:
             return tomllib.load(file)

@@ -5,6 +5,7 @@ import pytest
 
 from fithel import build, route, schematic, search, spec, template
 from fithel.search import SearchError
+from fithel.spec import SpecError
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = template.load()
@@ -37,15 +38,19 @@ def test_budget_limit(tmp_path, total, passes):
     ("TH22X1 = -3\n", "no positive solve budget"),
     ("TH22X1 = true\n", "no positive solve budget"),
     ("TH22X1 = \"12\"\n", "no positive solve budget"),
-    ("TH22X1 = = 12\n", "garbled"),
 ])
 def test_budget_refused(tmp_path, text, message):
     with pytest.raises(SearchError, match=message):
         search.budget("TH22X1", budgets(tmp_path, text))
 
 
+def test_budget_file_garbled(tmp_path):
+    with pytest.raises(SpecError, match="garbled TOML"):
+        search.budget("TH22X1", budgets(tmp_path, "TH22X1 = = 12\n"))
+
+
 def test_budget_file_missing(tmp_path):
-    with pytest.raises(SearchError, match="No such file"):
+    with pytest.raises(SpecError, match="cannot read: No such file"):
         search.budget("TH22X1", tmp_path / "budgets.toml")
 
 
