@@ -4,12 +4,30 @@ PY := $(VENV)/bin/python
 CELLS := TH23X1 TH33X1 TH22X1 TH12X1 INVX1 TAP FILL1
 LOGIC := INVX1 TH22X1 TH23X1 TH33X1 TH12X1
 PROBE := TH34X1 TH44X1
+BRUTE := INVX1 TH12X1 TH22X1
 CORNERS := tt ss
+VERDICTS := $(foreach cell,$(LOGIC),check.$(cell) pins.$(cell) $(foreach corner,$(CORNERS),sequences.$(cell).$(corner))) \
+  $(foreach cell,$(BRUTE),brute.$(cell))
 
-.PHONY: all views template test pytest signoff sequences verdicts probe clean
+.PHONY: all views template test pytest signoff checks check pins brute sequences verdicts probe clean
 
 all: $(VENV)/installed
 	$(PY) -m fithel.build $(CELLS)
+	$(MAKE) --no-print-directory checks
+
+# the project's own checks each write a verdict and go on; make verdicts fails on a fail or a missing one
+checks:
+	-$(MAKE) --no-print-directory check
+	-$(MAKE) --no-print-directory pins
+
+check: $(VENV)/installed
+	$(PY) -m fithel.check $(LOGIC)
+
+pins: $(VENV)/installed
+	$(PY) -m fithel.pins $(LOGIC)
+
+brute: $(VENV)/installed
+	-$(PY) -m fithel.brute $(BRUTE)
 
 # cells outside the library: their widths and solve times are reported, and a cell that fails
 # is a listed miss in signoff/pending, so the target reports the build's status and goes on
@@ -29,6 +47,7 @@ views: all
 	for cell in $(CELLS); do \
 	  mkdir -p cells/$$cell && cp build/cells/$$cell/$$cell.cdl build/cells/$$cell/$$cell.lef cells/$$cell/; \
 	done
+	for cell in $(LOGIC); do cp build/cells/$$cell/$$cell.pins.txt cells/$$cell/; done
 	cp build/lef/fithel11t.lef lef/
 
 template: $(VENV)/installed
@@ -43,7 +62,7 @@ sequences:
 	for corner in $(CORNERS); do $(PY) -m fithel.sequences $(LOGIC) --corner $$corner --build build || exit 1; done
 
 verdicts:
-	$(PY) -m fithel.verdicts --folder build/verdicts --cells $(LOGIC) --corners $(CORNERS)
+	$(PY) -m fithel.verdicts --folder build/verdicts $(VERDICTS)
 
 signoff:
 	signoff run signoff/fithel.toml
@@ -52,6 +71,7 @@ test: $(VENV)/installed
 	@stage() { name=$$1; shift; start=$$(date +%s); "$$@"; status=$$?; \
 	  echo "stage $$name: $$(( $$(date +%s) - start )) s"; return $$status; }; \
 	stage build $(MAKE) --no-print-directory all && \
+	stage brute $(MAKE) --no-print-directory brute && \
 	stage sequences $(MAKE) --no-print-directory sequences && \
 	stage tests $(MAKE) --no-print-directory pytest && \
 	stage signoff signoff run signoff/fithel.toml && \

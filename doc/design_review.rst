@@ -25,24 +25,32 @@ the row says so and the same case stands in ``signoff/pending``.
      - Own checks write a verdict file and go on; a last step fails the build on a failed or missing
        verdict; faults on own checks use ``command`` and ``says``.
      - ``make verdicts`` (``fithel/verdicts.py``, ``tests/test_verdicts.py``) fails the build on a
-       failed or missing sequence verdict; ``fithel/sequences.py`` writes its verdicts and exits 0 on a
-       fail. The checker and the pin-access report are pending (``part:check``, ``part:pins``).
+       failed or missing verdict of the checker, the pin-access report, the brute force and the
+       sequences; ``make checks`` runs ``fithel/check.py`` and ``fithel/pins.py`` and goes on after a
+       fail. The pin-shift fault in ``signoff/fithel.toml`` is caught through ``command`` and ``says``
+       by ``fithel/pins.py``.
    * - L2
      - A pin with three access points, shifted by 0.24 um, still encloses two Via1 landings, so the
        pin-shift fault is not caught.
      - medium
      - The fault acts on a pin with exactly two access points in the clean build, confirmed by a test
        before patching; without such a pin the miss is listed.
-     - Pending: ``part:pins`` and ``fault:pin-shift``.
+     - ``tests/test_faults.py::test_pin_shift_acts_on_a_pin_with_two_points`` reads INVX1's pin A
+       with two points from ``cells/INVX1/INVX1.pins.txt``;
+       ``test_pin_shift_fails_the_pin_count`` builds the patched copy and sees one point; the
+       ``pin_shift`` fault of ``signoff/fithel.toml``.
    * - L3
      - Dropping a spacing constraint between horizontal Metal1 tracks changes nothing, because tracks
        0.42 um apart already clear M1.b.
      - medium
-     - Drop a constraint that binds: different nets on vertical Metal1 closer than 0.36 um on the
-       contact grid, on a cell whose clean route detours; a test checks that the patched route uses
-       the freed pair without a short.
-     - Pending: ``fault:router-spacing``. The router holds that constraint (``fithel/route.py``,
-       spacing and notch rules).
+     - Drop a constraint that binds, on a cell whose clean route detours; a test checks that the
+       patched route uses the freed pair without a short. Dropping vertical Metal1 pairs of two nets
+       0.18, 0.24 or 0.30 um apart left the least wire and width of INVX1, TH12X1, TH22X1 and TH33X1
+       unchanged, so the fault drops the pair of two nets' grid nodes on one track 0.24 um apart,
+       which shortens INVX1's route from 90 to 88 grid steps and leaves 0.08 um between A and Y.
+     - ``tests/faults/router_spacing.patch``, which must fail ``drc`` on INVX1;
+       ``tests/test_faults.py::test_router_spacing_binds_in_the_clean_route`` and
+       ``test_router_spacing_fault_uses_the_freed_pair_without_a_short``.
    * - L4
      - Sequence runs take 2.4 CPU-hours at two corners, and eight ngspice runs with the kit's
        ``.spiceinit`` take nine times as long as single-threaded ones.
@@ -127,8 +135,9 @@ the row says so and the same case stands in ``signoff/pending``.
        pin; the router keeps the pad and M1.b clear of other nets; the pin-access report reads the pad
        from the kit's Via1_XX or Via1_XY, whose pad a 0.21 um pin holds.
      - ``tests/test_lef.py::test_input_pin_spans_two_metal2_tracks``: pin A of INVX1 holds the
-       0.29 x 0.21 um pad at both of its Metal2 tracks. Pending: ``part:pins`` (the report and its
-       hand count) and ``fault:pin-shift``.
+       0.29 x 0.21 um pad at both of its Metal2 tracks. ``fithel/pins.py`` reads the pad from the
+       kit's Via1_XX and writes ``cells/CELL/CELL.pins.txt``; ``tests/test_pins.py`` holds the hand
+       count of INVX1 and cases just past each limit; the ``pin_shift`` fault.
    * - O5
      - Rails centred on tracks 0 and 11 and wider than 0.30 um need M1.e (0.22 um) to a pin, so
        tracks 1 and 10 are lost.
@@ -233,8 +242,10 @@ the row says so and the same case stands in ``signoff/pending``.
      - medium
      - As O4: only points whose whole pad lies inside the pin count, and the router keeps the pad and
        M1.b clear of other nets.
-     - Pending: ``part:pins`` and ``figure:pin-access``, the pin-access report and its hand count for
-       one cell.
+     - ``fithel/pins.py`` counts a point only where the whole Via1_XX pad lies inside the pin's
+       Metal1 and clear of other Metal1 by M1.b; ``tests/test_pins.py`` tests a 0.16 um bar (no
+       point) and the hand count of INVX1. The share in a routed block is pending
+       (``figure:pin-access``).
    * - M3
      - ``tapcell`` staggers taps and left rows without one, and an unfilled trial block of 24 x 37 um
        failed the kit's global density rules (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g).

@@ -22,15 +22,13 @@ def collect(folder, expected):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fithel.verdicts")
+    parser.add_argument("names", nargs="+", help="verdicts expected, such as check.INVX1 or sequences.INVX1.tt")
     parser.add_argument("--folder", default="build/verdicts")
-    parser.add_argument("--cells", nargs="+", required=True)
-    parser.add_argument("--corners", nargs="+", required=True)
     args = parser.parse_args(argv)
-    expected = [f"sequences.{cell}.{corner}" for cell in args.cells for corner in args.corners]
-    problems = collect(args.folder, expected)
+    problems = collect(args.folder, args.names)
     for problem in problems:
         print(f"fithel: verdicts: {problem}", file=sys.stderr)
-    print(f"verdicts: {len(expected) - len(problems)} of {len(expected)} pass")
+    print(f"verdicts: {len(args.names) - len(problems)} of {len(args.names)} pass")
     return 1 if problems else 0
 
 

@@ -27,6 +27,10 @@ def test_missing_empty_and_garbled(tmp_path):
 
 def test_command_exit(tmp_path):
     write(tmp_path, "sequences.INVX1.tt", "pass\n")
-    arguments = ["--folder", str(tmp_path), "--cells", "INVX1", "--corners"]
-    assert verdicts.main(arguments + ["tt"]) == 0
-    assert verdicts.main(arguments + ["tt", "ss"]) == 1
+    write(tmp_path, "check.INVX1", "pass\n")
+    write(tmp_path, "pins.INVX1", "fail\nA has 1 access point, fewer than 2\n")
+    folder = ["--folder", str(tmp_path)]
+    assert verdicts.main(folder + ["sequences.INVX1.tt", "check.INVX1"]) == 0
+    assert verdicts.main(folder + ["sequences.INVX1.tt", "sequences.INVX1.ss"]) == 1
+    assert verdicts.main(folder + ["check.INVX1", "pins.INVX1"]) == 1
+    assert verdicts.main(folder + ["pins.INVX1", "check.INVX1"]) == 1

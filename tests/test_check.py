@@ -1,0 +1,323 @@
+import random
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from fithel import check
+from fithel import template as template_module
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = template_module.load(ROOT / "template" / "fithel11t.toml")
+LOGIC = ("INVX1", "TH12X1", "TH22X1", "TH23X1", "TH33X1")
+# INVX1: pin A on track 5, pin Y on track 6, the Y wire at x = 900 and its NMOS drain strip
+PIN_A = (95, 1995, 865, 2205)
+Y_WIRE = (820, 1260, 980, 1680)
+Y_STRIP = (820, 315, 980, 1365)
+VSS_RAIL = (0, -135, 1440, 135)
+
+
+def prepare(tmp_path, cell):
+    # copy the built views; a missing build file raises here, so the test fails rather than skips
+    build = tmp_path / "build"
+    (build / "gds").mkdir(parents=True)
+    (build / "cells" / cell).mkdir(parents=True)
+    shutil.copy(ROOT / "build" / "gds" / f"{cell}.gds", build / "gds")
+    shutil.copy(ROOT / "build" / "cells" / cell / f"{cell}.cdl", build / "cells" / cell)
+    return build
+
+
+def edit(build, cell, change):
+    path = build / "gds" / f"{cell}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.top_cell())
+    layout.write(str(path))
+
+
+def add_box(box, layer="metal1"):
+    return lambda layout, top: top.shapes(layout.layer(*TEMPLATE.layers[layer])).insert(db.Box(*box))
+
+
+def move_box(box, layers, dx, dy=0):
+    def change(layout, top):
+        for layer in layers:
+            shapes = top.shapes(layout.layer(*TEMPLATE.layers[layer]))
+            [shape] = [s for s in shapes.each() if s.is_box() and s.box == db.Box(*box)]
+            shape.box = shape.box.moved(dx, dy)
+    return change
+
+
+def replace_box(box, *pieces):
+    def change(layout, top):
+        shapes = top.shapes(layout.layer(*TEMPLATE.layers["metal1"]))
+        [shape] = [s for s in shapes.each() if s.is_box() and s.box == db.Box(*box)]
+        shapes.erase(shape)
+        for piece in pieces:
+            shapes.insert(db.Box(*piece))
+    return change
+
+
+def add_label(text, x, y):
+    return lambda layout, top: top.shapes(layout.layer(*TEMPLATE.layers["metal1_text"])).insert(
+        db.Text(text, db.Trans(x, y)))
+
+
+def rename_label(old, new):
+    def change(layout, top):
+        shapes = top.shapes(layout.layer(*TEMPLATE.layers["metal1_text"]))
+        [shape] = [s for s in shapes.each() if s.text.string == old]
+        shapes.replace(shape, db.Text(new, shape.text.trans))
+    return change
+
+
+def findings(tmp_path, cell, *changes):
+    build = prepare(tmp_path, cell)
+    for change in changes:
+        edit(build, cell, change)
+    return check.check(cell, build, TEMPLATE)
+
+
+def edit_schematic(tmp_path, cell, old, new):
+    build = prepare(tmp_path, cell)
+    path = build / "cells" / cell / f"{cell}.cdl"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return build
+
+
+def verdict(build, cell):
+    check.run(cell, build, ROOT)
+    return (build / "verdicts" / f"check.{cell}.txt").read_text().splitlines()
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_built_cell_passes(tmp_path, cell):
+    assert findings(tmp_path, cell) == []
+
+
+def test_short_between_pins(tmp_path):
+    # a vertical wire on the contact grid from track 5 to track 6 joins A and Y
+    found = findings(tmp_path, "INVX1", add_box((580, 2100, 740, 2520)))
+    assert "short: A and Y are joined" in found
+    assert "short: the layout has 3 nets where the schematic has 4" in found
+    assert not any(f.startswith("off grid") for f in found)
+
+
+def test_short_between_internal_and_output(tmp_path):
+    # a track 5 wire from the inner gate wire of TH22X1 over the Q strip at x = 3040 to 3200
+    found = findings(tmp_path, "TH22X1", add_box((2740, 1995, 3080, 2205)))
+    assert "short: the layout has 7 nets where the schematic has 8" in found
+    assert "pin mismatch: label Q lies on schematic net inner" in found
+
+
+def test_open_by_removed_wire(tmp_path):
+    found = findings(tmp_path, "INVX1", replace_box(Y_WIRE))
+    assert "open: the layout has 5 nets where the schematic has 4" in found
+    assert "device mismatch: MN0 (w=0.740u l=0.130u) is connected otherwise in the layout" in found
+
+
+def test_open_by_split_wire(tmp_path):
+    # the inner wire of TH22X1 from track 6 to track 7 at x = 1440, cut in two
+    wire = (1360, 2520, 1520, 2940)
+    found = findings(tmp_path, "TH22X1", replace_box(wire, (1360, 2520, 1520, 2700), (1360, 2760, 1520, 2940)))
+    assert "open: the layout has 9 nets where the schematic has 8" in found
+
+
+def test_label_on_two_pieces(tmp_path):
+    # a pin of its own on track 9, labelled A again
+    found = findings(tmp_path, "INVX1", add_box((95, 3675, 385, 3885)), add_box((95, 3675, 385, 3885), "metal1_pin"),
+                     add_label("A", 240, 3780))
+    assert "open: A is on 2 unconnected pieces" in found
+
+
+def test_two_labels_on_one_piece(tmp_path):
+    found = findings(tmp_path, "INVX1", add_label("Y", 600, 2100))
+    assert "short: A and Y are joined" in found
+
+
+def test_swapped_labels(tmp_path):
+    found = findings(tmp_path, "INVX1", rename_label("A", "T"), rename_label("Y", "A"), rename_label("T", "Y"))
+    assert found == ["pin mismatch: label A lies on schematic net Y", "pin mismatch: label Y lies on schematic net A"]
+
+
+def test_missing_and_unknown_label(tmp_path):
+    found = findings(tmp_path, "INVX1", rename_label("Y", "Z"))
+    assert "label Z names no port of the schematic" in found
+    assert "open: port Y has no label" in found
+
+
+@pytest.mark.parametrize("box, layers, dx, dy, expected", [
+    (Y_WIRE, ["metal1"], 5, 0, "off grid: Metal1 (825,1260;985,1680) is no rail, wire or contact strip"),
+    (Y_WIRE, ["metal1"], 0, 5, "off grid: Metal1 (820,1265;980,1685) is no rail, wire or contact strip"),
+    (Y_STRIP, ["metal1"], 0, -5, "off grid: Metal1 (820,310;980,1360) is no rail, wire or contact strip"),
+    (PIN_A, ["metal1", "metal1_pin"], 5, 0, "off grid: Metal1.pin (100,1995;870,2205) is neither a rail nor a pin"),
+    (PIN_A, ["metal1", "metal1_pin"], 60, 0, "off grid: Metal1.pin (155,1995;925,2205) is neither a rail nor a pin"),
+    (PIN_A, ["metal1", "metal1_pin"], 0, -5, "off grid: Metal1.pin (95,1990;865,2200) is neither a rail nor a pin"),
+    (VSS_RAIL, ["metal1", "metal1_pin"], 5, 0, "off grid: Metal1.pin (5,-135;1445,135) is neither a rail nor a pin"),
+])
+def test_shape_off_template(tmp_path, box, layers, dx, dy, expected):
+    found = findings(tmp_path, "INVX1", move_box(box, layers, dx, dy))
+    assert any(f.startswith(expected) for f in found), found
+
+
+def test_pin_moved_without_its_metal(tmp_path):
+    found = findings(tmp_path, "INVX1", move_box(PIN_A, ["metal1_pin"], 60))
+    assert "off grid: Metal1.pin (155,1995;925,2205) is neither a rail nor a pin of the template" in found
+    assert "off grid: Metal1 (95,1995;865,2205) is no rail, wire or contact strip of the template" in found
+
+
+def test_shape_off_kit_grid(tmp_path):
+    found = findings(tmp_path, "INVX1", move_box(Y_WIRE, ["metal1"], 3))
+    assert "off grid: 8/0 (823,1260;983,1680) has an edge off the 5 nm grid" in [f.replace("box ", "") for f in found]
+
+
+def split_nmos(layout, top):
+    # cut the NMOS Activ of INVX1 (y 480 to 1220) into two fingers of 350 nm, one contact row on each
+    shapes = top.shapes(layout.layer(*TEMPLATE.layers["activ"]))
+    for shape in [s for s in shapes.each() if s.box.bottom == 480]:
+        box = shape.box
+        shapes.erase(shape)
+        shapes.insert(db.Box(box.left, 480, box.right, 830))
+        shapes.insert(db.Box(box.left, 870, box.right, 1220))
+
+
+@pytest.mark.parametrize("width, expected", [("0.700", []), ("0.740", [
+    "size mismatch: MN0 (w=0.740u l=0.130u) is w=0.700u l=0.130u in the layout"])])
+def test_fingers_combine(tmp_path, width, expected):
+    build = edit_schematic(tmp_path, "INVX1", "w=0.740u", f"w={width}u")
+    edit(build, "INVX1", split_nmos)
+    assert check.check("INVX1", build, TEMPLATE) == expected
+
+
+def test_activ_outside_both_devices(tmp_path):
+    # NWell without pSD lies between the cell top and the NWell top
+    found = findings(tmp_path, "INVX1", add_box((300, 4630, 600, 4750), "activ"))
+    assert found == ["device mismatch: Activ (300,4630;600,4750) is neither NMOS nor PMOS"]
+
+
+@pytest.mark.parametrize("width, passes", [("0.747", True), ("0.748", False), ("0.733", True), ("0.732", False)])
+def test_width_tolerance(tmp_path, width, passes):
+    # the layout's MN0 is 0.740 um wide; 1 % is 0.0074 um either way
+    build = edit_schematic(tmp_path, "INVX1", "w=0.740u", f"w={width}u")
+    found = check.check("INVX1", build, TEMPLATE)
+    assert found == ([] if passes else [f"size mismatch: MN0 (w={width}u l=0.130u) is w=0.740u l=0.130u in the layout"])
+
+
+@pytest.mark.parametrize("length, passes", [("0.131", True), ("0.132", False), ("0.129", True), ("0.128", False)])
+def test_length_tolerance(tmp_path, length, passes):
+    build = edit_schematic(tmp_path, "INVX1", "w=0.740u l=0.130u", f"w=0.740u l={length}u")
+    assert (check.check("INVX1", build, TEMPLATE) == []) == passes
+
+
+def test_missing_device(tmp_path):
+    build = edit_schematic(tmp_path, "TH22X1", "MNK inner Q VSS VSS sg13_lv_nmos w=0.150u l=0.130u\n", "")
+    found = check.check("TH22X1", build, TEMPLATE)
+    assert any(f.startswith("device mismatch: layout device") for f in found), found
+    assert verdict(build, "TH22X1")[0] == "fail"
+
+
+def test_bulk_off_its_rail(tmp_path):
+    # bulk is not extracted, so a schematic bulk off the rule's rail must not match
+    build = edit_schematic(tmp_path, "INVX1", "MP0 Y A VDD VDD", "MP0 Y A VDD Y")
+    assert check.check("INVX1", build, TEMPLATE) != []
+
+
+def test_wrong_model(tmp_path):
+    build = edit_schematic(tmp_path, "INVX1", "sg13_lv_pmos", "sg13_hv_pmos")
+    assert check.check("INVX1", build, TEMPLATE) == [
+        "device mismatch: MP0 (w=1.120u l=0.130u) is a sg13_hv_pmos paired with a sg13_lv_pmos"]
+
+
+def test_missing_gds(tmp_path):
+    build = prepare(tmp_path, "INVX1")
+    (build / "gds" / "INVX1.gds").unlink()
+    lines = verdict(build, "INVX1")
+    assert lines[0] == "fail"
+    assert lines[1].startswith("error: ") and lines[1].endswith("INVX1.gds: no such file")
+
+
+def test_missing_schematic(tmp_path):
+    build = prepare(tmp_path, "INVX1")
+    (build / "cells" / "INVX1" / "INVX1.cdl").unlink()
+    assert verdict(build, "INVX1")[:2] == ["fail", f"error: {build}/cells/INVX1/INVX1.cdl: no such file"]
+
+
+def test_garbled_gds(tmp_path):
+    build = prepare(tmp_path, "INVX1")
+    (build / "gds" / "INVX1.gds").write_bytes(random.Random(1).randbytes(4096))
+    lines = verdict(build, "INVX1")
+    assert lines[0] == "fail" and "unreadable" in lines[1]
+
+
+def test_empty_top_cell(tmp_path):
+    build = prepare(tmp_path, "INVX1")
+    layout = db.Layout()
+    layout.create_cell("INVX1")
+    layout.write(str(build / "gds" / "INVX1.gds"))
+    assert verdict(build, "INVX1")[:2] == ["fail", f"error: {build}/gds/INVX1.gds: top cell INVX1 is empty"]
+
+
+def test_other_top_cell(tmp_path):
+    build = prepare(tmp_path, "INVX1")
+    edit(build, "INVX1", lambda layout, top: setattr(top, "name", "INVX2"))
+    expected = f"error: {build}/gds/INVX1.gds: top cells ['INVX2'], expected ['INVX1']"
+    assert verdict(build, "INVX1")[:2] == ["fail", expected]
+
+
+@pytest.mark.parametrize("text", ["hello world\n", "Q1 a b c npn\n", ".SUBCKT INVX1 A Y VDD VSS\n.ENDS\n"])
+def test_garbled_schematic(tmp_path, text):
+    build = prepare(tmp_path, "INVX1")
+    (build / "cells" / "INVX1" / "INVX1.cdl").write_text(text)
+    lines = verdict(build, "INVX1")
+    assert lines[0] == "fail" and lines[1].startswith("error: ")
+
+
+def test_loads_no_solver_module():
+    code = "import sys, fithel.check; print(*sorted(m for m in sys.modules if m.startswith('fithel')))"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
+    loaded = set(result.stdout.split())
+    assert loaded & {"fithel.place", "fithel.route", "fithel.search", "fithel.build", "fithel.draw",
+                     "fithel.geometry"} == set()
+    assert "fithel.check" in loaded
+
+
+def command(build, *cells):
+    return subprocess.run([sys.executable, "-m", "fithel.check", *cells, "--build", str(build), "--root", str(ROOT)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_pass_and_fail(tmp_path):
+    build = prepare(tmp_path, "INVX1")
+    result = command(build, "INVX1")
+    assert (result.returncode, result.stdout) == (0, "check: INVX1: pass\n")
+    assert (build / "verdicts" / "check.INVX1.txt").read_text() == "pass\n"
+    edit(build, "INVX1", add_box((580, 2100, 740, 2520)))
+    result = command(build, "INVX1")
+    lines = (build / "verdicts" / "check.INVX1.txt").read_text().splitlines()
+    assert result.returncode == 1
+    assert lines[0] == "fail" and "short: A and Y are joined" in lines
+    assert result.stdout.splitlines() == [f"check: INVX1: {line}" for line in lines]
+
+
+def test_command_fails_on_any_cell(tmp_path):
+    # INVX1 is built in tmp_path, TH22X1 is not; the verdict left from an earlier run goes first
+    build = prepare(tmp_path, "INVX1")
+    (build / "verdicts").mkdir()
+    (build / "verdicts" / "check.TH22X1.txt").write_text("pass\n")
+    result = command(build, "INVX1", "TH22X1")
+    assert result.returncode == 1
+    assert (build / "verdicts" / "check.INVX1.txt").read_text() == "pass\n"
+    assert (build / "verdicts" / "check.TH22X1.txt").read_text().splitlines()[0] == "fail"
+
+
+def test_command_without_template(tmp_path):
+    build = prepare(tmp_path, "INVX1")
+    result = subprocess.run([sys.executable, "-m", "fithel.check", "INVX1", "--build", str(build),
+                             "--root", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout.startswith("check: INVX1: fail\ncheck: INVX1: error: ")

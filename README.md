@@ -9,11 +9,13 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages into `.venv` by pip and builds every cell into `build/` |
-| `make test` | builds every cell from source, runs the sequences on the extracted cells, the tests, the whole sign-off and the verdicts |
-| `make sequences` | extracts INVX1 and TH22X1 with `signoff extract` and runs their input sequences at tt and ss |
-| `make verdicts` | fails when a sequence verdict in `build/verdicts/` is a fail or is missing |
-| `make views` | copies the views just built over the committed CDL and LEF |
+| `make` | installs the Python packages into `.venv` by pip, builds every cell into `build/` and runs `make checks` |
+| `make test` | builds every cell from source, runs the checks, the brute force, the sequences on the extracted cells, the tests, the whole sign-off and the verdicts |
+| `make checks` | runs the independent checker and the pin-access report on every logic cell; each writes a verdict and the target goes on |
+| `make brute` | enumerates every placement of INVX1, TH12X1 and TH22X1 and compares the least width with the placer's |
+| `make sequences` | extracts the logic cells with `signoff extract` and runs their input sequences at tt and ss |
+| `make verdicts` | fails when a verdict of the checker, the pin-access report, the brute force or the sequences in `build/verdicts/` is a fail or is missing |
+| `make views` | copies the views just built over the committed CDL, LEF and pin-access reports |
 | `make template` | derives `template/fithel11t.toml` again from the kit's rule values |
 | `make probe` | builds TH34X1 and TH44X1 outside the library into `build/probe/` and reports their widths and solves |
 
@@ -72,15 +74,47 @@ architecture's single integer flow a net was built and measured slower to prove,
 `signoff/pending` as `part:route-flow`. The router first looks for any route, then proves each
 net's least wire alone, and uses those as floors in the least-wire solve of all nets.
 
+## Checks
+
+Three checks of the project's own read the built cells, each writes a verdict into `build/verdicts/`,
+and `make verdicts` fails on a fail or a missing verdict, so a planted fault reaches the check it is
+aimed at.
+
+| check | module | reads | fails when |
+|---|---|---|---|
+| layout | `fithel/check.py` | GDS and CDL only; never imports the placer or router | a short, an open, a device or size that differs from the CDL, or a Metal1 or pin shape off the template's grids |
+| pin access | `fithel/pins.py` | GDS and the kit's technology LEF | a signal pin has fewer than two access points on distinct Metal2 tracks |
+| brute force | `fithel/brute.py` | CDL and template | the least width over every column order, flip and pairing differs from the placer's |
+
+An access point is a crossing of a Metal2 track and a signal Metal1 track where the Metal1 pad of the
+kit's Via1_XX (0.29 x 0.21 um) lies wholly inside the pin's Metal1 and is clear of all other Metal1
+by M1.b. `fithel/pins.py` writes the points of each pin into `cells/CELL/CELL.pins.txt`.
+
+The brute force runs over every column count from the least to one column a finger, wider than the
+placer's range of two columns above the least:
+
+| cell | cases | legal cases | least width | placer |
+|---|---|---|---|---|
+| INVX1 | 12 | 12 | 3 sites | 3 sites |
+| TH12X1 | 145,152 | 74,112 | 5 sites | 5 sites |
+| TH22X1 | 47,333,376 | 16,717,824 | 6 sites | 6 sites |
+
+The figures are those of `make brute` in the CI run of the change that added it; the placer's least
+width is the one it proves before routing, not the width reached (see Cells).
+
+Two faults are planted by `signoff run` from `tests/faults/`: the router's spacing between two nets'
+grid nodes on one track 0.24 um apart is dropped, and INVX1 must then fail `drc`; INVX1's pin A is
+drawn 0.06 um off its Metal2 tracks, and `fithel/pins.py` must then report one access point.
+
 ## Layout
 
 | path | content |
 |---|---|
 | `specs/` | cell specifications, starting transistor widths and solve budgets |
 | `template/` | `derive.py` and the row template it writes |
-| `fithel/` | one module per stage: spec, schematic, switch, place, route, search, draw, views, build |
-| `cells/CELL/` | committed CDL and LEF of each cell |
+| `fithel/` | one module per stage: spec, schematic, switch, place, route, search, draw, views, build, check, pins, brute |
+| `cells/CELL/` | committed CDL, LEF and pin-access report of each cell |
 | `lef/` | the site LEF |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest; `cases/` holds own inputs, `fixtures/` files from elsewhere |
+| `tests/` | pytest; `cases/` holds own inputs, `fixtures/` files from elsewhere, `faults/` the planted faults |
 | `build/` | everything generated, ignored by git |
