@@ -3,13 +3,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := TH23X1 TH33X1 TH22X1 TH12X1 INVX1 TAP FILL1
 LOGIC := INVX1 TH22X1 TH23X1 TH33X1 TH12X1
-PROBE := TH34X1 TH44X1
+PROBE := TH34X1 TH44X1 TH22RX1
 BRUTE := INVX1 TH12X1 TH22X1
 CORNERS := tt ss
 VERDICTS := $(foreach cell,$(LOGIC),check.$(cell) pins.$(cell) $(foreach corner,$(CORNERS),sequences.$(cell).$(corner))) \
   $(foreach cell,$(BRUTE),brute.$(cell))
 
-.PHONY: all views template test pytest signoff checks check pins brute sequences verdicts probe clean
+.PHONY: all views template test pytest signoff checks check pins brute testbench block sequences verdicts probe clean
 
 all: $(VENV)/installed
 	$(PY) -m fithel.build $(CELLS)
@@ -29,6 +29,18 @@ pins: $(VENV)/installed
 brute: $(VENV)/installed
 	-$(PY) -m fithel.brute $(BRUTE)
 
+# the block's netlist and its four-phase testbench on the cells' Verilog models
+testbench: $(VENV)/installed
+	$(PY) demo/gen.py --bits 4 --output build/block/adder.v
+	$(PY) demo/tb/run.py --netlist build/block/adder.v --folder build/tb
+
+# place and route, merge and fill the block; its register needs TH22RX1, which is not built yet,
+# so the flow stops at link and the target is not part of make test
+block: testbench
+	sh demo/block.sh flow
+	sh demo/block.sh gds
+	sh demo/block.sh density
+
 # cells outside the library: their widths and solve times are reported, and a cell that fails
 # is a listed miss in signoff/pending, so the target reports the build's status and goes on
 probe: $(VENV)/installed
@@ -47,7 +59,7 @@ views: all
 	for cell in $(CELLS); do \
 	  mkdir -p cells/$$cell && cp build/cells/$$cell/$$cell.cdl build/cells/$$cell/$$cell.lef cells/$$cell/; \
 	done
-	for cell in $(LOGIC); do cp build/cells/$$cell/$$cell.pins.txt cells/$$cell/; done
+	for cell in $(LOGIC); do cp build/cells/$$cell/$$cell.pins.txt build/cells/$$cell/$$cell.v cells/$$cell/; done
 	cp build/lef/fithel11t.lef lef/
 
 template: $(VENV)/installed
@@ -72,6 +84,7 @@ test: $(VENV)/installed
 	  echo "stage $$name: $$(( $$(date +%s) - start )) s"; return $$status; }; \
 	stage build $(MAKE) --no-print-directory all && \
 	stage brute $(MAKE) --no-print-directory brute && \
+	stage testbench $(MAKE) --no-print-directory testbench && \
 	stage sequences $(MAKE) --no-print-directory sequences && \
 	stage tests $(MAKE) --no-print-directory pytest && \
 	stage signoff signoff run signoff/fithel.toml && \

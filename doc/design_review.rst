@@ -103,8 +103,9 @@ the row says so and the same case stands in ``signoff/pending``.
      - The block generator builds the tree from the bit count with central cells (for 5 bits, TH33X1
        and TH22X1 joined by TH22X1); Ki fans out from its pin until BUFX2 exists; spare leaves stay
        outside the loop.
-     - Pending: ``part:demo``, with the testbench on the block's Verilog that runs one DATA and NULL
-       cycle and sees Ko toggle twice.
+     - ``tests/test_demo.py`` checks the tree for 1 to 10 bits with every leaf used once, and that a
+       tied spare leaf deadlocks the loop; ``make testbench`` runs 205 DATA and NULL cycles in Icarus
+       and sees Ko fall and rise once a cycle.
    * - O2
      - An active-high R on one device cannot reset the semi-static TH22RX1 cleanly: an NMOS on R from
        Q fights the 1.12 um output PMOS and leaves a ratioed level with a DC path, and one on the inner
@@ -113,9 +114,12 @@ the row says so and the same case stands in ``signoff/pending``.
      - An inner inverter gives RN; a PMOS on RN lies in parallel with the reset stack and an NMOS on
        RN in series with the set stack. The reset term, R dominant, stands in the reference model, the
        statetable and the UDP.
-     - ``tests/test_spec.py::test_truth_table`` checks the reference model of TH22RX1, R dominant,
-       against its table. Pending: ``cell:TH22RX1`` (the schematic, and the sequences with R at tt and
-       ss) and ``fault:swap-reset``; the statetable and the UDP wait for ``part:views``.
+     - ``tests/test_spec.py::test_truth_table`` checks the reference model of TH22RX1, R dominant;
+       ``fithel/schematic.py`` writes the reset into the stacks and ``tests/test_switch.py`` checks
+       it switch by switch, with a missing reset pull-up and a foot on R as failing cases; the UDP
+       carries the reset (``tests/test_verilog.py``). Pending: ``cell:TH22RX1`` (no order routes with a
+       proved least wire, so its sequences with R do not run), ``fault:swap-reset`` and the statetable
+       (``part:views``).
    * - O3
      - The block router's tracks miss the pins: the kit's technology LEF puts Metal2 at offset 0, on
        the site edges, the platform track script gives a Metal2 x pitch of 0.42 um and a Metal1 y
@@ -124,8 +128,9 @@ the row says so and the same case stands in ``signoff/pending``.
      - The block's flow script sets its own tracks, Metal2 at an x pitch of 0.48 um and an offset of
        (core x + 0.24 um) mod 0.48 um, Metal1 at a y pitch of 0.42 um through the rails, and does not
        source the platform script.
-     - Pending: ``part:demo`` and ``fithel:routed``, with the test of every access point of every
-       placed instance against the DEF tracks.
+     - ``demo/flow.tcl`` sets those tracks; ``tests/test_block.py`` checks every access point of
+       every placed instance against the DEF's Metal2 tracks, with an FS instance 0.06 um off the grid
+       as a failing case. The routed block is pending (``fithel:routed``, ``test:routed-block``).
    * - O4
      - Via1 with V1.c1 needs a 0.29 x 0.21 um Metal1 pad, wider than the router's model of an access
        point; a strap of another net at the next half column leaves 0.015 um, where M1.b needs
@@ -233,8 +238,8 @@ the row says so and the same case stands in ``signoff/pending``.
      - The sizer admits only stacks that overpower the keeper at every process corner, at 1.08 and
        1.32 V and at -40 and 125 C, with a stated margin.
      - Pending: ``part:size``; ``specs/sizes.toml`` holds provisional widths. The sequences run at tt
-       and ss only (``fithel/spice.py``), and the run at fs, -40 C is not yet listed as a miss in
-       ``signoff/pending``.
+       and ss only (``fithel/spice.py``); the run at fs, -40 C stands in ``signoff/pending`` as
+       ``case:sequence-fs``.
    * - M2
      - In a routed trial block the block router dropped a Via1 on TH22X1's Q at x = 3.12 um, where the
        0.29 um pad sticks out 0.065 um past the 0.16 um bar; clean there, but a neighbour at M1.b
@@ -252,7 +257,9 @@ the row says so and the same case stands in ``signoff/pending``.
      - high
      - A script places taps in every row, and the block is filled to the kit's density rules where
        the ``routed`` check runs them.
-     - Pending: ``fithel:routed`` and ``part:demo``.
+     - ``demo/flow.tcl`` places TAPs by script at both ends of every row and at most 36 um apart, and
+       ``demo/merge.py`` fills the block with the kit's filler script. Pending: ``fithel:routed``, since
+       the block needs TH22RX1.
    * - R1
      - The sequence stage does not fit its line of the budget: step costs at ss of 0.019 s (extracted
        TH22X1), 0.032 s (folded TH44X1 stand-in) and 0.040 s (TH34X1 stand-in) give about 18 minutes

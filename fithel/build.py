@@ -11,7 +11,7 @@ from pathlib import Path
 
 from fithel import draw, geometry, place, route, schematic, search, spec, switch
 from fithel import template as template_module
-from fithel.views import lef
+from fithel.views import lef, verilog
 from template import derive
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +42,7 @@ def build(name, root, build_dir, report):
         search.check_budget(name, layout.total, root / "specs" / "budgets.toml")
         shapes, routing = layout.shapes, layout.routing
         draw.logic_cell(name, shapes, routing, template, gds)
+        verilog.write_cell(cell, views / f"{name}.v")
     lef.write_cell(name, gds, template, views / f"{name}.lef", cell)
     return gds
 

@@ -92,10 +92,19 @@ def devices(cell, sizes):
                           sizes["nor_n"], length, "nor", data)
                 + [Device("MNO", q, "inner", "VSS", NMOS, sizes["out_n"], length),
                    Device("MPO", q, "inner", "VDD", PMOS, sizes["out_p"], length)])
-    if cell.function == "threshold" and cell.hold and cell.reset == "none":
-        result = network("MNS", NMOS, set_network(cell), "inner", "VSS", sizes["set_n"], length,
+    if cell.function == "threshold" and cell.hold:
+        foot = "VSS" if cell.reset == "none" else "foot"
+        result = network("MNS", NMOS, set_network(cell), "inner", foot, sizes["set_n"], length,
                          "set", data)
         result += series("MPR", PMOS, data, "inner", "VDD", sizes["reset_p"], length, "reset")
+        if cell.reset == "low":
+            # R = 1 opens the set stack at its foot and pulls the inner node high beside the reset
+            # stack, so that Q falls with no fight; a minimum inverter gives rn. With the opening
+            # NMOS at the top of the stack instead, no order routed in 11 to 14 sites.
+            result += [Device("MNSR", "foot", "rn", "VSS", NMOS, sizes["reset_n"], length),
+                       Device("MPRR", "inner", "rn", "VDD", PMOS, sizes["reset_pr"], length),
+                       Device("MNRN", "rn", spec.RESET_PIN, "VSS", NMOS, spec.LEAST_WIDTH, length),
+                       Device("MPRN", "rn", spec.RESET_PIN, "VDD", PMOS, spec.LEAST_WIDTH, length)]
         result += [Device("MNO", q, "inner", "VSS", NMOS, sizes["out_n"], length),
                    Device("MPO", q, "inner", "VDD", PMOS, sizes["out_p"], length),
                    Device("MNK", "inner", q, "VSS", NMOS, sizes["keep_n"], length),

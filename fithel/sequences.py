@@ -33,6 +33,11 @@ EVENTS = {
                "C up", "A up", "B up", "C down", "A down", "B down",
                "B up", "B down"),
     "TH12X1": ("A up", "A down", "B up", "B down", "B up", "A up", "B down", "A down"),
+    # R asserted and released with Q set by both inputs, held at 1 by one, held at 0 by one and at
+    # NULL, and a data input falling while R holds Q at 0
+    "TH22RX1": ("A up", "B up", "R up", "R down", "A down", "R up", "R down", "A up",
+                "B down", "R up", "A down", "R down", "A up", "B up", "B down", "A down",
+                "R up", "R down"),
 }
 
 

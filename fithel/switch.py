@@ -132,6 +132,13 @@ def verdict(cell, devices, inputs, present):
     start = {output: present}
     if cell.hold:
         start[HOLD_NODE] = 1 - present
+    # gate nodes outside the hold loop, such as the reset inverter's output, start at the level the
+    # inputs give them with the loop held; left unknown, they would upset the held state through
+    # the loop before they settle, which a real cell never sees; stack nodes still start unknown
+    held = settle(devices, {**RAILS, **inputs, **start}, {})
+    for node in {device.gate for device in devices} - set(RAILS) - set(inputs) - set(start):
+        if held.values.get(node) is not None:
+            start[node] = held.values[node]
     settled = settle(devices, {**RAILS, **inputs}, start)
     if settled.changing:
         return [f"no fixed point within {ROUNDS} rounds, {' '.join(sorted(settled.changing))} "

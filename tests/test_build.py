@@ -138,7 +138,7 @@ def test_parallel_build_matches_serial(tmp_path):
     built = files(tmp_path / "serial")
     views = [f"gds/{name}.gds" for name in THREE_CELLS]
     views += [f"cells/{name}/{name}.{suffix}" for name in THREE_CELLS for suffix in ("cdl", "lef")]
-    views += ["cells/INVX1/INVX1.solves"]
+    views += ["cells/INVX1/INVX1.solves", "cells/INVX1/INVX1.v"]
     assert sorted(built) == sorted(views + ["lef/fithel11t.lef"])
     assert files(tmp_path / "parallel") == built
     assert cell_order(report(serial.stdout)) == list(THREE_CELLS)

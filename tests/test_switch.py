@@ -9,7 +9,7 @@ from fithel.spec import SpecError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "switch"
-BUILT = ["INVX1", "TH12X1", "TH13X1", "TH22X1", "TH23X1", "TH33X1", "TH34X1", "TH44X1"]
+BUILT = ["INVX1", "TH12X1", "TH13X1", "TH22X1", "TH22RX1", "TH23X1", "TH33X1", "TH34X1", "TH44X1"]
 
 
 def cell(name):
@@ -139,3 +139,16 @@ def test_command(tmp_path, capsys):
     output = capsys.readouterr()
     assert output.out == "INVX1: pass, 4 cases\nTH22X1: fail\nTH44X1: fail\n"
     assert "A=0 B=0, Q was 1: Q settles at 1, expected 0" in output.err
+
+
+def test_reset_without_its_pull_up():
+    # with A = B = 0 the reset stack still raises the inner node; in the held states it can't
+    assert failures("TH22RX1", "TH22RX1_no_reset_pullup.cdl") == [
+        "A=0 B=1 R=1, Q was 1: Q settles at 1, expected 0",
+        "A=1 B=0 R=1, Q was 1: Q settles at 1, expected 0",
+        "A=1 B=1 R=1, Q was 1: Q settles at 1, expected 0"]
+
+
+def test_reset_foot_on_the_wrong_sense():
+    found = failures("TH22RX1", "TH22RX1_foot_on_R.cdl")
+    assert any(line.startswith("A=1 B=1 R=0, Q was 0: Q settles at 0, expected 1") for line in found)

@@ -1,0 +1,20 @@
+`timescale 1ns/1ps
+
+primitive TH12X1_table (Q, A, B);
+  output Q;
+  input A, B;
+
+  table
+    // A B : Q
+       0 0 : 0 ;
+       1 ? : 1 ;
+       ? 1 : 1 ;
+  endtable
+endprimitive
+
+module TH12X1 (A, B, Q);
+  input A, B;
+  output Q;
+
+  TH12X1_table model (Q, A, B);
+endmodule

@@ -1,0 +1,26 @@
+`timescale 1ns/1ps
+
+primitive TH33X1_table (Q, A, B, C);
+  output Q;
+  reg Q;
+  input A, B, C;
+
+  table
+    // A B C : Q : Q+
+       0 0 0 : ? : 0 ;
+       0 ? ? : 0 : 0 ;
+       1 1 1 : ? : 1 ;
+       1 ? ? : 1 : 1 ;
+       ? 0 ? : 0 : 0 ;
+       ? 1 ? : 1 : 1 ;
+       ? ? 0 : 0 : 0 ;
+       ? ? 1 : 1 : 1 ;
+  endtable
+endprimitive
+
+module TH33X1 (A, B, C, Q);
+  input A, B, C;
+  output Q;
+
+  TH33X1_table model (Q, A, B, C);
+endmodule

@@ -13,11 +13,13 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 | `make test` | builds every cell from source, runs the checks, the brute force, the sequences on the extracted cells, the tests, the whole sign-off and the verdicts |
 | `make checks` | runs the independent checker and the pin-access report on every logic cell; each writes a verdict and the target goes on |
 | `make brute` | enumerates every placement of INVX1, TH12X1 and TH22X1 and compares the least width with the placer's |
+| `make testbench` | writes the block's netlist with `demo/gen.py` and runs its four-phase testbench in Icarus on the cells' Verilog models |
+| `make block` | places and routes the block in OpenROAD, merges and fills its GDS; it stops at link until TH22RX1 is built |
 | `make sequences` | extracts the logic cells with `signoff extract` and runs their input sequences at tt and ss |
 | `make verdicts` | fails when a verdict of the checker, the pin-access report, the brute force or the sequences in `build/verdicts/` is a fail or is missing |
-| `make views` | copies the views just built over the committed CDL, LEF and pin-access reports |
+| `make views` | copies the views just built over the committed CDL, LEF, Verilog and pin-access reports |
 | `make template` | derives `template/fithel11t.toml` again from the kit's rule values |
-| `make probe` | builds TH34X1 and TH44X1 outside the library into `build/probe/` and reports their widths and solves |
+| `make probe` | builds TH34X1, TH44X1 and TH22RX1 outside the library into `build/probe/` and reports their widths and solves |
 
 Both `make` and `make test` work on a fresh machine that has the tools below; `.ci/run` is what CI runs.
 
@@ -60,7 +62,8 @@ the step and the reason.
 4. The search routes the placer's order at that width. An order the router can't route is cut
    from the placer's model and the next order of the same width is tried, four orders a width,
    before the cell is widened by a site, twice at most.
-5. The cell is drawn, and its LEF is written.
+5. The cell is drawn, and its LEF and Verilog model are written. The model is a UDP generated from
+   the reference model, with the hold state where the cell has one and no delays yet.
 
 Every solve runs on one worker with a fixed seed and a limit in deterministic seconds, and only
 OPTIMAL passes. `build/cells/CELL/CELL.solves` lists each solve with its status and deterministic
@@ -106,6 +109,22 @@ Two faults are planted by `signoff run` from `tests/faults/`: the router's spaci
 grid nodes on one track 0.24 um apart is dropped, and INVX1 must then fail `drc`; INVX1's pin A is
 drawn 0.06 um off its Metal2 tracks, and `fithel/pins.py` must then report one access point.
 
+## Block
+
+The first block is the register stage, completion tree and carry chain of a 4-bit dual-rail NCL
+adder. `demo/gen.py` writes its structural Verilog: TH23X1 on each rail of every carry, a TH22RX1
+register whose other input is Ki, a TH12X1 on each registered bit, a tree of TH33X1 and TH22X1 built
+from the bit count with no spare leaf, and INVX1 giving Ko. Until the sum gates exist, the register
+holds the five dual-rail carries c0 to c4 in place of S0 to S3 and the carry. `demo/tb/` runs 205
+DATA and NULL cycles (five fixed operands and 200 from seed 1) in Icarus, checks the carries against
+a + b + cin and sees Ko fall and rise once a cycle.
+
+`demo/flow.tcl` places and routes the netlist in OpenROAD with its own Metal1 and Metal2 tracks,
+TAPs by script at both ends of every row and at most 36 um apart, Metal1 followpins joined by
+TopMetal1 straps, and FILL1 in the gaps. `demo/merge.py` merges the cells' GDS with KLayout and fills
+the block with the kit's filler script. TH22RX1 is not built yet (see `signoff/pending`), so the
+flow has run only on a stand-in netlist with TH22X1 in the register, and the block is not signed off.
+
 ## Layout
 
 | path | content |
@@ -113,7 +132,8 @@ drawn 0.06 um off its Metal2 tracks, and `fithel/pins.py` must then report one a
 | `specs/` | cell specifications, starting transistor widths and solve budgets |
 | `template/` | `derive.py` and the row template it writes |
 | `fithel/` | one module per stage: spec, schematic, switch, place, route, search, draw, views, build, check, pins, brute |
-| `cells/CELL/` | committed CDL, LEF and pin-access report of each cell |
+| `cells/CELL/` | committed CDL, LEF, Verilog model and pin-access report of each cell |
+| `demo/` | the block's generator, testbench and place-and-route flow |
 | `lef/` | the site LEF |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `cases/` holds own inputs, `fixtures/` files from elsewhere, `faults/` the planted faults |
