@@ -1,9 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := TH23X1 TH33X1 TH22X1 TH12X1 INVX1 TAP FILL1
-LOGIC := INVX1 TH22X1 TH23X1 TH33X1 TH12X1
-PROBE := TH34X1 TH44X1 TH22RX1
+CELLS := TH23X1 TH22RX1 TH33X1 TH22X1 TH12X1 INVX1 TAP FILL1
+LOGIC := INVX1 TH22X1 TH23X1 TH33X1 TH12X1 TH22RX1
+PROBE := TH34X1 TH44X1
 BRUTE := INVX1 TH12X1 TH22X1
 CORNERS := tt ss
 VERDICTS := $(foreach cell,$(LOGIC),check.$(cell) pins.$(cell) $(foreach corner,$(CORNERS),sequences.$(cell).$(corner))) \
@@ -34,8 +34,7 @@ testbench: $(VENV)/installed
 	$(PY) demo/gen.py --bits 4 --output build/block/adder.v
 	$(PY) demo/tb/run.py --netlist build/block/adder.v --folder build/tb
 
-# place and route, merge and fill the block; its register needs TH22RX1, which is not built yet,
-# so the flow stops at link and the target is not part of make test
+# place and route, merge and fill the block
 block: testbench
 	sh demo/block.sh flow
 	sh demo/block.sh gds
@@ -84,7 +83,7 @@ test: $(VENV)/installed
 	  echo "stage $$name: $$(( $$(date +%s) - start )) s"; return $$status; }; \
 	stage build $(MAKE) --no-print-directory all && \
 	stage brute $(MAKE) --no-print-directory brute && \
-	stage testbench $(MAKE) --no-print-directory testbench && \
+	stage block $(MAKE) --no-print-directory block && \
 	stage sequences $(MAKE) --no-print-directory sequences && \
 	stage tests $(MAKE) --no-print-directory pytest && \
 	stage signoff signoff run signoff/fithel.toml && \

@@ -38,9 +38,9 @@ def instance(cell, name, nets):
     return Instance(cell, name, tuple(zip(pins(cell), nets, strict=True)))
 
 
+# leaves join in threes by TH33X1 and a pair left over by TH22X1; a single net left over goes up a
+# level as it is
 def tree(leaves):
-    """C-elements that join the leaves into one net: threes by TH33X1, a pair left over by TH22X1,
-    a single net left over goes up a level as it is. Returns the instances and the root net."""
     if not leaves:
         raise ValueError("a completion tree needs at least one leaf")
     instances = []

@@ -117,9 +117,9 @@ the row says so and the same case stands in ``signoff/pending``.
      - ``tests/test_spec.py::test_truth_table`` checks the reference model of TH22RX1, R dominant;
        ``fithel/schematic.py`` writes the reset into the stacks and ``tests/test_switch.py`` checks
        it switch by switch, with a missing reset pull-up and a foot on R as failing cases; the UDP
-       carries the reset (``tests/test_verilog.py``). Pending: ``cell:TH22RX1`` (no order routes with a
-       proved least wire, so its sequences with R do not run), ``fault:swap-reset`` and the statetable
-       (``part:views``).
+       carries the reset (``tests/test_verilog.py``); ``make sequences`` asserts and releases R in held
+       and set states on the extracted TH22RX1 at tt and ss. Pending: ``fault:swap-reset`` and the
+       statetable (``part:views``).
    * - O3
      - The block router's tracks miss the pins: the kit's technology LEF puts Metal2 at offset 0, on
        the site edges, the platform track script gives a Metal2 x pitch of 0.42 um and a Metal1 y
@@ -130,7 +130,7 @@ the row says so and the same case stands in ``signoff/pending``.
        source the platform script.
      - ``demo/flow.tcl`` sets those tracks; ``tests/test_block.py`` checks every access point of
        every placed instance against the DEF's Metal2 tracks, with an FS instance 0.06 um off the grid
-       as a failing case. The routed block is pending (``fithel:routed``, ``test:routed-block``).
+       as a failing case, and runs on the routed block of ``make block``.
    * - O4
      - Via1 with V1.c1 needs a 0.29 x 0.21 um Metal1 pad, wider than the router's model of an access
        point; a strap of another net at the next half column leaves 0.015 um, where M1.b needs
@@ -249,8 +249,8 @@ the row says so and the same case stands in ``signoff/pending``.
        M1.b clear of other nets.
      - ``fithel/pins.py`` counts a point only where the whole Via1_XX pad lies inside the pin's
        Metal1 and clear of other Metal1 by M1.b; ``tests/test_pins.py`` tests a 0.16 um bar (no
-       point) and the hand count of INVX1. The share in a routed block is pending
-       (``figure:pin-access``).
+       point) and the hand count of INVX1; ``make block`` prints the share of the block's pins with two
+       or more points by OpenROAD's pin access.
    * - M3
      - ``tapcell`` staggers taps and left rows without one, and an unfilled trial block of 24 x 37 um
        failed the kit's global density rules (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g).
@@ -258,8 +258,8 @@ the row says so and the same case stands in ``signoff/pending``.
      - A script places taps in every row, and the block is filled to the kit's density rules where
        the ``routed`` check runs them.
      - ``demo/flow.tcl`` places TAPs by script at both ends of every row and at most 36 um apart, and
-       ``demo/merge.py`` fills the block with the kit's filler script. Pending: ``fithel:routed``, since
-       the block needs TH22RX1.
+       ``demo/merge.py`` fills the block with the kit's filler script; ``signoff run`` passes ``routed``
+       on the block.
    * - R1
      - The sequence stage does not fit its line of the budget: step costs at ss of 0.019 s (extracted
        TH22X1), 0.032 s (folded TH44X1 stand-in) and 0.040 s (TH34X1 stand-in) give about 18 minutes

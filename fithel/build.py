@@ -15,7 +15,7 @@ from fithel.views import lef, verilog
 from template import derive
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("TH23X1", "TH33X1", "TH22X1", "TH12X1", "INVX1", "TAP", "FILL1")
+CELLS = ("TH23X1", "TH22RX1", "TH33X1", "TH22X1", "TH12X1", "INVX1", "TAP", "FILL1")
 CORE_MINUTES_BUDGET = 12
 ERRORS = (spec.SpecError, template_module.TemplateError, place.PlaceError, route.RouteError,
           geometry.GeometryError, search.SearchError, draw.DrawError, lef.LefError, OSError)

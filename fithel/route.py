@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -10,6 +11,11 @@ REACH = 5
 # a net's window reaches this many Metal2 pitches past its outermost terminals
 WINDOW = 2
 FLOOR_LIMIT = 2.0
+# a least-wire solve that stops FEASIBLE is solved once more, with floors for single nets found
+# at this longer limit and for every pair of nets, under this many times its limit
+RETRY_FLOOR_LIMIT = 20.0
+PAIR_LIMIT = 4.0
+RETRY = 5
 
 
 class RouteError(Exception):
@@ -341,11 +347,35 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, hint=No
         if status == "OPTIMAL":
             floors[n] = round(solver.objective_value)
 
-    model, wire, variables = formulate(nets)
-    for n, floor in floors.items():
-        model.add(wire[n] >= floor)
-    _hint(model, first, variables, following)
-    solver, status = run(model, "least wire", limit)
+    def least(stage, pairs, hint, limit):
+        model, wire, variables = formulate(nets)
+        for n, floor in floors.items():
+            model.add(wire[n] >= floor)
+        for (a, b), floor in pairs.items():
+            model.add(wire[a] + wire[b] >= floor)
+        _hint(model, hint, variables, following)
+        solver, status = run(model, stage, limit)
+        return solver, status, variables
+
+    solver, status, variables = least("least wire", {}, first, limit)
+    if status == "FEASIBLE":
+        # the joint bound is weak where nets crowd each other, and floors of pairs lift it
+        found = _result(solver, status, grid, *variables, following)
+        for n in nets:
+            if n not in floors:
+                model, wire, _ = formulate([n])
+                solver, status = run(model, f"net {n} alone, longer", RETRY_FLOOR_LIMIT)
+                if status == "OPTIMAL":
+                    floors[n] = round(solver.objective_value)
+        pairs = {}
+        for a, b in itertools.combinations(nets, 2):
+            model, wire, _ = formulate([a, b])
+            model.add(wire[a] >= floors.get(a, 0))
+            model.add(wire[b] >= floors.get(b, 0))
+            solver, status = run(model, f"nets {a} and {b}", PAIR_LIMIT)
+            if status == "OPTIMAL":
+                pairs[a, b] = round(solver.objective_value)
+        solver, status, variables = least("least wire again", pairs, found, RETRY * limit)
     if status != "OPTIMAL":
         raise RouteError(f"{name}: route: least-wire solve ended {status}, not OPTIMAL", status, spent(),
                          _result(solver, status, grid, *variables, following) if status == "FEASIBLE" else None,

@@ -155,9 +155,6 @@ def misses(def_path, cells=ROOT / "cells"):
     return checked, found
 
 
-# listed miss: the block's register needs TH22RX1, which is not built (signoff/pending cell:TH22RX1),
-# so the flow stops at link and there is no routed DEF
-@pytest.mark.xfail(strict=True, reason="no routed block: TH22RX1 is not built")
 def test_routed_block():
     checked, found = misses(ROUTED)
     assert checked > 0

@@ -8,7 +8,6 @@ import pytest
 
 from demo import gen
 from demo.tb import run as bench
-import fithel.views
 
 CYCLES = 205
 
@@ -174,13 +173,6 @@ def test_missing_model_fails(netlist, tmp_path):
     path = planted(netlist, tmp_path, "INVX1 acknowledge", "INVX9 acknowledge")
     cycles, problems = bench.run(path, tmp_path / "tb")
     assert problems[0].startswith("no model for INVX9: ")
-
-
-def test_missing_model_module_fails(netlist, tmp_path, monkeypatch):
-    # a module imported once stays an attribute of its package, so take that away too
-    monkeypatch.setitem(sys.modules, "fithel.views.verilog", None)
-    monkeypatch.delattr(fithel.views, "verilog", raising=False)
-    assert bench.run(netlist, tmp_path)[1][0].startswith("no cell models: fithel.views.verilog: ")
 
 
 def test_missing_iverilog_fails(netlist, tmp_path, monkeypatch):

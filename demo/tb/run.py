@@ -10,6 +10,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from fithel import spec  # noqa: E402
+from fithel.views import verilog  # noqa: E402
 
 CELLS = ROOT / "specs" / "cells.toml"
 BENCH = Path(__file__).with_name("adder_tb.v")
@@ -19,17 +20,11 @@ FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 
 
 def models(netlist_text):
-    """The Verilog of every cell the netlist instantiates, from fithel.views.verilog."""
-    try:
-        from fithel.views import verilog
-        render = verilog.render
-    except (ImportError, AttributeError) as error:
-        return None, [f"no cell models: fithel.views.verilog: {error}"]
     cells = sorted(set(INSTANCE.findall(netlist_text)) - {"module"})
     texts, problems = [], []
     for name in cells:
         try:
-            texts.append(render(spec.cell(name, CELLS)))
+            texts.append(verilog.render(spec.cell(name, CELLS)))
         except Exception as error:
             problems.append(f"no model for {name}: {error}")
     if not cells:
@@ -38,7 +33,6 @@ def models(netlist_text):
 
 
 def run(netlist, folder):
-    """Compile and run the testbench on the netlist; returns the cycles checked and the problems."""
     netlist, folder = Path(netlist), Path(folder)
     try:
         text = netlist.read_text()

@@ -14,12 +14,12 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 | `make checks` | runs the independent checker and the pin-access report on every logic cell; each writes a verdict and the target goes on |
 | `make brute` | enumerates every placement of INVX1, TH12X1 and TH22X1 and compares the least width with the placer's |
 | `make testbench` | writes the block's netlist with `demo/gen.py` and runs its four-phase testbench in Icarus on the cells' Verilog models |
-| `make block` | places and routes the block in OpenROAD, merges and fills its GDS; it stops at link until TH22RX1 is built |
+| `make block` | places and routes the block in OpenROAD, merges and fills its GDS and runs the kit's density rules on it |
 | `make sequences` | extracts the logic cells with `signoff extract` and runs their input sequences at tt and ss |
 | `make verdicts` | fails when a verdict of the checker, the pin-access report, the brute force or the sequences in `build/verdicts/` is a fail or is missing |
 | `make views` | copies the views just built over the committed CDL, LEF, Verilog and pin-access reports |
 | `make template` | derives `template/fithel11t.toml` again from the kit's rule values |
-| `make probe` | builds TH34X1, TH44X1 and TH22RX1 outside the library into `build/probe/` and reports their widths and solves |
+| `make probe` | builds TH34X1 and TH44X1 outside the library into `build/probe/` and reports their widths and solves |
 
 Both `make` and `make test` work on a fresh machine that has the tools below; `.ci/run` is what CI runs.
 
@@ -38,6 +38,7 @@ Both `make` and `make test` work on a fresh machine that has the tools below; `.
 |---|---|---|---|
 | INVX1 | Y = !A | 3 | 6.65 |
 | TH12X1 | 1 of 2 (OR, no hold state) | 6 | 13.31 |
+| TH22RX1 | 2 of 2 with hysteresis, R = 1 forces Q = 0 | 12 | 26.61 |
 | TH22X1 | 2 of 2 with hysteresis (C-element) | 7 | 15.52 |
 | TH23X1 | 2 of 3 with hysteresis | 13 | 28.83 |
 | TH33X1 | 3 of 3 with hysteresis (C-element) | 9 | 19.96 |
@@ -71,6 +72,9 @@ time, and the build fails a cell whose total passes its budget in `specs/budgets
 built one a process across the cores (`--jobs`), with the same bytes as a serial build, and the
 build ends with its wall time and core-minutes beside the 12 core-minutes of the architecture's
 budget.
+
+A least-wire solve that stops FEASIBLE at its limit is solved once more, with floors for every
+pair of nets and five times the limit; only TH22RX1 needs it today.
 
 The router keeps one Boolean flow from a net's root terminal to each other terminal. The
 architecture's single integer flow a net was built and measured slower to prove, so it stands in
@@ -122,8 +126,18 @@ a + b + cin and sees Ko fall and rise once a cycle.
 `demo/flow.tcl` places and routes the netlist in OpenROAD with its own Metal1 and Metal2 tracks,
 TAPs by script at both ends of every row and at most 36 um apart, Metal1 followpins joined by
 TopMetal1 straps, and FILL1 in the gaps. `demo/merge.py` merges the cells' GDS with KLayout and fills
-the block with the kit's filler script. TH22RX1 is not built yet (see `signoff/pending`), so the
-flow has run only on a stand-in netlist with TH22X1 in the register, and the block is not signed off.
+the block with the kit's filler script; signoff's `routed` check judges the result.
+
+| figure | value |
+|---|---|
+| cells | 27 logic cells, 12 TAP, 98 FILL1 in 6 rows of 67 sites |
+| utilisation | 69.7 % by logic cells, 75.6 % with taps |
+| core, die | 32.16 x 27.72 um, 92.64 x 64.68 um, most of the die filled to the kit's global density |
+| detailed-route violations | 0 |
+| pins with two or more access points by OpenROAD's pin access | 99 of 99 |
+| place and route | 3.4 s wall |
+
+The figures are those of `make block` in the run that added TH22RX1.
 
 ## Layout
 
