@@ -135,9 +135,9 @@ the block with the kit's filler script; signoff's `routed` check judges the resu
 | core, die | 32.16 x 27.72 um, 92.64 x 64.68 um, most of the die filled to the kit's global density |
 | detailed-route violations | 0 |
 | pins with two or more access points by OpenROAD's pin access | 99 of 99 |
-| place and route | 3.4 s wall |
+| place and route | 2.6 s wall, 2.8 s CPU |
 
-The figures are those of `make block` in the run that added TH22RX1.
+The figures are those of `make block` in the CI run of the change that added TH22RX1.
 
 ## Layout
 
