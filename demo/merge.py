@@ -8,9 +8,14 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+# the script runs as demo/merge.py, which puts demo/ and not the project root on the path
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from template.derive import TECH_LEF  # noqa: E402
+
 KIT = "ihp-sg13g2"
 TECH = Path(KIT) / "libs.tech" / "klayout" / "tech"
-TECH_LEF = Path(KIT) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 EDGE_SEAL = (39, 0)
 # the kit's filler scripts fill only inside the holes of an EdgeSeal ring, so the block gets
 # a ring this far outside its die for the fill and loses it afterwards

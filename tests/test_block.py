@@ -9,13 +9,14 @@ import klayout.db as db
 import pytest
 
 from fithel import template as template_module
+from template.derive import TECH_LEF
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
 ROUTED = ROOT / "build" / "block" / "adder.def"
 TEMPLATE = template_module.load(ROOT / "template" / "fithel11t.toml")
 ORIENTATIONS = ("N", "FS")
-KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / TECH_LEF
 PROBE = """module probe_block ();
   wire a, b, c, d, y, z;
   PROBE upright (.A(a), .B(b), .Y(y));
