@@ -6,10 +6,14 @@ LOGIC := INVX1 TH22X1 TH23X1 TH33X1 TH12X1 TH22RX1
 PROBE := TH34X1 TH44X1
 BRUTE := INVX1 TH12X1 TH22X1
 CORNERS := tt ss
+# cells also run at fs, 1.08 V, -40 C; those of FS_MISSES lose the reset there, and their verdicts
+# are listed misses in signoff/pending rather than gates
+FS_CELLS := TH22X1
+FS_MISSES := TH23X1 TH33X1
 VERDICTS := $(foreach cell,$(LOGIC),check.$(cell) pins.$(cell) $(foreach corner,$(CORNERS),sequences.$(cell).$(corner))) \
-  $(foreach cell,$(BRUTE),brute.$(cell))
+  $(foreach cell,$(FS_CELLS),sequences.$(cell).fs) $(foreach cell,$(BRUTE),brute.$(cell)) size
 
-.PHONY: all views template test pytest signoff checks check pins brute testbench block sequences verdicts probe clean
+.PHONY: all views template test pytest signoff checks check pins brute size size-check testbench block sequences verdicts probe clean
 
 all: $(VENV)/installed
 	$(PY) -m fithel.build $(CELLS)
@@ -28,6 +32,14 @@ pins: $(VENV)/installed
 
 brute: $(VENV)/installed
 	-$(PY) -m fithel.brute $(BRUTE)
+
+# sweep the stack widths and write specs/sizes.toml, its report and the benches
+size: $(VENV)/installed
+	$(PY) -m fithel.size sweep
+
+# rerun the chosen widths and their neighbours against the report
+size-check: $(VENV)/installed
+	-$(PY) -m fithel.size check
 
 # the block's netlist and its four-phase testbench on the cells' Verilog models
 testbench: $(VENV)/installed
@@ -71,6 +83,7 @@ pytest: $(VENV)/installed
 sequences:
 	signoff extract signoff/fithel.toml $(LOGIC)
 	for corner in $(CORNERS); do $(PY) -m fithel.sequences $(LOGIC) --corner $$corner --build build || exit 1; done
+	$(PY) -m fithel.sequences $(FS_CELLS) $(FS_MISSES) --corner fs --build build
 
 verdicts:
 	$(PY) -m fithel.verdicts --folder build/verdicts $(VERDICTS)
@@ -83,6 +96,7 @@ test: $(VENV)/installed
 	  echo "stage $$name: $$(( $$(date +%s) - start )) s"; return $$status; }; \
 	stage build $(MAKE) --no-print-directory all && \
 	stage brute $(MAKE) --no-print-directory brute && \
+	stage size $(MAKE) --no-print-directory size-check && \
 	stage block $(MAKE) --no-print-directory block && \
 	stage sequences $(MAKE) --no-print-directory sequences && \
 	stage tests $(MAKE) --no-print-directory pytest && \

@@ -237,9 +237,15 @@ the row says so and the same case stands in ``signoff/pending``.
      - high
      - The sizer admits only stacks that overpower the keeper at every process corner, at 1.08 and
        1.32 V and at -40 and 125 C, with a stated margin.
-     - Pending: ``part:size``; ``specs/sizes.toml`` holds provisional widths. The sequences run at tt
-       and ss only (``fithel/spice.py``); the run at fs, -40 C stands in ``signoff/pending`` as
-       ``case:sequence-fs``.
+     - ``fithel/size.py`` sweeps the stack widths, admits a candidate only with 10 % of VDD between
+       the inner node during the fight and the output inverter's threshold at all 20 corners, and
+       writes ``specs/sizes.toml`` with the sweep report beside it; ``make size-check`` reruns the
+       chosen points in CI. TH22X1 and TH22RX1 are admitted at 1.50 um reset stacks with 23.7 % of
+       VDD at their worst corner, fs, 1.08 V, -40 C. TH23X1, TH33X1, TH34X1 and TH44X1 need 2.00 to
+       3.00 um, which no layout yet routes, and stand in ``signoff/pending`` as
+       ``figure:keeper-margin``. The sequences run at fs, 1.08 V, -40 C on the extracted cells:
+       TH22X1's pass (verdict ``sequences.TH22X1.fs``), and TH23X1's and TH33X1's lose the reset
+       and stand in ``signoff/pending`` as ``case:sequence-fs``.
    * - M2
      - In a routed trial block the block router dropped a Via1 on TH22X1's Q at x = 3.12 um, where the
        0.29 um pad sticks out 0.065 um past the 0.16 um bar; clean there, but a neighbour at M1.b

@@ -39,6 +39,8 @@ class Corner:
 CORNERS = {
     "tt": Corner("tt", "mos_tt", 1.20, 25.0),
     "ss": Corner("ss", "mos_ss", 1.08, 125.0),
+    # where the provisional TH22X1 lost its reset (design review, finding M1)
+    "fs": Corner("fs", "mos_fs", 1.08, -40.0),
 }
 
 

@@ -170,10 +170,10 @@ def test_tracks_of_synthetic_block():
 
 
 def test_flipped_instance_off_grid():
-    # TH22X1 at x = 1.98 um, 0.06 um right of its sites; FS puts A's 1.68 um at 9.24 + 4.62 - 1.68
+    # TH22X1 at x = 1.98 um, 0.06 um right of its sites; FS puts A's 2.52 um at 9.24 + 4.62 - 2.52
     checked, found = misses(CASES / "offgrid.def")
-    assert found == ["flipped/A at 2.7/12.18", "flipped/A at 3.18/12.18", "flipped/B at 2.22/10.92",
-                     "flipped/B at 2.7/10.92", "flipped/Q at 4.14/10.92", "flipped/Q at 4.62/10.92"]
+    assert found == ["flipped/A at 2.7/11.34", "flipped/A at 3.18/11.34", "flipped/B at 2.22/12.18",
+                     "flipped/B at 2.7/12.18", "flipped/Q at 4.14/12.18", "flipped/Q at 4.62/12.18"]
 
 
 def test_one_grid_step_off(tmp_path):
@@ -189,7 +189,7 @@ def test_points_past_the_last_track(tmp_path):
     text = (CASES / "ongrid.def").read_text().replace("DO 15 STEP 480 LAYER Metal2", "DO 9 STEP 480 LAYER Metal2")
     (tmp_path / "short.def").write_text(text)
     checked, found = misses(tmp_path / "short.def")
-    assert found == ["flipped/Q at 4.56/10.92"]
+    assert found == ["flipped/Q at 4.56/12.18"]
 
 
 def test_last_track_holds(tmp_path):

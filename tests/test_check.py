@@ -109,8 +109,8 @@ def test_short_between_pins(tmp_path):
 
 
 def test_short_between_internal_and_output(tmp_path):
-    # a track 5 wire from the inner gate wire of TH22X1 over the Q strip at x = 3040 to 3200
-    found = findings(tmp_path, "TH22X1", add_box((2740, 1995, 3080, 2205)))
+    # a track 6 wire from the end of TH22X1's inner gate wire to Q's wire at x = 3040 to 3200
+    found = findings(tmp_path, "TH22X1", add_box((2740, 2415, 3080, 2625)))
     assert "short: the layout has 7 nets where the schematic has 8" in found
     assert "pin mismatch: label Q lies on schematic net inner" in found
 
@@ -122,9 +122,9 @@ def test_open_by_removed_wire(tmp_path):
 
 
 def test_open_by_split_wire(tmp_path):
-    # the inner wire of TH22X1 from track 6 to track 7 at x = 1440, cut in two
-    wire = (1360, 2520, 1520, 2940)
-    found = findings(tmp_path, "TH22X1", replace_box(wire, (1360, 2520, 1520, 2700), (1360, 2760, 1520, 2940)))
+    # the inner wire of TH22X1 from track 6 to track 7 at x = 1680, cut in two
+    wire = (1600, 2520, 1760, 2940)
+    found = findings(tmp_path, "TH22X1", replace_box(wire, (1600, 2520, 1760, 2700), (1600, 2760, 1760, 2940)))
     assert "open: the layout has 9 nets where the schematic has 8" in found
 
 

@@ -50,13 +50,13 @@ def test_limit_reached(inverter):
 
 
 def test_limit_reached_with_a_route():
-    # at 2 deterministic seconds, and 10 for the second solve with floors of pairs, the solver holds
-    # a route of TH22X1 but has not proved it least
+    # at 1.5 deterministic seconds, and 7.5 for the second solve with floors of pairs, the solver
+    # holds a route of TH22X1 but has not proved it least
     loaded = template.load()
     name, ports, devices = schematic.read_cdl(ROOT / "cells" / "TH22X1" / "TH22X1.cdl")
     placement = place(name, devices, ports, loaded, wider=1)
     with pytest.raises(RouteError) as error:
-        route(name, placement, geometry.build(placement, loaded), loaded, limit=2.0)
+        route(name, placement, geometry.build(placement, loaded), loaded, limit=1.5)
     assert error.value.status == "FEASIBLE"
     stages = [stage for stage, _, _ in error.value.solves]
     assert stages[-1] == "least wire again" and "nets A and B" in stages

@@ -183,15 +183,18 @@ def test_bad_cell(tmp_path, old, new, field, problem):
 @pytest.mark.parametrize(
     "name, old, new, field, problem",
     [
-        ("TH22X1", "keep_n = 0.15", "keep_n = 0.10", "keep_n", "0.1 is under the least width 0.15 um"),
-        ("TH22X1", "set_n = 0.50\n", "", "set_n", "missing"),
-        ("TH22X1", "set_n = 0.50", "set_n = 0.0", "set_n", "0.0 is not positive"),
-        ("TH22RX1", "reset_n = 0.50", 'reset_n = "wide"', "reset_n", '"wide" is not a number'),
+        ("TH22X1", "keep_n", "keep_n = 0.10", "keep_n", "0.1 is under the least width 0.15 um"),
+        ("TH22X1", "set_n", "", "set_n", "missing"),
+        ("TH22X1", "set_n", "set_n = 0.0", "set_n", "0.0 is not positive"),
+        ("TH22RX1", "reset_n", 'reset_n = "wide"', "reset_n", '"wide" is not a number'),
     ],
 )
 def test_bad_sizes(tmp_path, name, old, new, field, problem):
+    # the sizer writes the widths, so the line is found by its key
     (tmp_path / "cells.toml").write_text(CELLS.read_text())
-    path = edit(SIZES, tmp_path, name, old, new)
+    section = SIZES.read_text().split(f"[{name}]\n", 1)[1]
+    line = next(line for line in section.splitlines() if line.split(" = ")[0] == old)
+    path = edit(SIZES, tmp_path, name, line + "\n", new + "\n" if new else "")
     assert fails(sizes, name, path) == f"{path}: {name}: field '{field}': {problem}"
 
 

@@ -1,10 +1,10 @@
 .SUBCKT TH22RX1 A B R Q VDD VSS
-MNS0 inner A set1 VSS sg13_lv_nmos w=0.500u l=0.130u
-MNS1 set1 B foot VSS sg13_lv_nmos w=0.500u l=0.130u
-MPR0 inner A reset1 VDD sg13_lv_pmos w=1.000u l=0.130u
-MPR1 reset1 B VDD VDD sg13_lv_pmos w=1.000u l=0.130u
-MNSR foot rn VSS VSS sg13_lv_nmos w=0.500u l=0.130u
-MPRR inner rn VDD VDD sg13_lv_pmos w=1.000u l=0.130u
+MNS0 inner A set1 VSS sg13_lv_nmos w=0.960u l=0.130u
+MNS1 set1 B foot VSS sg13_lv_nmos w=0.960u l=0.130u
+MPR0 inner A reset1 VDD sg13_lv_pmos w=1.500u l=0.130u
+MPR1 reset1 B VDD VDD sg13_lv_pmos w=1.500u l=0.130u
+MNSR foot rn VSS VSS sg13_lv_nmos w=0.960u l=0.130u
+MPRR inner rn VDD VDD sg13_lv_pmos w=1.500u l=0.130u
 MNRN rn R VSS VSS sg13_lv_nmos w=0.150u l=0.130u
 MPRN rn R VDD VDD sg13_lv_pmos w=0.150u l=0.130u
 MNO Q inner VSS VSS sg13_lv_nmos w=0.740u l=0.130u

@@ -1,8 +1,8 @@
 .SUBCKT TH22X1 A B Q VDD VSS
-MNS0 inner A set1 VSS sg13_lv_nmos w=0.500u l=0.130u
-MNS1 set1 B VSS VSS sg13_lv_nmos w=0.500u l=0.130u
-MPR0 inner A reset1 VDD sg13_lv_pmos w=1.000u l=0.130u
-MPR1 reset1 B VDD VDD sg13_lv_pmos w=1.000u l=0.130u
+MNS0 inner A set1 VSS sg13_lv_nmos w=0.740u l=0.130u
+MNS1 set1 B VSS VSS sg13_lv_nmos w=0.740u l=0.130u
+MPR0 inner A reset1 VDD sg13_lv_pmos w=1.500u l=0.130u
+MPR1 reset1 B VDD VDD sg13_lv_pmos w=1.500u l=0.130u
 MNO Q inner VSS VSS sg13_lv_nmos w=0.740u l=0.130u
 MPO Q inner VDD VDD sg13_lv_pmos w=1.120u l=0.130u
 MNK inner Q VSS VSS sg13_lv_nmos w=0.150u l=0.130u

@@ -38,11 +38,12 @@ MACRO TH33X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.32 1.575 3.64 1.785 ;
-        RECT 3.46 0.315 3.62 1.575 ;
+        RECT 2.32 1.575 3.46 1.785 ;
+        RECT 3.46 0.315 3.62 1.995 ;
+        RECT 3.46 1.995 3.8 2.205 ;
         RECT 3.46 2.835 3.8 3.045 ;
         RECT 3.46 3.045 3.62 4.305 ;
-        RECT 3.64 1.575 3.8 2.835 ;
+        RECT 3.64 2.205 3.8 2.835 ;
     END
   END Q
   PIN VDD
@@ -63,19 +64,20 @@ MACRO TH33X1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.135 4.32 0.135 ;
-        RECT 0.22 0.135 0.38 0.945 ;
+        RECT 0.22 0.135 0.38 1.365 ;
         RECT 2.8 0.135 2.96 1.365 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.96 0.735 2.24 0.945 ;
-      RECT 1.96 0.945 2.12 2.205 ;
-      RECT 2.08 0.315 2.24 0.735 ;
+      RECT 1.96 1.155 2.24 1.365 ;
+      RECT 1.96 1.365 2.12 1.995 ;
+      RECT 1.96 1.995 2.36 2.205 ;
+      RECT 2.08 0.315 2.24 1.155 ;
       RECT 2.08 2.835 2.36 3.045 ;
       RECT 2.08 3.045 2.24 4.305 ;
-      RECT 2.12 1.995 3.44 2.205 ;
       RECT 2.2 2.205 2.36 2.835 ;
+      RECT 2.36 2.415 3.44 2.625 ;
   END
 END TH33X1
 

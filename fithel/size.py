@@ -1,0 +1,908 @@
+import argparse
+import itertools
+import math
+import multiprocessing
+import os
+import re
+import resource
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from fithel import schematic, spec
+from fithel import template as template_module
+from fithel.spice import MODELS, SpiceError, run
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "bench" / "size"
+SIZES = ROOT / "specs" / "sizes.toml"
+REPORT = ROOT / "specs" / "sizes.report.md"
+CELLS = ROOT / "specs" / "cells.toml"
+
+# widths a device of each stack, in um
+SET_WIDTHS = (0.30, 0.50, 0.74, 0.96)
+RESET_WIDTHS = (1.00, 1.25, 1.50, 2.00, 2.50, 3.00)
+
+# the output inverter at sg13g2_inv_1's sizes and the keeper at the least size
+FIXED = {"out_n": 0.74, "out_p": 1.12, "keep_n": 0.15, "keep_p": 0.15, "length": 0.13}
+
+# the widths before the sizer, kept for the comparison
+PROVISIONAL = {"TH22X1": (0.50, 1.00), "TH23X1": (0.50, 1.50), "TH33X1": (0.50, 1.50),
+               "TH22RX1": (0.50, 1.00), "TH34X1": (0.50, 1.50), "TH44X1": (0.50, 1.50)}
+
+# cells without a hold state are not swept and keep these widths
+STATIC = {
+    "INVX1": {"n": 0.74, "p": 1.12, "length": 0.13},
+    "TH12X1": {"nor_n": 0.50, "nor_p": 1.00, "out_n": 0.74, "out_p": 1.12, "length": 0.13},
+    "BUFX2": {"first_n": 0.74, "first_p": 1.12, "n": 1.48, "p": 2.24, "length": 0.13},
+    "TH13X1": {"nor_n": 0.50, "nor_p": 1.50, "out_n": 0.74, "out_p": 1.12, "length": 0.13},
+    "TIE": {"n": 0.30, "p": 0.30, "length": 0.13},
+}
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SUPPLIES = (1.08, 1.32)
+TEMPERATURES = (-40.0, 125.0)
+# the fight must leave the inner node this share of VDD past the output inverter's threshold
+MARGIN = 0.10
+
+TYPICAL_SUPPLY = 1.20
+TYPICAL_TEMPERATURE = 25.0
+# the kit Liberty's second slew and load points; its slews are 20 % to 80 %
+SLEW = 96.6e-12
+RAMP = SLEW / 0.6
+LOAD = 23.4e-15
+RAIL_BAND = 0.10
+CYCLES = 4
+# one DATA and NULL cycle every two sequence steps of 2 ns
+REFERENCE = 250e6
+# above this rate the input ramps no longer reach their rails
+HIGHEST = 1 / (2 * RAMP)
+BISECTIONS = 10
+
+# the sizer check's tolerances against the report
+FREQUENCY_TOLERANCE = 0.01
+POWER_TOLERANCE = 0.01
+MARGIN_TOLERANCE = 0.002
+# the cross-checks at the chosen TH22X1, each within a band that a factor of 2 either way passes well outside
+CROSS_GATE = "TH22X1"
+CROSS_BAND = 0.25
+
+HALVES = [f"half{index}" for index in range(2 * CYCLES)]
+
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+PRINTED = re.compile(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)$")
+
+
+class SizeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    set_n: float
+    reset_p: float
+
+    def sizes(self, cell):
+        result = {"set_n": self.set_n, "reset_p": self.reset_p, **FIXED}
+        if cell.reset == "low":
+            # the foot NMOS is in series with the set stack and the PMOS on rn beside the reset stack
+            result["reset_n"] = self.set_n
+            result["reset_pr"] = self.reset_p
+        return result
+
+    def neighbours(self):
+        found = []
+        for axis, values in (("set_n", SET_WIDTHS), ("reset_p", RESET_WIDTHS)):
+            index = values.index(getattr(self, axis))
+            for step in (-1, 1):
+                if 0 <= index + step < len(values):
+                    other = dict(set_n=self.set_n, reset_p=self.reset_p)
+                    other[axis] = values[index + step]
+                    found.append(Point(**other))
+        return found
+
+
+@dataclass
+class Candidate:
+    gate: str
+    point: Point
+    margins: dict = field(default_factory=dict)
+    toggle: float | None = None
+    power: float | None = None
+    rise: float | None = None
+    fall: float | None = None
+    reason: str = ""
+    runs: int = 0
+    cpu: float = 0.0
+
+    @property
+    def worst(self):
+        # the least margin over corners and both fights, as a share of each corner's VDD
+        return min(((min(reset, set_) / supply, key) for key, (reset, set_, supply) in self.margins.items()),
+                   default=(None, None))
+
+    @property
+    def admitted(self):
+        share, _ = self.worst
+        return not self.reason and share is not None and share >= MARGIN and self.merit is not None
+
+    @property
+    def merit(self):
+        if self.toggle is None or not self.power:
+            return None
+        return self.toggle / self.power
+
+    @property
+    def predicted(self):
+        # a half period must cover the slower of the two completions
+        if self.rise is None or self.fall is None:
+            return None
+        return 1 / (2 * max(self.rise, self.fall))
+
+
+def gates(path=CELLS):
+    return [cell for cell in spec.load(path).values() if cell.function == "threshold" and cell.hold]
+
+
+def grid():
+    return [Point(set_n, reset_p) for set_n in SET_WIDTHS for reset_p in RESET_WIDTHS]
+
+
+def _ports(cell, levels, q):
+    return " ".join([levels[pin] for pin in cell.inputs] + [q, "vdd", "0"])
+
+
+def set_states(cell):
+    return [combination for combination in itertools.combinations(cell.data_inputs, cell.m)]
+
+
+def fight_bench(cell):
+    lines = [f"* {cell.name} keeper fights: each stack on against the keeper, Q held at its old level",
+             "vdd vdd 0 1.2",
+             "* reset stack on, Q held at 1"]
+    low = {pin: "0" for pin in cell.inputs}
+    lines.append(f"xreset {_ports(cell, low, 'vdd')} {cell.name}")
+    for index, combination in enumerate(set_states(cell)):
+        levels = {pin: ("vdd" if pin in combination else "0") for pin in cell.inputs}
+        lines.append(f"* set by {' '.join(combination)}, Q held at 0")
+        lines.append(f"xset{index} {_ports(cell, levels, '0')} {cell.name}")
+    lines += ["* output inverter with its input on its output, at its threshold",
+              f"xthreshold_n vm vm 0 0 {schematic.NMOS} w={FIXED['out_n']:.3f}u l={FIXED['length']:.3f}u",
+              f"xthreshold_p vm vm vdd vdd {schematic.PMOS} w={FIXED['out_p']:.3f}u l={FIXED['length']:.3f}u"]
+    return "\n".join(lines) + "\n"
+
+
+def toggle_bench(cell):
+    lines = [f"* {cell.name} toggle: every data input rises and falls together, R held at 0",
+             "vdd vdd 0 {supply}",
+             "vin in 0 pulse(0 {supply} 0 {ramp} {ramp} {width} {period})"]
+    levels = {pin: ("0" if pin == spec.RESET_PIN else "in") for pin in cell.inputs}
+    lines += [f"xcell {_ports(cell, levels, 'q')} {cell.name}",
+              "cload q 0 {load}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_benches(folder=BENCH, cells=CELLS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in gates(cells):
+        for kind, text in (("fight", fight_bench(cell)), ("toggle", toggle_bench(cell))):
+            path = folder / f"{cell.name}.{kind}.sp"
+            path.write_text("* generated by fithel/size.py (make size)\n" + text)
+            written.append(path)
+    return written
+
+
+def _library(process):
+    return f".lib {MODELS} mos_{process}"
+
+
+def fight_deck(cell, process):
+    nodes = ["v(vm)", "v(xreset.inner)"] + [f"v(xset{index}.inner)" for index in range(len(set_states(cell)))]
+    return "\n".join([
+        f"* {cell.name} fights at {process}",
+        _library(process),
+        ".include cell.spice",
+        f".include {BENCH / f'{cell.name}.fight.sp'}",
+        ".control",
+        f"foreach temperature {' '.join(f'{value:g}' for value in TEMPERATURES)}",
+        "  option temp=$temperature",
+        f"  foreach supply {' '.join(f'{value:g}' for value in SUPPLIES)}",
+        "    alter vdd dc=$supply",
+        "    op",
+        "    echo point $supply $temperature",
+        f"    print {' '.join(nodes)}",
+        "  end",
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def _float(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise SizeError(f"unparsed line {line.strip()!r}") from None
+
+
+def read_fights(output, cell):
+    expected = {(supply, temperature) for supply in SUPPLIES for temperature in TEMPERATURES}
+    wanted = ["vm", "xreset.inner"] + [f"xset{index}.inner" for index in range(len(set_states(cell)))]
+    found, point, values = {}, None, {}
+
+    def close():
+        if point is None:
+            return
+        if sorted(values) != sorted(wanted):
+            raise SizeError(f"point {point}: printed {' '.join(sorted(values)) or 'nothing'}")
+        threshold = values["vm"]
+        reset = values["xreset.inner"] - threshold
+        set_ = threshold - max(values[name] for name in wanted[2:])
+        found[point] = (reset, set_)
+
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["point"]:
+            close()
+            try:
+                point = (float(words[1]), float(words[2]))
+            except (IndexError, ValueError):
+                raise SizeError(f"unparsed line {line.strip()!r}") from None
+            if point in found:
+                raise SizeError(f"point {point} printed twice")
+            values = {}
+            continue
+        match = PRINTED.match(line.strip())
+        if match and point is not None:
+            value = _float(match.group(2), line)
+            if not math.isfinite(value):
+                raise SizeError(f"point {point}: {line.strip()!r} is not finite")
+            if match.group(1).lower() in values:
+                raise SizeError(f"point {point}: {match.group(1)} printed twice")
+            values[match.group(1).lower()] = value
+    close()
+    if set(found) != expected:
+        missing = sorted(expected - set(found))
+        raise SizeError(f"no fight printed for {missing}" if missing else "unexpected points")
+    return found
+
+
+def toggle_deck(cell, frequency, load=LOAD, supply=TYPICAL_SUPPLY, delays=False):
+    period = 1 / frequency
+    half = period / 2
+    width = half - RAMP
+    if width < 0:
+        raise SizeError(f"{frequency / 1e9:.3f} GHz: a half period is shorter than the input ramp")
+    measures = []
+    for index in range(2 * CYCLES):
+        kind = "max" if index % 2 == 0 else "min"
+        measures.append(f"meas tran half{index} {kind} v(q) from={index * half:.6e} to={(index + 1) * half:.6e}")
+    measures.append(f"meas tran charge integ i(vdd) from={period:.6e} to={CYCLES * period:.6e}")
+    if delays:
+        # ngspice prints an error line for a crossing that never comes, so only the reference run asks
+        measures += [f"meas tran rise when v(q)={(1 - RAIL_BAND) * supply:.4f} rise=2",
+                     f"meas tran fall when v(q)={RAIL_BAND * supply:.4f} fall=2"]
+    return "\n".join([
+        f"* {cell.name} toggle at {frequency / 1e9:.4f} GHz",
+        _library("tt"),
+        f".temp {TYPICAL_TEMPERATURE:g}",
+        f".param supply={supply:.3f} ramp={RAMP:.4e} width={width:.6e} period={period:.6e} load={load:.4e}",
+        ".include cell.spice",
+        f".include {BENCH / f'{cell.name}.toggle.sp'}",
+        ".control",
+        f"tran {period / 400:.4e} {CYCLES * period:.6e} 0 {period / 200:.4e}",
+        *measures,
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_measures(output, names):
+    found = {}
+    for line in output.splitlines():
+        match = MEASURE.match(line.strip())
+        if match and match.group(1) in names:
+            value = _float(match.group(2), line)
+            if not math.isfinite(value):
+                raise SizeError(f"measure {match.group(1)} is not finite")
+            if match.group(1) in found:
+                raise SizeError(f"measure {match.group(1)} printed twice")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SizeError(f"measure {missing[0]} failed or was not printed")
+    return found
+
+
+def toggles(measures, supply=TYPICAL_SUPPLY):
+    # each half period must bring Q within the rail band before the inputs turn
+    for index in range(2 * CYCLES):
+        if f"half{index}" not in measures:
+            raise SizeError(f"measure half{index} missing")
+        value = measures[f"half{index}"]
+        if index % 2 == 0 and value < (1 - RAIL_BAND) * supply:
+            return False
+        if index % 2 == 1 and value > RAIL_BAND * supply:
+            return False
+    return True
+
+
+def bisect(passes, low=REFERENCE, high=HIGHEST, count=BISECTIONS):
+    # fixed count on a log scale; the result is the highest rate seen to pass
+    if not passes(low):
+        return None
+    if passes(high):
+        raise SizeError(f"toggles at {high / 1e9:.3f} GHz, where the input ramps bound the bench")
+    for _ in range(count):
+        middle = math.sqrt(low * high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+class Runner:
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.runs = 0
+
+    def __call__(self, deck):
+        self.runs += 1
+        return run(deck, self.folder)
+
+
+def measure(cell, point, folder, load=LOAD):
+    runner = Runner(folder)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    candidate = Candidate(cell.name, point)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(schematic.spice(cell, point.sizes(cell)))
+
+    for process in PROCESSES:
+        for (supply, temperature), (reset, set_) in read_fights(runner(fight_deck(cell, process)), cell).items():
+            candidate.margins[process, supply, temperature] = (reset, set_, supply)
+
+    def passes(frequency):
+        return toggles(read_measures(runner(toggle_deck(cell, frequency, load)), HALVES))
+
+    period = 1 / REFERENCE
+    reference = read_measures(runner(toggle_deck(cell, REFERENCE, load)), HALVES + ["charge"])
+    candidate.power = -reference["charge"] * TYPICAL_SUPPLY / ((CYCLES - 1) * period)
+    if candidate.power <= 0:
+        raise SizeError(f"{cell.name} {point}: supply power {candidate.power:.3e} W is not positive")
+    if toggles(reference):
+        delays = read_measures(runner(toggle_deck(cell, REFERENCE, load, delays=True)), ["rise", "fall"])
+        candidate.rise = delays["rise"] - period
+        candidate.fall = delays["fall"] - 1.5 * period
+        candidate.toggle = bisect(lambda frequency: frequency == REFERENCE or passes(frequency))
+    else:
+        candidate.reason = f"Q does not toggle at {REFERENCE / 1e6:.0f} MHz"
+    candidate.runs = runner.runs
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    candidate.cpu = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
+    return candidate
+
+
+def drawable(point, template=None):
+    # only stacks of one finger a device are chosen, since no cell with a wider reset stack has
+    # routed (figure:keeper-margin in signoff/pending)
+    template = template or template_module.load()
+    return (round(point.set_n * 1000) <= template.band("n")
+            and round(point.reset_p * 1000) <= template.band("p"))
+
+
+def choose(candidates, template=None):
+    return best([candidate for candidate in candidates if drawable(candidate.point, template)])
+
+
+def best(candidates):
+    # the highest merit, then the smaller stacks, then grid order
+    admitted = [candidate for candidate in candidates if candidate.admitted]
+    if not admitted:
+        return None
+    return max(admitted, key=lambda c: (c.merit, -(c.point.set_n + c.point.reset_p), -c.point.set_n))
+
+
+def safest(candidates):
+    # for a gate with none admitted: the largest worst margin to 0.1 % of VDD, then the other fight
+    # past the margin, then the highest merit; the reset margin does not depend on the set width,
+    # so many points tie on the worst margin alone
+    def key(candidate):
+        if not candidate.margins:
+            return (-math.inf, False, -math.inf)
+        fights = [min(values[index] / values[2] for values in candidate.margins.values()) for index in (0, 1)]
+        merit = -math.inf if candidate.merit is None else candidate.merit
+        return (round(min(fights), 3), max(fights) >= MARGIN, merit)
+    return max(candidates, key=key)
+
+
+_worker = {}
+
+
+def _start(folders):
+    _worker["folder"] = folders.get()
+
+
+def _task(job):
+    name, point, cells = job
+    cell = spec.cell(name, path=cells)
+    try:
+        return measure(cell, point, _worker["folder"])
+    except (SizeError, SpiceError) as error:
+        raise SizeError(f"{name} at set_n {point.set_n}, reset_p {point.reset_p}: {error}") from None
+
+
+def sweep(jobs, workers, build, cells=CELLS):
+    manager = multiprocessing.Manager()
+    folders = manager.Queue()
+    for index in range(workers):
+        folder = Path(build) / "size" / f"worker{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        folders.put(str(folder))
+    with multiprocessing.Pool(workers, initializer=_start, initargs=(folders,)) as pool:
+        return pool.map(_task, [(name, point, cells) for name, point in jobs], chunksize=1)
+
+
+def _band(kind):
+    return f"{template_module.load().band(kind) / 1000:.2f}"
+
+
+def _value(number, scale, digits):
+    return "-" if number is None else f"{number * scale:.{digits}f}"
+
+
+def corner_name(key):
+    process, supply, temperature = key
+    return f"{process} {supply:.2f} V {temperature:g} C"
+
+
+ROW_HEAD = ("| set_n (um) | reset_p (um) | point | toggle (GHz) | power (uW) | merit (GHz/mW) "
+            "| worst margin (% VDD) | worst corner | admitted |")
+
+
+def row(candidate, role):
+    share, key = candidate.worst
+    admitted = "yes" if candidate.admitted else f"no: {candidate.reason or 'margin'}"
+    return (f"| {candidate.point.set_n:.2f} | {candidate.point.reset_p:.2f} | {role} "
+            f"| {_value(candidate.toggle, 1e-9, 3)} | {_value(candidate.power, 1e6, 3)} "
+            f"| {_value(candidate.merit, 1e-12, 1)} | {_value(share, 100, 1)} "
+            f"| {corner_name(key) if key else '-'} | {admitted} |")
+
+
+def report(results, chosen, comparison, runs, cpu, wall):
+    lines = [
+        "# Sizer sweep",
+        "",
+        "Generated by `fithel/size.py` (`make size`) with `specs/sizes.toml`; do not edit.",
+        "",
+        f"Each threshold gate with a hold state is simulated on its schematic with the kit's models for every "
+        f"set-stack width in {', '.join(f'{value:.2f}' for value in SET_WIDTHS)} um and every reset-stack width "
+        f"in {', '.join(f'{value:.2f}' for value in RESET_WIDTHS)} um a device. The output inverter is at "
+        f"sg13g2_inv_1's sizes ({FIXED['out_n']:.2f}/{FIXED['out_p']:.2f} um) and the keeper at "
+        f"{FIXED['keep_n']:.2f}/{FIXED['keep_p']:.2f} um, all {FIXED['length']:.2f} um long. TH22RX1's foot NMOS "
+        f"takes the set width and its PMOS on rn the reset width. The chosen point is the best admitted one whose "
+        f"devices each fit one finger of their diffusion band ({_band('n')} um NMOS, {_band('p')} um PMOS), since "
+        f"no cell with a wider stack has routed.",
+        "",
+        f"A candidate is admitted when, at each of {', '.join(PROCESSES)}, {' and '.join(f'{v:.2f}' for v in SUPPLIES)} V "
+        f"and {' and '.join(f'{t:g}' for t in TEMPERATURES)} C, the inner node of each stack on against the keeper, with "
+        f"Q held at its old level, lies at least {MARGIN * 100:.0f} % of VDD past the output inverter's threshold. The "
+        f"toggle rate is the highest at which Q comes within {RAIL_BAND * 100:.0f} % of its rails in every half "
+        f"period of {CYCLES} cycles, all data inputs together, found by {BISECTIONS} bisections between "
+        f"{REFERENCE / 1e6:.0f} MHz and {HIGHEST / 1e9:.2f} GHz. Power is the supply's average over cycles 2 to "
+        f"{CYCLES} at {REFERENCE / 1e6:.0f} MHz. Both are at tt, {TYPICAL_SUPPLY:.2f} V, {TYPICAL_TEMPERATURE:g} C, "
+        f"with inputs of {SLEW * 1e12:.1f} ps slew and a {LOAD * 1e15:.1f} fF load. The merit is the toggle rate "
+        f"over the power.",
+        "",
+        "| gate | set_n (um) | reset_p (um) | toggle (GHz) | power (uW) | merit (GHz/mW) | worst margin (% VDD) "
+        "| admitted | provisional set_n, reset_p (um) | provisional merit (GHz/mW) | provisional worst margin (% VDD) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, candidates in results.items():
+        pick = chosen[name] or safest([c for c in candidates if drawable(c.point)])
+        old = next((c for c in candidates if (c.point.set_n, c.point.reset_p) == PROVISIONAL.get(name)), None)
+        before = ("| - | - | - |" if old is None else
+                  f"| {old.point.set_n:.2f}, {old.point.reset_p:.2f} | {_value(old.merit, 1e-12, 1)} "
+                  f"| {_value(old.worst[0], 100, 1)} |")
+        lines.append(f"| {name} | {pick.point.set_n:.2f} | {pick.point.reset_p:.2f} "
+                     f"| {_value(pick.toggle, 1e-9, 3)} | {_value(pick.power, 1e6, 3)} "
+                     f"| {_value(pick.merit, 1e-12, 1)} | {_value(pick.worst[0], 100, 1)} "
+                     f"| {'yes' if chosen[name] else 'no'} {before}")
+    lines += ["", f"The sweep made {runs} ngspice runs in {cpu / 60:.1f} CPU-minutes ({wall:.0f} s wall)."]
+    for name, candidates in results.items():
+        pick = chosen[name]
+        lines += ["", f"## {name}", ""]
+        wide = best(candidates)
+        if wide is not None and wide is not pick:
+            lines += [f"On the whole grid the best admitted point is set_n {wide.point.set_n:.2f} um, reset_p "
+                      f"{wide.point.reset_p:.2f} um (merit {_value(wide.merit, 1e-12, 1)} GHz/mW, worst margin "
+                      f"{_value(wide.worst[0], 100, 1)} % VDD), whose reset stack is wider than the PMOS band.", ""]
+        if pick is None:
+            pick = safest([c for c in candidates if drawable(c.point)])
+            lines += ["No candidate that fits one finger a device is admitted. `specs/sizes.toml` holds the one "
+                      "with the largest worst margin, and the gate is a listed miss.", ""]
+        lines += [ROW_HEAD, "|---|---|---|---|---|---|---|---|---|", row(pick, "chosen")]
+        lines += [row(other, "neighbour") for other in _neighbours(pick, candidates)]
+        lines += ["", "| corner | reset margin (mV) | set margin (mV) |", "|---|---|---|"]
+        for key, (reset, set_, _) in sorted(pick.margins.items()):
+            lines.append(f"| {corner_name(key)} | {reset * 1e3:.0f} | {set_ * 1e3:.0f} |")
+    lines += comparison
+    return "\n".join(lines) + "\n"
+
+
+def _neighbours(pick, candidates):
+    wanted = pick.point.neighbours()
+    return [candidate for candidate in candidates if candidate.point in wanted]
+
+
+def sizes_text(chosen, results, cells=CELLS):
+    lines = ["# generated by fithel/size.py (make size) from the sweep in specs/sizes.report.md; widths in um",
+             ""]
+    for name, cell in spec.load(cells).items():
+        if cell.function in ("tap", "fill"):
+            continue
+        if name in STATIC:
+            table = STATIC[name]
+        else:
+            pick = chosen.get(name) or safest([c for c in results[name] if drawable(c.point)])
+            table = pick.point.sizes(cell)
+        lines.append(f"[{name}]")
+        lines += [f"{key} = {value:.2f}" for key, value in table.items()]
+        lines.append("")
+    return "\n".join(lines)
+
+
+KIT = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"
+COMPARED = (("TH12X1", "sg13g2_or2_1"), ("TH13X1", "sg13g2_or3_1"))
+
+
+def kit_subcircuits(names, root=None):
+    # the kit's schematic netlist, without layout parameters, as the project's cells are compared
+    root = Path(root or os.path.expandvars(KIT))
+    path = root / "cdl" / "sg13g2_stdcell.cdl"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizeError(f"{path}: cannot read: {error.strerror}") from None
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].upper() == ".SUBCKT":
+            current = words[1] if words[1] in names else None
+            if current:
+                found[current] = [f".subckt {' '.join(words[1:])}"]
+        elif current and words[0].upper() == ".ENDS":
+            found[current].append(".ends")
+            current = None
+        elif current and words[0].upper().startswith("M"):
+            kept = [word for word in words if word.lower() not in ("m=1",)]
+            found[current].append("X" + " ".join(kept))
+        elif current:
+            raise SizeError(f"{path}: {current}: unparsed line {line.strip()!r}")
+    missing = [name for name in names if name not in found or found[name][-1] != ".ends"]
+    if missing:
+        raise SizeError(f"{path}: no subcircuit {missing[0]}")
+    return {name: "\n".join(lines) + "\n" for name, lines in found.items()}
+
+
+def kit_area(name, root=None):
+    root = Path(root or os.path.expandvars(KIT))
+    return lef_area(root / "lef" / "sg13g2_stdcell.lef", name)
+
+
+def lef_area(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizeError(f"{path}: cannot read: {error.strerror}") from None
+    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.DOTALL | re.MULTILINE)
+    match = macro and re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", macro.group(1))
+    if not match:
+        raise SizeError(f"{path}: no SIZE for {name}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+C_ELEMENT = """.subckt kit_c_element A B Q VDD VSS
+xboth both A B VDD VSS sg13g2_nand2_1
+xeither held A B Q VDD VSS sg13g2_o21ai_1
+xout Q both held VDD VSS sg13g2_nand2_1
+.ends
+"""
+
+
+def compare_deck(name, ports, hold, netlist):
+    # A switches last in each cycle: the other inputs rise before it and, in a gate that holds, fall before it
+    period = 1 / REFERENCE
+    supply = TYPICAL_SUPPLY
+    lines = [f"* {name}: A to Q",
+             _library("tt"),
+             f".temp {TYPICAL_TEMPERATURE:g}",
+             netlist,
+             f"vdd vdd 0 {supply:.3f}",
+             f"va a 0 pulse(0 {supply:.3f} {period / 4:.6e} {RAMP:.4e} {RAMP:.4e} {period / 2 - RAMP:.6e} {period:.6e})"]
+    if hold:
+        lines.append(f"vother other 0 pulse(0 {supply:.3f} 0 {RAMP:.4e} {RAMP:.4e} {period / 2 - RAMP:.6e} {period:.6e})")
+    nodes = {"VDD": "vdd", "VSS": "0"}
+    inputs = [port for port in ports if port not in ("VDD", "VSS", "Q", "X", "Y")]
+    for port in inputs:
+        nodes[port] = "a" if port == inputs[0] else ("other" if hold else "0")
+    for port in ports:
+        nodes.setdefault(port, "q")
+    lines += [f"xcell {' '.join(nodes[port] for port in ports)} {name}",
+              f"cload q 0 {LOAD:.4e}",
+              ".control",
+              f"tran {period / 2000:.4e} {CYCLES * period:.6e} 0 {period / 1000:.4e}",
+              f"meas tran rise trig v(a) val={supply / 2:.3f} rise=2 targ v(q) val={supply / 2:.3f} rise=2",
+              f"meas tran fall trig v(a) val={supply / 2:.3f} fall=2 targ v(q) val={supply / 2:.3f} fall=2",
+              f"meas tran charge integ i(vdd) from={period:.6e} to={CYCLES * period:.6e}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def compare_one(label, name, ports, hold, netlist, area, folder):
+    measures = read_measures(run(compare_deck(name, ports, hold, netlist), folder), ["rise", "fall", "charge"])
+    energy = -measures["charge"] * TYPICAL_SUPPLY / (CYCLES - 1)
+    for key in ("rise", "fall"):
+        if measures[key] <= 0:
+            raise SizeError(f"{label}: {key} delay {measures[key]:.3e} s is not positive")
+    if energy <= 0:
+        raise SizeError(f"{label}: energy {energy:.3e} J is not positive")
+    area_text = area if isinstance(area, str) else f"{area:.2f}"
+    return f"| {label} | {measures['rise'] * 1e12:.1f} | {measures['fall'] * 1e12:.1f} | {energy * 1e15:.1f} | {area_text} |"
+
+
+def comparison(chosen, folder, cells=CELLS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = spec.load(cells)
+    kit = kit_subcircuits(["sg13g2_or2_1", "sg13g2_or3_1", "sg13g2_nand2_1", "sg13g2_o21ai_1"])
+    rows = []
+
+    def ours(name, sizes):
+        cell = library[name]
+        lef = ROOT / "cells" / name / f"{name}.lef"
+        area = lef_area(lef, name) if lef.exists() else "not built"
+        return cell, schematic.spice(cell, sizes), area
+
+    head = ["| cell | A to Q rise (ps) | A to Q fall (ps) | energy a cycle (fJ) | area (um2) |", "|---|---|---|---|---|"]
+    rows += ["", "## Against the kit", "",
+             f"The same bench drives each cell at tt, {TYPICAL_SUPPLY:.2f} V, {TYPICAL_TEMPERATURE:g} C with "
+             f"{SLEW * 1e12:.1f} ps inputs, a {LOAD * 1e15:.1f} fF load and a DATA and NULL cycle at "
+             f"{REFERENCE / 1e6:.0f} MHz, on the schematics of both. A switches last; the other inputs "
+             f"are held at 0 in the OR gates and lead A in the gates that hold. Energy is the supply's over one "
+             f"cycle. The areas are those of the LEF views. TH22X1 has none here, since the sweep runs before the "
+             f"cells are built with its widths; the README's cell table gives it.", ""]
+    rows += head
+    cell = library["TH22X1"]
+    netlist = schematic.spice(cell, chosen["TH22X1"].point.sizes(cell))
+    rows.append(compare_one("TH22X1, sized", "TH22X1", schematic.ports(cell), True, netlist, "-", folder))
+    netlist = schematic.spice(cell, Point(*PROVISIONAL["TH22X1"]).sizes(cell))
+    rows.append(compare_one("TH22X1, provisional", "TH22X1", schematic.ports(cell), True, netlist, "-", folder))
+    netlist = kit["sg13g2_nand2_1"] + kit["sg13g2_o21ai_1"] + C_ELEMENT
+    area = 2 * kit_area("sg13g2_nand2_1") + kit_area("sg13g2_o21ai_1")
+    rows.append(compare_one("nand2_1, o21ai_1, nand2_1", "kit_c_element", ["A", "B", "Q", "VDD", "VSS"], True,
+                            netlist, area, folder))
+    for name, other in COMPARED:
+        cell, netlist, area = ours(name, STATIC[name])
+        rows.append(compare_one(name, name, schematic.ports(cell), False, netlist, area, folder))
+        ports = kit[other].splitlines()[0].split()[2:]
+        rows.append(compare_one(other, other, ports, False, kit[other], kit_area(other), folder))
+    return rows
+
+
+def cross_checks(cell, candidate, folder):
+    # toggle rate against 1 / (2 x completion delay), and power against the C V^2 f of a second load
+    lines, passed = [], True
+    error = candidate.toggle / candidate.predicted - 1
+    verdict = abs(error) <= CROSS_BAND
+    passed &= verdict
+    lines.append(f"cross-check {cell.name}: toggle {candidate.toggle / 1e9:.3f} GHz against "
+                 f"1 / (2 x {max(candidate.rise, candidate.fall) * 1e12:.1f} ps) = {candidate.predicted / 1e9:.3f} GHz, "
+                 f"{100 * error:+.1f} %, band {100 * CROSS_BAND:.0f} %: {'pass' if verdict else 'fail'}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(schematic.spice(cell, candidate.point.sizes(cell)))
+    names = ["charge"]
+    heavy = read_measures(run(toggle_deck(cell, REFERENCE, 2 * LOAD), folder), names)
+    power = -heavy["charge"] * TYPICAL_SUPPLY / ((CYCLES - 1) / REFERENCE)
+    expected = LOAD * TYPICAL_SUPPLY ** 2 * REFERENCE
+    step = power - candidate.power
+    error = step / expected - 1
+    verdict = abs(error) <= CROSS_BAND
+    passed &= verdict
+    lines.append(f"cross-check {cell.name}: {LOAD * 1e15:.1f} fF more load adds {step * 1e6:.3f} uW against "
+                 f"C V^2 f = {expected * 1e6:.3f} uW, {100 * error:+.1f} %, band {100 * CROSS_BAND:.0f} %: "
+                 f"{'pass' if verdict else 'fail'}")
+    return passed, lines
+
+
+REPORTED = re.compile(r"^\| ([0-9.]+) \| ([0-9.]+) \| (chosen|neighbour) \| ([-0-9.]+) \| ([-0-9.]+) \| ([-0-9.]+) "
+                      r"\| ([-0-9.]+) \| ([^|]+) \| (yes|no[^|]*) \|$")
+
+
+@dataclass
+class Reported:
+    point: Point
+    role: str
+    toggle: float | None
+    power: float | None
+    share: float | None
+    admitted: bool
+
+
+def _number(text, scale):
+    return None if text == "-" else float(text) / scale
+
+
+def read_report(path=REPORT):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizeError(f"{path}: cannot read: {error.strerror}") from None
+    found, gate, table = {}, None, False
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("## "):
+            gate = line[3:].strip()
+            table = False
+            continue
+        if line == ROW_HEAD:
+            if gate is None or gate in found:
+                raise SizeError(f"{path}:{number}: a candidate table outside a gate's section, or a second one")
+            found[gate] = []
+            table = True
+            continue
+        if table and line.startswith("|---"):
+            continue
+        if table and line.strip():
+            match = REPORTED.match(line)
+            if not match:
+                raise SizeError(f"{path}:{number}: unparsed row {line!r}")
+            set_n, reset_p, role, toggle, power, _, share, _, admitted = match.groups()
+            point = Point(float(set_n), float(reset_p))
+            if point.set_n not in SET_WIDTHS or point.reset_p not in RESET_WIDTHS:
+                raise SizeError(f"{path}:{number}: {set_n}, {reset_p} is not on the grid")
+            found[gate].append(Reported(point, role, _number(toggle, 1e-9), _number(power, 1e6),
+                                        _number(share, 100), admitted == "yes"))
+            continue
+        table = False
+    for gate, rows in found.items():
+        if [row.role for row in rows].count("chosen") != 1:
+            raise SizeError(f"{path}: {gate}: {len(rows)} rows, not one chosen point")
+    return found
+
+
+def _close(a, b, tolerance):
+    if a is None or b is None:
+        return a is None and b is None
+    return abs(a - b) <= tolerance * abs(b)
+
+
+def compare_report(reported, rerun):
+    # the rerun of each reported row against the row, and the chosen point against its rerun neighbours
+    problems = []
+    for row in reported:
+        if row.point not in rerun:
+            raise SizeError(f"set_n {row.point.set_n:.2f}, reset_p {row.point.reset_p:.2f} was not rerun")
+        candidate = rerun[row.point]
+        label = f"set_n {row.point.set_n:.2f}, reset_p {row.point.reset_p:.2f}"
+        share = candidate.worst[0]
+        if candidate.admitted != row.admitted:
+            problems.append(f"{label}: admitted {'yes' if candidate.admitted else 'no'}, the report says "
+                            f"{'yes' if row.admitted else 'no'}")
+        if not _close(candidate.toggle, row.toggle, FREQUENCY_TOLERANCE):
+            problems.append(f"{label}: toggle {_value(candidate.toggle, 1e-9, 3)} GHz, the report says "
+                            f"{_value(row.toggle, 1e-9, 3)}")
+        if not _close(candidate.power, row.power, POWER_TOLERANCE):
+            problems.append(f"{label}: power {_value(candidate.power, 1e6, 3)} uW, the report says "
+                            f"{_value(row.power, 1e6, 3)}")
+        if row.share is None or share is None or abs(share - row.share) > MARGIN_TOLERANCE:
+            problems.append(f"{label}: worst margin {_value(share, 100, 1)} % VDD, the report says "
+                            f"{_value(row.share, 100, 1)}")
+    chosen = next(row.point for row in reported if row.role == "chosen")
+    pick = choose(list(rerun.values())) or safest([c for c in rerun.values() if drawable(c.point)])
+    if pick is None or pick.point != chosen:
+        problems.append(f"the rerun picks {'nothing' if pick is None else pick.point}, the report {chosen}")
+    return problems
+
+
+def check(jobs, build, cells=CELLS, report_path=REPORT, sizes_path=SIZES):
+    reported = read_report(report_path)
+    library = {cell.name: cell for cell in gates(cells)}
+    missing = sorted(set(library) - set(reported))
+    if missing:
+        raise SizeError(f"{report_path}: no candidate table for {missing[0]}")
+    work = [(name, row.point) for name in library for row in reported[name]]
+    start = time.time()
+    results = sweep(work, jobs, build, cells)
+    rerun = {}
+    for (name, point), candidate in zip(work, results):
+        rerun.setdefault(name, {})[point] = candidate
+    lines, passed = [], True
+    for name, cell in library.items():
+        problems = compare_report(reported[name], rerun[name])
+        chosen = next(row.point for row in reported[name] if row.role == "chosen")
+        written = spec.sizes(name, path=sizes_path)
+        if {key: round(value, 3) for key, value in chosen.sizes(cell).items()} != \
+                {key: round(value, 3) for key, value in written.items()}:
+            problems.append(f"{sizes_path} does not hold the chosen widths")
+        passed &= not problems
+        lines.append(f"{name}: {len(reported[name])} points rerun: {'pass' if not problems else 'fail'}")
+        lines += [f"  {problem}" for problem in problems]
+    cell = library[CROSS_GATE]
+    chosen = next(row.point for row in reported[CROSS_GATE] if row.role == "chosen")
+    ok, cross = cross_checks(cell, rerun[CROSS_GATE][chosen], Path(build) / "size" / "cross")
+    passed &= ok
+    lines += cross
+    cpu = sum(candidate.cpu for group in rerun.values() for candidate in group.values())
+    runs = sum(candidate.runs for group in rerun.values() for candidate in group.values())
+    lines.append(f"size check: {runs} runs, {cpu / 60:.1f} core-minutes against 6, {time.time() - start:.0f} s wall")
+    return passed, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fithel.size")
+    parser.add_argument("action", choices=("sweep", "check", "benches"))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    args = parser.parse_args(argv)
+    build = Path(args.build)
+    try:
+        if args.action == "benches":
+            for path in write_benches():
+                print(path.relative_to(ROOT))
+            return 0
+        if args.action == "check":
+            verdicts = build / "verdicts"
+            verdicts.mkdir(parents=True, exist_ok=True)
+            path = verdicts / "size.txt"
+            path.unlink(missing_ok=True)
+            try:
+                passed, lines = check(args.jobs, build)
+            except (SizeError, SpiceError, spec.SpecError) as error:
+                passed, lines = False, [f"cannot run: {error}"]
+            path.write_text("\n".join(["pass" if passed else "fail", *lines]) + "\n")
+            print("\n".join(lines))
+            print(f"size: {'pass' if passed else 'fail'}")
+            return 0 if passed else 1
+        write_benches()
+        start = time.time()
+        library = gates()
+        work = [(cell.name, point) for cell in library for point in grid()]
+        found = sweep(work, args.jobs, build)
+        results = {cell.name: [c for c in found if c.gate == cell.name] for cell in library}
+        chosen = {name: choose(candidates) for name, candidates in results.items()}
+        wall = time.time() - start
+        runs = sum(candidate.runs for candidate in found)
+        cpu = sum(candidate.cpu for candidate in found)
+        rows = comparison(chosen, build / "size" / "compare") if chosen.get("TH22X1") else []
+        passed, cross = cross_checks(spec.cell(CROSS_GATE, path=CELLS), chosen[CROSS_GATE],
+                                     build / "size" / "cross") if chosen.get(CROSS_GATE) else \
+            (False, [f"cross-check: {CROSS_GATE} has no admitted point, so the cross-checks did not run"])
+        rows += ["", "## Cross-checks", ""] + [f"- {line}" for line in cross]
+        REPORT.write_text(report(results, chosen, rows, runs, cpu, wall))
+        SIZES.write_text(sizes_text(chosen, results))
+        for name, pick in chosen.items():
+            if pick is None:
+                print(f"{name}: no candidate admitted, a listed miss")
+            else:
+                print(f"{name}: set_n {pick.point.set_n:.2f} um, reset_p {pick.point.reset_p:.2f} um")
+        print("\n".join(cross))
+        print(f"size: {runs} runs, {cpu / 60:.1f} CPU-minutes, {wall:.0f} s wall")
+        return 0 if passed else 1
+    except (SizeError, SpiceError, spec.SpecError) as error:
+        print(f"fithel: size: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,538 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from fithel import size, spec
+from fithel.size import (BISECTIONS, CYCLES, HIGHEST, MARGIN, MARGIN_TOLERANCE, RAIL_BAND, REFERENCE,
+                         SUPPLIES, TEMPERATURES, TYPICAL_SUPPLY, Candidate, Point, SizeError)
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNER = ("fs", 1.08, -40.0)
+OTHER_CORNER = ("ss", 1.32, 125.0)
+REASON = "Q does not toggle at 250 MHz"
+
+
+def candidate(set_n=0.74, reset_p=2.00, share=0.25, toggle=1.25e9, power=16e-6, reason="", gate="TH22X1"):
+    supply = CORNER[1]
+    margin = share * supply
+    return Candidate(gate, Point(set_n, reset_p), {CORNER: (margin, margin + 0.1, supply)}, toggle, power,
+                     reason=reason)
+
+
+def cell(name):
+    return spec.cell(name, path=size.CELLS)
+
+
+# candidate admission
+
+@pytest.mark.parametrize("offset, admitted", [(1e-4, True), (-1e-4, False)])
+def test_margin_limit_is_a_share_of_the_supply(offset, admitted):
+    supply = 1.32
+    margin = MARGIN * supply + offset
+    result = Candidate("TH22X1", Point(0.74, 2.00), {("tt", supply, 25.0): (margin, 1.0, supply)}, 1e9, 1e-5)
+    assert result.admitted is admitted
+
+
+def test_margin_at_a_lower_supply_admits_the_same_volts():
+    margin = 0.12
+    low = Candidate("TH22X1", Point(0.74, 2.00), {("tt", 1.08, 25.0): (margin, 1.0, 1.08)}, 1e9, 1e-5)
+    high = Candidate("TH22X1", Point(0.74, 2.00), {("tt", 1.32, 25.0): (margin, 1.0, 1.32)}, 1e9, 1e-5)
+    assert low.admitted and not high.admitted
+
+
+@pytest.mark.parametrize("reset, set_", [(0.20, 0.30), (0.30, 0.20)])
+def test_worst_takes_the_least_fight(reset, set_):
+    result = Candidate("TH22X1", Point(0.74, 2.00), {CORNER: (reset, set_, 1.08)})
+    assert result.worst == (pytest.approx(0.20 / 1.08), CORNER)
+
+
+@pytest.mark.parametrize("first, second", [(CORNER, OTHER_CORNER), (OTHER_CORNER, CORNER)])
+def test_worst_takes_the_least_corner(first, second):
+    shares = {CORNER: 0.15, OTHER_CORNER: 0.25}
+    margins = {key: (shares[key] * key[1], 1.0, key[1]) for key in (first, second)}
+    result = Candidate("TH22X1", Point(0.74, 2.00), margins)
+    assert result.worst == (pytest.approx(0.15), CORNER)
+
+
+def test_reason_is_not_admitted():
+    assert candidate().admitted
+    assert not candidate(reason=REASON).admitted
+
+
+def test_no_toggle_is_not_admitted():
+    assert not candidate(toggle=None).admitted
+
+
+def test_no_margins_is_not_admitted():
+    result = Candidate("TH22X1", Point(0.74, 2.00), {}, 1e9, 1e-5)
+    assert result.worst == (None, None)
+    assert not result.admitted
+
+
+# best pick
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_takes_the_higher_merit(order):
+    low, high = candidate(0.50, 1.00, toggle=1.0e9), candidate(0.96, 3.00, toggle=1.1e9)
+    assert size.best([low, high][::order]) is high
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_never_takes_an_unadmitted_candidate(order):
+    admitted = candidate(0.96, 3.00, toggle=1.0e9)
+    refused = candidate(0.50, 1.00, toggle=2.0e9, share=MARGIN - 0.01)
+    assert size.best([admitted, refused][::order]) is admitted
+
+
+def test_best_of_none_admitted_is_none():
+    assert size.best([candidate(share=0.05), candidate(reason=REASON)]) is None
+    assert size.best([]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_breaks_equal_merit_to_smaller_stacks(order):
+    small, large = candidate(0.50, 1.25), candidate(0.74, 1.50)
+    assert size.best([small, large][::order]) is small
+
+
+# toggle bisection
+
+def counted(threshold):
+    calls = []
+
+    def passes(frequency):
+        calls.append(frequency)
+        return frequency <= threshold
+    return passes, calls
+
+
+@pytest.mark.parametrize("threshold", [0.3e9, 1.0e9, 3.0e9])
+def test_bisect_stays_below_the_threshold(threshold):
+    passes, calls = counted(threshold)
+    result = size.bisect(passes)
+    resolution = (HIGHEST / REFERENCE) ** (1 / 2 ** BISECTIONS)
+    assert len(calls) == 2 + BISECTIONS
+    assert result <= threshold
+    assert threshold / result <= resolution * (1 + 1e-12)
+
+
+def test_bisect_failing_low_gives_none():
+    passes, calls = counted(REFERENCE / 2)
+    assert size.bisect(passes) is None
+    assert calls == [REFERENCE]
+
+
+def test_bisect_passing_high_raises():
+    passes, _ = counted(HIGHEST * 2)
+    with pytest.raises(SizeError, match="input ramps"):
+        size.bisect(passes)
+
+
+# keeper fights
+
+def points():
+    return [(supply, temperature) for temperature in TEMPERATURES for supply in SUPPLIES]
+
+
+def fight_block(point, values):
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "No. of Data Rows : 1",
+             f"point {point[0]:g} {point[1]:g}"]
+    lines += [f"v({name}) = {value}" for name, value in values.items()]
+    return lines
+
+
+def fight_values(sets=(0.10,), vm=0.55, inner=0.75):
+    values = {"vm": f"{vm:.6e}", "xreset.inner": f"{inner:.6e}"}
+    values.update({f"xset{index}.inner": f"{value:.6e}" for index, value in enumerate(sets)})
+    return values
+
+
+def fight_output(blocks):
+    return "\n".join(line for point, values in blocks for line in fight_block(point, values)) + "\nngspice-45 done\n"
+
+
+def test_read_fights_margins_and_signs():
+    blocks = [(point, fight_values()) for point in points()]
+    blocks[0] = (points()[0], fight_values(sets=(0.70,), inner=0.40))
+    found = size.read_fights(fight_output(blocks), cell("TH22X1"))
+    assert set(found) == set(points())
+    assert found[points()[0]] == (pytest.approx(0.40 - 0.55), pytest.approx(0.55 - 0.70))
+    assert found[points()[1]] == (pytest.approx(0.75 - 0.55), pytest.approx(0.55 - 0.10))
+
+
+@pytest.mark.parametrize("sets", [(0.10, 0.30, 0.20), (0.30, 0.20, 0.10)])
+def test_read_fights_takes_the_worst_set_copy(sets):
+    blocks = [(point, fight_values(sets=sets)) for point in points()]
+    found = size.read_fights(fight_output(blocks), cell("TH23X1"))
+    assert all(set_ == pytest.approx(0.55 - 0.30) for _, set_ in found.values())
+
+
+def test_read_fights_missing_point_raises():
+    blocks = [(point, fight_values()) for point in points()[1:]]
+    with pytest.raises(SizeError, match="no fight printed"):
+        size.read_fights(fight_output(blocks), cell("TH22X1"))
+
+
+def test_read_fights_missing_vector_raises():
+    blocks = [(point, fight_values()) for point in points()]
+    del blocks[2][1]["xset0.inner"]
+    with pytest.raises(SizeError, match="printed vm xreset.inner"):
+        size.read_fights(fight_output(blocks), cell("TH22X1"))
+
+
+def test_read_fights_point_printed_twice_raises():
+    blocks = [(point, fight_values()) for point in points()] + [(points()[0], fight_values())]
+    with pytest.raises(SizeError, match="printed twice"):
+        size.read_fights(fight_output(blocks), cell("TH22X1"))
+
+
+@pytest.mark.parametrize("garbled", ["point 1.08", "point 1.08 cold"])
+def test_read_fights_garbled_point_line_raises(garbled):
+    output = fight_output([(point, fight_values()) for point in points()])
+    output = output.replace("point 1.08 -40", garbled)
+    with pytest.raises(SizeError, match="unparsed line"):
+        size.read_fights(output, cell("TH22X1"))
+
+
+@pytest.mark.parametrize("value", ["1e999", "-1e999", "nan"])
+def test_read_fights_non_finite_value_raises(value):
+    blocks = [(point, fight_values()) for point in points()]
+    blocks[1][1]["vm"] = value
+    with pytest.raises(SizeError):
+        size.read_fights(fight_output(blocks), cell("TH22X1"))
+
+
+def test_read_fights_garbled_value_raises():
+    blocks = [(point, fight_values()) for point in points()]
+    blocks[1][1]["vm"] = "0.5.5"
+    with pytest.raises(SizeError):
+        size.read_fights(fight_output(blocks), cell("TH22X1"))
+
+
+# toggle measures
+
+def measures_output(values):
+    return "\n".join(f"{name:<20}=  {value} at=  1.191000e-09" for name, value in values.items()) + "\n"
+
+
+def clean_halves():
+    return {f"half{index}": (TYPICAL_SUPPLY if index % 2 == 0 else 0.0) for index in range(2 * CYCLES)}
+
+
+def test_read_measures_reads_every_name():
+    values = {name: f"{value:.6e}" for name, value in clean_halves().items()} | {"charge": "-1.80441e-13"}
+    found = size.read_measures(measures_output(values), size.HALVES + ["charge"])
+    assert found["charge"] == pytest.approx(-1.80441e-13)
+    assert found["half0"] == pytest.approx(TYPICAL_SUPPLY)
+
+
+def test_read_measures_missing_measure_raises():
+    values = {name: f"{value:.6e}" for name, value in clean_halves().items()}
+    with pytest.raises(SizeError, match="measure charge"):
+        size.read_measures(measures_output(values), size.HALVES + ["charge"])
+
+
+def test_read_measures_failed_measure_raises():
+    output = measures_output({"rise": "4.406286e-09"}) + "fall = failed\n"
+    with pytest.raises(SizeError, match="measure fall"):
+        size.read_measures(output, ["rise", "fall"])
+
+
+def test_read_measures_non_finite_raises():
+    with pytest.raises(SizeError, match="not finite"):
+        size.read_measures(measures_output({"charge": "1e999"}), ["charge"])
+
+
+def test_read_measures_garbled_value_raises():
+    with pytest.raises(SizeError):
+        size.read_measures(measures_output({"charge": "1.2.3"}), ["charge"])
+
+
+def test_toggles_clean_halves_pass():
+    assert size.toggles(clean_halves())
+
+
+@pytest.mark.parametrize("index", [0, 6])
+@pytest.mark.parametrize("offset, passes", [(-1e-4, False), (1e-4, True)])
+def test_toggles_high_half_band(index, offset, passes):
+    measures = clean_halves()
+    measures[f"half{index}"] = (1 - RAIL_BAND) * TYPICAL_SUPPLY + offset
+    assert size.toggles(measures) is passes
+
+
+@pytest.mark.parametrize("index", [1, 7])
+@pytest.mark.parametrize("offset, passes", [(1e-4, False), (-1e-4, True)])
+def test_toggles_low_half_band(index, offset, passes):
+    measures = clean_halves()
+    measures[f"half{index}"] = RAIL_BAND * TYPICAL_SUPPLY + offset
+    assert size.toggles(measures) is passes
+
+
+# report read back
+
+def swept():
+    chosen = candidate(0.74, 1.25)
+    others = [candidate(0.50, 1.25, toggle=1.0e9), candidate(0.96, 1.25, toggle=1.1e9),
+              candidate(0.74, 1.00, toggle=1.5e9, share=0.05), candidate(0.74, 1.50, toggle=None, reason=REASON),
+              candidate(0.30, 1.00, toggle=0.5e9)]
+    refused = candidate(0.30, 1.00, share=0.05, gate="TH23X1")
+    results = {"TH22X1": [chosen, *others], "TH23X1": [refused]}
+    return results, {"TH22X1": chosen, "TH23X1": None}
+
+
+def write_report(folder, edit=lambda text: text):
+    results, chosen = swept()
+    path = Path(folder) / "sizes.report.md"
+    path.write_text(edit(size.report(results, chosen, [], 10, 60.0, 5.0)))
+    return path
+
+
+def test_report_reads_back(tmp_path):
+    found = size.read_report(write_report(tmp_path))
+    results, _ = swept()
+    rows = {row.point: row for row in found["TH22X1"]}
+    assert set(rows) == {Point(0.74, 1.25), *Point(0.74, 1.25).neighbours()}
+    assert [row.role for row in found["TH22X1"]].count("chosen") == 1
+    assert rows[Point(0.74, 1.25)].role == "chosen"
+    for made in results["TH22X1"][:5]:
+        row = rows[made.point]
+        assert (row.toggle is None) is (made.toggle is None)
+        if made.toggle is not None:
+            assert row.toggle == pytest.approx(made.toggle, rel=1e-3)
+        assert row.power == pytest.approx(made.power, rel=1e-3)
+        assert row.share == pytest.approx(made.worst[0], abs=5e-4)
+        assert row.admitted is made.admitted
+    [refused] = found["TH23X1"]
+    assert (refused.role, refused.admitted) == ("chosen", False)
+
+
+CHOSEN_ROW = "| 0.74 | 1.25 | chosen | 1.250 |"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (CHOSEN_ROW, "| 0.74 | 1.25 | chosen | fast |", "unparsed row"),
+    (CHOSEN_ROW, "| 0.70 | 1.25 | chosen | 1.250 |", "not on the grid"),
+    (CHOSEN_ROW, "| 0.74 | 1.25 | neighbour | 1.250 |", "not one chosen point"),
+    ("| 0.50 | 1.25 | neighbour |", "| 0.50 | 1.25 | chosen |", "not one chosen point"),
+])
+def test_report_garbled_table_raises(tmp_path, old, new, message):
+    path = write_report(tmp_path, lambda text: text.replace(old, new, 1))
+    assert new in path.read_text()
+    with pytest.raises(SizeError, match=message):
+        size.read_report(path)
+
+
+def test_report_row_without_leading_bar_raises(tmp_path):
+    old = "| 0.50 | 1.25 | neighbour |"
+    path = write_report(tmp_path, lambda text: text.replace(old, old[2:], 1))
+    with pytest.raises(SizeError):
+        size.read_report(path)
+
+
+def test_report_missing_file_raises(tmp_path):
+    with pytest.raises(SizeError, match="cannot read"):
+        size.read_report(tmp_path / "absent.md")
+
+
+# report against rerun
+
+def reported_and_rerun(tmp_path):
+    results, _ = swept()
+    rows = size.read_report(write_report(tmp_path))["TH22X1"]
+    made = {candidate.point: candidate for candidate in results["TH22X1"]}
+    return rows, {row.point: dataclasses.replace(made[row.point]) for row in rows}
+
+
+def test_compare_report_same_rerun_passes(tmp_path):
+    rows, rerun = reported_and_rerun(tmp_path)
+    assert size.compare_report(rows, rerun) == []
+
+
+@pytest.mark.parametrize("quantity", ["toggle", "power"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset, passes", [(1e-3, False), (-1e-3, True)])
+def test_compare_report_tolerance(tmp_path, quantity, sign, offset, passes):
+    rows, rerun = reported_and_rerun(tmp_path)
+    chosen = rerun[Point(0.74, 1.25)]
+    factor = 1 + sign * (size.FREQUENCY_TOLERANCE if quantity == "toggle" else size.POWER_TOLERANCE) \
+        + sign * offset
+    setattr(chosen, quantity, getattr(chosen, quantity) * factor)
+    problems = size.compare_report(rows, rerun)
+    assert (problems == []) is passes
+    assert all(quantity in problem for problem in problems)
+
+
+def test_compare_report_admitted_flip_fails(tmp_path):
+    rows, rerun = reported_and_rerun(tmp_path)
+    rerun[Point(0.50, 1.25)].reason = REASON
+    assert size.compare_report(rows, rerun) == [
+        "set_n 0.50, reset_p 1.25: admitted no, the report says yes"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset, passes", [(2e-4, False), (-2e-4, True)])
+def test_compare_report_margin_tolerance(tmp_path, sign, offset, passes):
+    rows, rerun = reported_and_rerun(tmp_path)
+    chosen = rerun[Point(0.74, 1.25)]
+    margin = (0.25 + sign * (MARGIN_TOLERANCE + offset)) * CORNER[1]
+    chosen.margins = {CORNER: (margin, margin + 0.1, CORNER[1])}
+    problems = size.compare_report(rows, rerun)
+    assert (problems == []) is passes
+    assert all("worst margin" in problem for problem in problems)
+
+
+def test_compare_report_better_neighbour_fails(tmp_path):
+    rows, rerun = reported_and_rerun(tmp_path)
+    rerun[Point(0.96, 1.25)].toggle = 1.3e9
+    problems = size.compare_report(rows, rerun)
+    assert any(problem.startswith("the rerun picks Point(set_n=0.96, reset_p=1.25)") for problem in problems)
+
+
+# simulation
+
+def test_measure_provisional_fails_and_sized_passes(tmp_path):
+    provisional = size.measure(cell("TH22X1"), Point(0.50, 1.00), tmp_path / "provisional")
+    share, corner = provisional.worst
+    assert share < 0 and corner == CORNER
+    assert provisional.margins[CORNER][0] < 0
+    assert not provisional.admitted
+    assert provisional.runs == len(size.PROCESSES) + 3 + BISECTIONS
+    sized = size.measure(cell("TH22X1"), Point(0.96, 1.50), tmp_path / "sized")
+    assert sized.admitted
+    assert sized.worst[0] >= MARGIN
+
+
+def test_benches_match_their_generator(tmp_path):
+    written = size.write_benches(tmp_path)
+    committed = sorted((ROOT / "bench" / "size").glob("*.sp"))
+    assert [path.name for path in sorted(written)] == [path.name for path in committed]
+    for path in committed:
+        assert (tmp_path / path.name).read_text() == path.read_text(), path.name
+
+
+# kit views
+
+INVERTER = """* made-up kit
+.SUBCKT sg13g2_inv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u
+.ENDS
+"""
+
+
+def write_kit(folder, text):
+    path = Path(folder) / "cdl" / "sg13g2_stdcell.cdl"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return folder
+
+
+def test_kit_subcircuits_reads_devices(tmp_path):
+    found = size.kit_subcircuits(["sg13g2_inv_1"], root=write_kit(tmp_path, INVERTER))
+    assert found["sg13g2_inv_1"] == (".subckt sg13g2_inv_1 A Y VDD VSS\n"
+                                     "XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                                     "XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+                                     ".ends\n")
+
+
+def test_kit_subcircuits_unparsed_line_raises(tmp_path):
+    text = INVERTER.replace("l=0.13u\nMP0", "l=0.13u\n+ ad=0.1p\nMP0")
+    with pytest.raises(SizeError, match="sg13g2_inv_1: unparsed line '\\+ ad=0.1p'"):
+        size.kit_subcircuits(["sg13g2_inv_1"], root=write_kit(tmp_path, text))
+
+
+def test_kit_subcircuits_missing_subcircuit_raises(tmp_path):
+    with pytest.raises(SizeError, match="no subcircuit sg13g2_nand2_1"):
+        size.kit_subcircuits(["sg13g2_inv_1", "sg13g2_nand2_1"], root=write_kit(tmp_path, INVERTER))
+
+
+def test_kit_subcircuits_unended_subcircuit_raises(tmp_path):
+    with pytest.raises(SizeError, match="no subcircuit sg13g2_inv_1"):
+        size.kit_subcircuits(["sg13g2_inv_1"], root=write_kit(tmp_path, INVERTER.replace(".ENDS\n", "")))
+
+
+def test_kit_subcircuits_missing_file_raises(tmp_path):
+    with pytest.raises(SizeError, match="cannot read"):
+        size.kit_subcircuits(["sg13g2_inv_1"], root=tmp_path)
+
+
+LEF = """MACRO sg13g2_inv_1
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+END sg13g2_inv_1
+MACRO sg13g2_fill_1
+  CLASS CORE ;
+END sg13g2_fill_1
+MACRO sg13g2_nand2_1
+  SIZE 1.92 BY 3.78 ;
+END sg13g2_nand2_1
+"""
+
+
+def test_lef_area_reads_size(tmp_path):
+    path = tmp_path / "kit.lef"
+    path.write_text(LEF)
+    assert size.lef_area(path, "sg13g2_inv_1") == pytest.approx(1.44 * 3.78)
+
+
+def test_lef_area_missing_macro_raises(tmp_path):
+    path = tmp_path / "kit.lef"
+    path.write_text(LEF)
+    with pytest.raises(SizeError, match="no SIZE for sg13g2_inv_16"):
+        size.lef_area(path, "sg13g2_inv_16")
+
+
+def test_lef_area_missing_file_raises(tmp_path):
+    with pytest.raises(SizeError, match="cannot read"):
+        size.lef_area(tmp_path / "absent.lef", "sg13g2_inv_1")
+
+
+def test_lef_area_macro_without_size_raises(tmp_path):
+    path = tmp_path / "kit.lef"
+    path.write_text(LEF)
+    with pytest.raises(SizeError, match="no SIZE for sg13g2_fill_1"):
+        size.lef_area(path, "sg13g2_fill_1")
+
+
+# the point written
+
+@pytest.mark.parametrize("set_n, reset_p, fits", [(0.98, 1.58, True), (0.985, 1.58, False), (0.98, 1.585, False)])
+def test_drawable_stops_at_the_bands(set_n, reset_p, fits):
+    assert size.drawable(Point(set_n, reset_p)) is fits
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_skips_a_better_wide_candidate(order):
+    narrow, wide = candidate(0.74, 1.50, toggle=1.0e9), candidate(0.74, 2.00, toggle=1.4e9)
+    assert size.best([narrow, wide][::order]) is wide
+    assert size.choose([narrow, wide][::order]) is narrow
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_safest_prefers_the_other_fight_past_the_margin(order):
+    # both fail the reset by the same share; only one clears the set fight
+    supply = CORNER[1]
+    failing = Candidate("TH23X1", Point(0.30, 1.50), {CORNER: (-0.1 * supply, 0.05 * supply, supply)}, 1.0e9, 1e-5)
+    clearing = Candidate("TH23X1", Point(0.50, 1.50), {CORNER: (-0.1 * supply, 0.3 * supply, supply)}, 0.9e9, 1e-5)
+    assert size.safest([failing, clearing][::order]) is clearing
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_safest_takes_the_larger_worst_margin(order):
+    supply = CORNER[1]
+    low = Candidate("TH33X1", Point(0.74, 1.25), {CORNER: (-0.2 * supply, 0.3 * supply, supply)}, 1.2e9, 1e-5)
+    high = Candidate("TH33X1", Point(0.74, 1.50), {CORNER: (-0.1 * supply, 0.3 * supply, supply)}, 0.9e9, 1e-5)
+    assert size.safest([low, high][::order]) is high
+
+
+def test_read_fights_vector_printed_twice_raises():
+    text = fight_output([(point, fight_values()) for point in points()])
+    text = text.replace("v(vm) =", "v(vm) = 0.55\nv(vm) =", 1)
+    with pytest.raises(SizeError, match="printed twice"):
+        size.read_fights(text, cell("TH22X1"))
+
+
+def test_read_measures_measure_printed_twice_raises():
+    with pytest.raises(SizeError, match="printed twice"):
+        size.read_measures("charge = 1e-12\ncharge = 2e-12\n", ["charge"])
