@@ -424,6 +424,11 @@ def safest(candidates):
     return max(candidates, key=key)
 
 
+def written(pick, candidates):
+    # the point that specs/sizes.toml holds: the chosen one, or the safest that can be drawn
+    return pick or safest([candidate for candidate in candidates if drawable(candidate.point)])
+
+
 _worker = {}
 
 
@@ -507,7 +512,7 @@ def report(results, chosen, comparison, runs, cpu, wall):
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, candidates in results.items():
-        pick = chosen[name] or safest([c for c in candidates if drawable(c.point)])
+        pick = written(chosen[name], candidates)
         old = next((c for c in candidates if (c.point.set_n, c.point.reset_p) == PROVISIONAL.get(name)), None)
         before = ("| - | - | - |" if old is None else
                   f"| {old.point.set_n:.2f}, {old.point.reset_p:.2f} | {_value(old.merit, 1e-12, 1)} "
@@ -526,7 +531,7 @@ def report(results, chosen, comparison, runs, cpu, wall):
                       f"{wide.point.reset_p:.2f} um (merit {_value(wide.merit, 1e-12, 1)} GHz/mW, worst margin "
                       f"{_value(wide.worst[0], 100, 1)} % VDD), whose reset stack is wider than the PMOS band.", ""]
         if pick is None:
-            pick = safest([c for c in candidates if drawable(c.point)])
+            pick = written(pick, candidates)
             lines += ["No candidate that fits one finger a device is admitted. `specs/sizes.toml` holds the one "
                       "with the largest worst margin, and the gate is a listed miss.", ""]
         lines += [ROW_HEAD, "|---|---|---|---|---|---|---|---|---|", row(pick, "chosen")]
@@ -552,8 +557,7 @@ def sizes_text(chosen, results, cells=CELLS):
         if name in STATIC:
             table = STATIC[name]
         else:
-            pick = chosen.get(name) or safest([c for c in results[name] if drawable(c.point)])
-            table = pick.point.sizes(cell)
+            table = written(chosen.get(name), results[name]).point.sizes(cell)
         lines.append(f"[{name}]")
         lines += [f"{key} = {value:.2f}" for key, value in table.items()]
         lines.append("")
@@ -809,7 +813,7 @@ def compare_report(reported, rerun):
             problems.append(f"{label}: worst margin {_value(share, 100, 1)} % VDD, the report says "
                             f"{_value(row.share, 100, 1)}")
     chosen = next(row.point for row in reported if row.role == "chosen")
-    pick = choose(list(rerun.values())) or safest([c for c in rerun.values() if drawable(c.point)])
+    pick = written(choose(list(rerun.values())), list(rerun.values()))
     if pick is None or pick.point != chosen:
         problems.append(f"the rerun picks {'nothing' if pick is None else pick.point}, the report {chosen}")
     return problems

@@ -15,7 +15,7 @@ A candidate is admitted when, at each of tt, ss, ff, sf, fs, 1.08 and 1.32 V and
 | TH34X1 | 0.50 | 1.50 | - | 40.814 | - | -29.9 | no | 0.50, 1.50 | - | -29.9 |
 | TH44X1 | 0.74 | 1.50 | - | 40.799 | - | -29.9 | no | 0.50, 1.50 | - | -29.9 |
 
-The sweep made 2172 ngspice runs in 9.3 CPU-minutes (73 s wall).
+The sweep made 2172 ngspice runs in 8.2 CPU-minutes (72 s wall).
 
 ## TH22X1
 
