@@ -704,30 +704,36 @@ def comparison(chosen, folder, cells=CELLS):
     return rows
 
 
-def cross_checks(cell, candidate, folder):
-    # toggle rate against 1 / (2 x completion delay), and power against the C V^2 f of a second load
-    lines, passed = [], True
+def toggle_cross(candidate):
+    # the toggle rate against 1 / (2 x the slower completion delay)
     error = candidate.toggle / candidate.predicted - 1
     verdict = abs(error) <= CROSS_BAND
-    passed &= verdict
-    lines.append(f"cross-check {cell.name}: toggle {candidate.toggle / 1e9:.3f} GHz against "
-                 f"1 / (2 x {max(candidate.rise, candidate.fall) * 1e12:.1f} ps) = {candidate.predicted / 1e9:.3f} GHz, "
-                 f"{100 * error:+.1f} %, band {100 * CROSS_BAND:.0f} %: {'pass' if verdict else 'fail'}")
+    return verdict, (f"cross-check {candidate.gate}: toggle {candidate.toggle / 1e9:.3f} GHz against "
+                     f"1 / (2 x {max(candidate.rise, candidate.fall) * 1e12:.1f} ps) = "
+                     f"{candidate.predicted / 1e9:.3f} GHz, {100 * error:+.1f} %, band {100 * CROSS_BAND:.0f} %: "
+                     f"{'pass' if verdict else 'fail'}")
+
+
+def power_cross(candidate, heavy):
+    # the power added by a second load of LOAD against its C V^2 f; the heavier load also lengthens
+    # the keeper fight, so the step lies somewhat above C V^2 f
+    expected = LOAD * TYPICAL_SUPPLY ** 2 * REFERENCE
+    step = heavy - candidate.power
+    error = step / expected - 1
+    verdict = abs(error) <= CROSS_BAND
+    return verdict, (f"cross-check {candidate.gate}: {LOAD * 1e15:.1f} fF more load adds {step * 1e6:.3f} uW "
+                     f"against C V^2 f = {expected * 1e6:.3f} uW, {100 * error:+.1f} %, "
+                     f"band {100 * CROSS_BAND:.0f} %: {'pass' if verdict else 'fail'}")
+
+
+def cross_checks(cell, candidate, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(schematic.spice(cell, candidate.point.sizes(cell)))
-    names = ["charge"]
-    heavy = read_measures(run(toggle_deck(cell, REFERENCE, 2 * LOAD), folder), names)
+    heavy = read_measures(run(toggle_deck(cell, REFERENCE, 2 * LOAD), folder), ["charge"])
     power = -heavy["charge"] * TYPICAL_SUPPLY / ((CYCLES - 1) / REFERENCE)
-    expected = LOAD * TYPICAL_SUPPLY ** 2 * REFERENCE
-    step = power - candidate.power
-    error = step / expected - 1
-    verdict = abs(error) <= CROSS_BAND
-    passed &= verdict
-    lines.append(f"cross-check {cell.name}: {LOAD * 1e15:.1f} fF more load adds {step * 1e6:.3f} uW against "
-                 f"C V^2 f = {expected * 1e6:.3f} uW, {100 * error:+.1f} %, band {100 * CROSS_BAND:.0f} %: "
-                 f"{'pass' if verdict else 'fail'}")
-    return passed, lines
+    results = [toggle_cross(candidate), power_cross(candidate, power)]
+    return all(verdict for verdict, _ in results), [line for _, line in results]
 
 
 REPORTED = re.compile(r"^\| ([0-9.]+) \| ([0-9.]+) \| (chosen|neighbour) \| ([-0-9.]+) \| ([-0-9.]+) \| ([-0-9.]+) "

@@ -536,3 +536,32 @@ def test_read_fights_vector_printed_twice_raises():
 def test_read_measures_measure_printed_twice_raises():
     with pytest.raises(SizeError, match="printed twice"):
         size.read_measures("charge = 1e-12\ncharge = 2e-12\n", ["charge"])
+
+
+# cross-checks
+
+def timed(toggle, rise=400e-12, fall=350e-12):
+    result = candidate(0.74, 1.50, toggle=toggle)
+    result.rise, result.fall = rise, fall
+    return result
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.249, True), (1.251, False), (0.751, True), (0.749, False),
+                                           (2.0, False), (0.5, False)])
+def test_toggle_cross_band(ratio, passes):
+    predicted = 1 / (2 * 400e-12)
+    assert size.toggle_cross(timed(ratio * predicted))[0] is passes
+
+
+def test_toggle_cross_takes_the_slower_delay():
+    # the fall is slower here, so the prediction comes from it and not from the rise
+    assert size.toggle_cross(timed(1 / (2 * 500e-12), rise=300e-12, fall=500e-12))[0]
+    assert not size.toggle_cross(timed(1 / (2 * 500e-12), rise=300e-12, fall=300e-12))[0]
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.249, True), (1.251, False), (0.751, True), (0.749, False),
+                                           (2.0, False), (0.5, False), (-1.0, False)])
+def test_power_cross_band(ratio, passes):
+    base = timed(1e9)
+    step = ratio * size.LOAD * TYPICAL_SUPPLY ** 2 * REFERENCE
+    assert size.power_cross(base, base.power + step)[0] is passes
