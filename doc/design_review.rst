@@ -242,7 +242,7 @@ the row says so and the same case stands in ``signoff/pending``.
        writes ``specs/sizes.toml`` with the sweep report beside it; ``make size-check`` reruns the
        chosen points in CI. TH22X1 and TH22RX1 are admitted at 1.50 um reset stacks with 23.7 % of
        VDD at their worst corner, fs, 1.08 V, -40 C. TH23X1, TH33X1, TH34X1 and TH44X1 need 2.00 to
-       3.00 um, which no layout yet routes, and stand in ``signoff/pending`` as
+       3.00 um, which the build's search does not route yet, and stand in ``signoff/pending`` as
        ``figure:keeper-margin``. The sequences run at fs, 1.08 V, -40 C on the extracted cells:
        TH22X1's pass (verdict ``sequences.TH22X1.fs``), and TH23X1's and TH33X1's lose the reset
        and stand in ``signoff/pending`` as ``case:sequence-fs``.

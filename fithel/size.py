@@ -392,8 +392,8 @@ def measure(cell, point, folder, load=LOAD):
 
 
 def drawable(point, template=None):
-    # only stacks of one finger a device are chosen, since no cell with a wider reset stack has
-    # routed (figure:keeper-margin in signoff/pending)
+    # only stacks of one finger a device are chosen, since the build's search routes no cell with a
+    # wider reset stack (figure:keeper-margin in signoff/pending)
     template = template or template_module.load()
     return (round(point.set_n * 1000) <= template.band("n")
             and round(point.reset_p * 1000) <= template.band("p"))
@@ -495,7 +495,7 @@ def report(results, chosen, comparison, runs, cpu, wall):
         f"{FIXED['keep_n']:.2f}/{FIXED['keep_p']:.2f} um, all {FIXED['length']:.2f} um long. TH22RX1's foot NMOS "
         f"takes the set width and its PMOS on rn the reset width. The chosen point is the best admitted one whose "
         f"devices each fit one finger of their diffusion band ({_band('n')} um NMOS, {_band('p')} um PMOS), since "
-        f"no cell with a wider stack has routed.",
+        f"the build's search routes no cell with a wider stack.",
         "",
         f"A candidate is admitted when, at each of {', '.join(PROCESSES)}, {' and '.join(f'{v:.2f}' for v in SUPPLIES)} V "
         f"and {' and '.join(f'{t:g}' for t in TEMPERATURES)} C, the inner node of each stack on against the keeper, with "
