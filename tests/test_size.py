@@ -509,21 +509,21 @@ def test_choose_skips_a_better_wide_candidate(order):
     assert size.choose([narrow, wide][::order]) is narrow
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_safest_prefers_the_other_fight_past_the_margin(order):
-    # both fail the reset by the same share; only one clears the set fight
+def fights(set_n, reset_p, reset, set_, toggle):
     supply = CORNER[1]
-    failing = Candidate("TH23X1", Point(0.30, 1.50), {CORNER: (-0.1 * supply, 0.05 * supply, supply)}, 1.0e9, 1e-5)
-    clearing = Candidate("TH23X1", Point(0.50, 1.50), {CORNER: (-0.1 * supply, 0.3 * supply, supply)}, 0.9e9, 1e-5)
-    assert size.safest([failing, clearing][::order]) is clearing
+    return Candidate("TH23X1", Point(set_n, reset_p), {CORNER: (reset * supply, set_ * supply, supply)}, toggle, 1e-5)
 
 
+# the safer second one has the lower merit in both cases; in the first both fail the reset by the
+# same share and only the second clears the set fight
 @pytest.mark.parametrize("order", [1, -1])
-def test_safest_takes_the_larger_worst_margin(order):
-    supply = CORNER[1]
-    low = Candidate("TH33X1", Point(0.74, 1.25), {CORNER: (-0.2 * supply, 0.3 * supply, supply)}, 1.2e9, 1e-5)
-    high = Candidate("TH33X1", Point(0.74, 1.50), {CORNER: (-0.1 * supply, 0.3 * supply, supply)}, 0.9e9, 1e-5)
-    assert size.safest([low, high][::order]) is high
+@pytest.mark.parametrize("riskier, safer", [
+    ((0.30, 1.50, -0.1, 0.05, 1.0e9), (0.50, 1.50, -0.1, 0.3, 0.9e9)),
+    ((0.74, 1.25, -0.2, 0.3, 1.2e9), (0.74, 1.50, -0.1, 0.3, 0.9e9)),
+])
+def test_safest(order, riskier, safer):
+    pair = [fights(*riskier), fights(*safer)]
+    assert size.safest(pair[::order]) is pair[1]
 
 
 def test_read_fights_vector_printed_twice_raises():
