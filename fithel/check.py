@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -8,8 +9,7 @@ import klayout.db as db
 from fithel import template as template_module
 
 ROOT = Path(__file__).resolve().parent.parent
-BULK = {"SG13_LV_NMOS": "VSS", "SG13_LV_PMOS": "VDD"}
-TOLERANCE = 0.01
+RAILS = {"NMOS": "VSS", "PMOS": "VDD"}
 LINE = re.compile(r"\s*(\*.*|\.subckt(\s+\S+)+|\.ends\b.*|m\S*(\s+\S+){5}\s+w=\S+\s+l=\S+)?\s*", re.IGNORECASE)
 
 
@@ -120,7 +120,7 @@ def extract(layout, top, layers):
     layer = {key: l2n.make_polygon_layer(layers[key], key)
              for key in ("activ", "gatpoly", "cont", "metal1", "metal1_pin", "psd", "nwell")}
     text = l2n.make_text_layer(layers["metal1_text"], "metal1_text")
-    # bulk is left out of extraction: the cells hold no ties (TAP does), so check() puts each bulk on its rail by rule
+    # bulk is left out of extraction: the cells hold no ties (TAP does), so each schematic bulk must be its rail
     bulk = l2n.make_polygon_layer(layout.layer(), "bulk")
     actives = {"sg13_lv_pmos": layer["activ"] & layer["psd"] & layer["nwell"],
                "sg13_lv_nmos": layer["activ"] - layer["psd"] - layer["nwell"]}
@@ -159,53 +159,180 @@ def label_findings(labels, ports):
     return findings, names
 
 
-def where(net):
-    terminals = [f"{ref.terminal_def().name} of {ref.device().device_class().name} at {ref.device().trans.disp}"
-                 for ref in net.each_terminal() if ref.terminal_def().name != "B"]
-    return net.name or f"{net.expanded_name()} ({', '.join(terminals) or 'no device'})"
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    gate: object
+    source: object
+    drain: object
+
+    def key(self, mapping=None):
+        image = (lambda net: net) if mapping is None else mapping.get
+        return self.polarity, image(self.gate), frozenset((image(self.source), image(self.drain)))
+
+    def nets(self):
+        return {self.gate, self.source, self.drain}
 
 
-def describe(device, spelling):
-    # the reader drops the M of the element name
-    name = spelling.get("M" + device.name, "M" + device.name)
-    return f"{name} (w={device.parameter('W'):.3f}u l={device.parameter('L'):.3f}u)"
+def polarity(model):
+    name = model.upper()
+    return "NMOS" if name.endswith("NMOS") else "PMOS" if name.endswith("PMOS") else None
 
 
-def compare(layout_netlist, schematic, names, spelling):
-    for device_class in list(layout_netlist.each_device_class()) + list(schematic.each_device_class()):
-        equal = db.EqualDeviceParameters(device_class.parameter_id("W"), 0.0, TOLERANCE)
-        device_class.equal_parameters = equal + db.EqualDeviceParameters(device_class.parameter_id("L"), 0.0, TOLERANCE)
-    cross = db.NetlistCrossReference()
-    same = db.NetlistComparer().compare(layout_netlist, schematic, cross)
-    findings = []
-    for pair in cross.each_circuit_pair():
-        for net in cross.each_net_pair(pair):
-            first, second = net.first(), net.second()
-            name = second and spelling.get(second.name, second.name)
-            if first is None:
-                findings.append(f"net mismatch: schematic net {name} has no layout match")
-            elif second is None:
-                findings.append(f"net mismatch: layout net {where(first)} has no schematic match")
-            elif {n.upper() for n in names.get(first.cluster_id, {second.name})} != {second.name.upper()}:
-                findings.append(f"pin mismatch: label {' and '.join(sorted(names[first.cluster_id]))} lies on "
-                                f"schematic net {name}")
-        for device in cross.each_device_pair(pair):
-            first, second = device.first(), device.second()
-            if second is None:
-                findings.append(f"device mismatch: layout device {first.expanded_name()} at {first.trans.disp} "
-                                "has no schematic match")
-            elif first is None:
-                findings.append(f"device mismatch: {describe(second, spelling)} has no layout match")
-            elif first.device_class().name.upper() != second.device_class().name.upper():
-                model = second.device_class().name
-                findings.append(f"device mismatch: {describe(second, spelling)} is a {spelling.get(model, model)} "
-                                f"paired with a {first.device_class().name}")
-            elif any(abs(first.parameter(p) - second.parameter(p)) > TOLERANCE * second.parameter(p) for p in "WL"):
-                findings.append(f"size mismatch: {describe(second, spelling)} is "
-                                f"w={first.parameter('W'):.3f}u l={first.parameter('L'):.3f}u in the layout")
-            elif device.status() != db.NetlistCrossReference.Match:
-                findings.append(f"device mismatch: {describe(second, spelling)} is connected otherwise in the layout")
-    return findings + ([] if same or findings else ["mismatch: the comparer finds the netlists different"])
+def signature(net, devices):
+    # how many gates and diffusions of each polarity the net touches
+    counts = {}
+    for device in devices:
+        for role, nets in (("gate", [device.gate]), ("diffusion", [device.source, device.drain])):
+            for other in nets:
+                if other == net:
+                    counts[device.polarity, role] = counts.get((device.polarity, role), 0) + 1
+    return tuple(sorted(counts.items()))
+
+
+def match(layout, schematic, fixed, ports):
+    # a one-to-one map of layout nets onto schematic nets, the labelled ones fixed, under which the layout's
+    # devices are the schematic's; parallel fingers count once on both sides, as their sizes are not compared
+    wanted = {device.key() for device in schematic}
+    found = {device.key() for device in layout}
+    layout_nets = set(fixed).union(*(device.nets() for device in layout))
+    schematic_nets = set(ports).union(*(device.nets() for device in schematic))
+    free = [net for net in layout_nets if net not in fixed]
+    targets = schematic_nets - set(fixed.values())
+    if len(found) != len(wanted) or len(free) != len(targets) or not set(fixed.values()) <= schematic_nets:
+        return None
+    mapping = dict(fixed)
+    if len(set(mapping.values())) != len(mapping):
+        return None
+    shapes = {net: signature(net, layout) for net in free}
+    candidates = {net: [target for target in targets if signature(target, schematic) == shapes[net]] for net in free}
+    free.sort(key=lambda net: (len(candidates[net]), str(net)))
+    touching = {net: [device for device in layout if net in device.nets()] for net in free}
+
+    def consistent(net):
+        for device in touching[net]:
+            if device.nets() <= mapping.keys() and device.key(mapping) not in wanted:
+                return False
+        return True
+
+    def assign(index, used):
+        if index == len(free):
+            return {device.key(mapping) for device in layout} == wanted
+        net = free[index]
+        for target in candidates[net]:
+            if target in used:
+                continue
+            mapping[net] = target
+            if consistent(net) and assign(index + 1, used | {target}):
+                return True
+            del mapping[net]
+        return False
+
+    if not all(device.key(mapping) in wanted for device in layout if device.nets() <= mapping.keys()):
+        return None
+    return dict(mapping) if assign(0, frozenset()) else None
+
+
+def terminals(devices, net):
+    return [f"{role} of {device.name}" for device in devices
+            for role, other in (("D", device.drain), ("G", device.gate), ("S", device.source)) if other == net]
+
+
+def renamed(devices, old, new):
+    def net(name):
+        return new if name == old else name
+    return [Device(d.name, d.polarity, net(d.gate), net(d.source), net(d.drain)) for d in devices]
+
+
+def counterpart(device, mapping, schematic):
+    key = device.key(mapping)
+    return next((other for other in schematic if other.key() == key), None)
+
+
+def mismatch(layout, schematic, fixed, ports, spelling):
+    # name the one difference that explains the mismatch: labels, a short, an open or a device
+    def spelt(net):
+        return spelling.get(net, net)
+
+    free = match(layout, schematic, {}, ports)
+    if free is not None:
+        moved = [f"pin mismatch: label {spelt(port)} lies on schematic net {spelt(free[net])}"
+                 for net, port in sorted(fixed.items(), key=lambda item: item[1]) if free.get(net, port) != port]
+        if moved:
+            return moved
+    schematic_nets = sorted(set(ports).union(*(device.nets() for device in schematic)))
+    for first in schematic_nets:
+        for second in schematic_nets:
+            if first >= second or (first in ports and second in ports):
+                continue
+            kept, gone = (first, second) if second not in ports else (second, first)
+            if match(layout, renamed(schematic, gone, kept), fixed, ports) is not None:
+                return [f"short: {spelt(first)} ({', '.join(terminals(schematic, first))}) and {spelt(second)} "
+                        f"({', '.join(terminals(schematic, second))}) are joined in the layout"]
+    layout_nets = sorted(set(fixed).union(*(device.nets() for device in layout)), key=str)
+    for first in layout_nets:
+        for second in layout_nets:
+            if str(first) >= str(second) or (first in fixed and second in fixed):
+                continue
+            kept, gone = (first, second) if second not in fixed else (second, first)
+            mapping = match(renamed(layout, gone, kept), schematic, fixed, ports)
+            if mapping is None:
+                continue
+            net = mapping[kept]
+            pieces = []
+            for piece in (first, second):
+                names = []
+                for device in layout:
+                    if piece in device.nets():
+                        other = counterpart(renamed([device], gone, kept)[0], mapping, schematic)
+                        names += terminals([other], net) if other else [device.name]
+                pieces.append(", ".join(dict.fromkeys(names)))
+            return [f"open: {spelt(net)} is in two pieces in the layout: {pieces[0]} apart from {pieces[1]}"]
+    for device in layout:
+        rest = [other for other in layout if other.key() != device.key()]
+        if match(rest, schematic, fixed, ports) is not None:
+            return [f"device mismatch: layout {device.name} has no schematic match"]
+    for device in schematic:
+        rest = [other for other in schematic if other.key() != device.key()]
+        if match(layout, rest, fixed, ports) is not None:
+            return [f"device mismatch: {device.name} has no layout match"]
+    for device in schematic:
+        rest = [other for other in schematic if other.key() != device.key()]
+        for drawn in layout:
+            if match([other for other in layout if other.key() != drawn.key()], rest, fixed, ports) is not None:
+                return [f"device mismatch: {device.name} is drawn otherwise, as the layout {drawn.name}"]
+    return ["mismatch: no assignment of the layout's unlabelled nets to the schematic's makes the devices agree"]
+
+
+def schematic_devices(circuit, spelling):
+    devices, findings = [], []
+    for device in circuit.each_device():
+        model = device.device_class().name
+        # the reader drops the M of the element name
+        name = spelling.get("M" + device.name, "M" + device.name)
+        nets = {terminal: device.net_for_terminal(device.device_class().terminal_id(terminal)).name
+                for terminal in "SGDB"}
+        kind = polarity(model)
+        if kind is None:
+            findings.append(f"device mismatch: {name} is a {spelling.get(model, model)}, neither an NMOS nor a PMOS")
+            continue
+        if nets["B"] != RAILS[kind]:
+            findings.append(f"bulk: {name} has its bulk on {spelling.get(nets['B'], nets['B'])}, where the layout "
+                            f"ties the bulk of {'an' if kind == 'NMOS' else 'a'} {kind} to {RAILS[kind]}")
+        devices.append(Device(name, kind, nets["G"], nets["S"], nets["D"]))
+    return devices, findings
+
+
+def layout_devices(circuit):
+    devices = []
+    for device in circuit.each_device():
+        kind = polarity(device.device_class().name)
+        nets = {terminal: device.net_for_terminal(device.device_class().terminal_id(terminal)).cluster_id
+                for terminal in "SGD"}
+        position = device.trans.disp
+        devices.append(Device(f"{kind} at ({position.x:g}, {position.y:g})", kind, nets["G"], nets["S"], nets["D"]))
+    return devices
 
 
 def check(cell, build, t):
@@ -214,24 +341,21 @@ def check(cell, build, t):
     findings = grid_findings(layout, top, layers, t) + template_findings(top, layers, t)
     # keep l2n referenced: its netlist and nets die with it
     l2n, labels, stray = extract(layout, top, layers)
-    layout_netlist = l2n.netlist()
     ports = {pin.name().upper(): spelling.get(pin.name(), pin.name()) for pin in circuit.each_pin()}
     found, names = label_findings(labels, ports)
     findings += stray
-    extracted = layout_netlist.circuit_by_name(cell)
-    for device in list(extracted.each_device()):
-        rail = [net for net in labels.get(BULK.get(device.device_class().name.upper(), ""), []) if net]
-        if rail:
-            device.connect_terminal(device.device_class().terminal_id("B"), rail[0])
-    for netlist in (layout_netlist, schematic):
-        netlist.combine_devices()
-    layout_netlist.make_top_level_pins()
-    layout_netlist.purge()
-    counts = len(list(extracted.each_net())), len(list(circuit.each_net()))
-    if counts[0] != counts[1]:
-        kind = "short" if counts[0] < counts[1] else "open"
-        found.append(f"{kind}: the layout has {counts[0]} nets where the schematic has {counts[1]}")
-    found += compare(layout_netlist, schematic, names, spelling)
+    wanted, bad = schematic_devices(circuit, spelling)
+    found += bad
+    drawn = layout_devices(l2n.netlist().circuit_by_name(cell))
+    fixed = {net: next(iter(group)).upper() for net, group in names.items()
+             if len(group) == 1 and next(iter(group)).upper() in ports}
+    counts = (len(set(fixed).union(*(device.nets() for device in drawn))),
+              len(set(ports).union(*(device.nets() for device in wanted))))
+    if match(drawn, wanted, fixed, ports) is None:
+        if counts[0] != counts[1]:
+            kind = "short" if counts[0] < counts[1] else "open"
+            found.append(f"{kind}: the layout has {counts[0]} nets where the schematic has {counts[1]}")
+        found += mismatch(drawn, wanted, fixed, ports, spelling)
     return findings + list(dict.fromkeys(found))
 
 

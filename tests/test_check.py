@@ -12,7 +12,7 @@ from fithel import template as template_module
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = template_module.load(ROOT / "template" / "fithel11t.toml")
-LOGIC = ("INVX1", "TH12X1", "TH22X1", "TH23X1", "TH33X1")
+LOGIC = ("INVX1", "TH12X1", "TH22X1", "TH23X1", "TH33X1", "TH22RX1")
 # INVX1: pin A on track 5, pin Y on track 6, the Y wire at x = 900 and its NMOS drain strip
 PIN_A = (95, 1995, 865, 2205)
 Y_WIRE = (820, 1260, 980, 1680)
@@ -111,14 +111,23 @@ def test_short_between_pins(tmp_path):
 def test_short_between_internal_and_output(tmp_path):
     # a track 6 wire from the end of TH22X1's inner gate wire to Q's wire at x = 3040 to 3200
     found = findings(tmp_path, "TH22X1", add_box((2740, 2415, 3080, 2625)))
-    assert "short: the layout has 7 nets where the schematic has 8" in found
-    assert "pin mismatch: label Q lies on schematic net inner" in found
+    assert found == ["short: the layout has 7 nets where the schematic has 8",
+                     "short: inner (D of MNS0, D of MPR0, G of MNO, G of MPO, D of MNK, D of MPK) and Q (D of MNO, "
+                     "D of MPO, G of MNK, G of MPK) are joined in the layout"]
+
+
+def test_short_between_internal_nets(tmp_path):
+    # a track 6 wire from the end of TH22RX1's rn wire at x = 1280 to the inner wire at x = 1540
+    found = findings(tmp_path, "TH22RX1", add_box((1120, 2415, 1700, 2625)))
+    assert found == ["short: the layout has 10 nets where the schematic has 11",
+                     "short: inner (D of MNS0, D of MPR0, D of MPRR, G of MNO, G of MPO, D of MNK, D of MPK) and rn "
+                     "(G of MNSR, G of MPRR, D of MNRN, D of MPRN) are joined in the layout"]
 
 
 def test_open_by_removed_wire(tmp_path):
     found = findings(tmp_path, "INVX1", replace_box(Y_WIRE))
-    assert "open: the layout has 5 nets where the schematic has 4" in found
-    assert "device mismatch: MN0 (w=0.740u l=0.130u) is connected otherwise in the layout" in found
+    assert found == ["open: the layout has 5 nets where the schematic has 4",
+                     "open: Y is in two pieces in the layout: D of MN0 apart from D of MP0"]
 
 
 def test_open_by_split_wire(tmp_path):
@@ -186,12 +195,12 @@ def split_nmos(layout, top):
         shapes.insert(db.Box(box.left, 870, box.right, 1220))
 
 
-@pytest.mark.parametrize("width, expected", [("0.700", []), ("0.740", [
-    "size mismatch: MN0 (w=0.740u l=0.130u) is w=0.700u l=0.130u in the layout"])])
-def test_fingers_combine(tmp_path, width, expected):
+@pytest.mark.parametrize("width", ["0.700", "0.740", "0.300"])
+def test_fingers_combine(tmp_path, width):
+    # sizes are for the kit's LVS: two fingers of 0.35 um stand for MN0 whatever its width
     build = edit_schematic(tmp_path, "INVX1", "w=0.740u", f"w={width}u")
     edit(build, "INVX1", split_nmos)
-    assert check.check("INVX1", build, TEMPLATE) == expected
+    assert check.check("INVX1", build, TEMPLATE) == []
 
 
 def test_activ_outside_both_devices(tmp_path):
@@ -200,37 +209,52 @@ def test_activ_outside_both_devices(tmp_path):
     assert found == ["device mismatch: Activ (300,4630;600,4750) is neither NMOS nor PMOS"]
 
 
-@pytest.mark.parametrize("width, passes", [("0.747", True), ("0.748", False), ("0.733", True), ("0.732", False)])
-def test_width_tolerance(tmp_path, width, passes):
-    # the layout's MN0 is 0.740 um wide; 1 % is 0.0074 um either way
-    build = edit_schematic(tmp_path, "INVX1", "w=0.740u", f"w={width}u")
-    found = check.check("INVX1", build, TEMPLATE)
-    assert found == ([] if passes else [f"size mismatch: MN0 (w={width}u l=0.130u) is w=0.740u l=0.130u in the layout"])
-
-
-@pytest.mark.parametrize("length, passes", [("0.131", True), ("0.132", False), ("0.129", True), ("0.128", False)])
-def test_length_tolerance(tmp_path, length, passes):
-    build = edit_schematic(tmp_path, "INVX1", "w=0.740u l=0.130u", f"w=0.740u l={length}u")
-    assert (check.check("INVX1", build, TEMPLATE) == []) == passes
+@pytest.mark.parametrize("old, new", [("w=0.740u", "w=0.500u"), ("w=1.120u", "w=2.000u"),
+                                      ("w=0.740u l=0.130u", "w=0.740u l=0.150u")])
+def test_sizes_are_not_compared(tmp_path, old, new):
+    build = edit_schematic(tmp_path, "INVX1", old, new)
+    assert check.check("INVX1", build, TEMPLATE) == []
 
 
 def test_missing_device(tmp_path):
     build = edit_schematic(tmp_path, "TH22X1", "MNK inner Q VSS VSS sg13_lv_nmos w=0.150u l=0.130u\n", "")
     found = check.check("TH22X1", build, TEMPLATE)
-    assert any(f.startswith("device mismatch: layout device") for f in found), found
+    assert len(found) == 1 and found[0].startswith("device mismatch: layout NMOS at ("), found
+    assert found[0].endswith(") has no schematic match")
     assert verdict(build, "TH22X1")[0] == "fail"
+
+
+def test_extra_device(tmp_path):
+    build = edit_schematic(tmp_path, "TH22X1", "MNK inner Q VSS VSS sg13_lv_nmos w=0.150u l=0.130u\n",
+                           "MNK inner Q VSS VSS sg13_lv_nmos w=0.150u l=0.130u\n"
+                           "MNX inner A VSS VSS sg13_lv_nmos w=0.150u l=0.130u\n")
+    assert check.check("TH22X1", build, TEMPLATE) == ["device mismatch: MNX has no layout match"]
 
 
 def test_bulk_off_its_rail(tmp_path):
     # bulk is not extracted, so a schematic bulk off the rule's rail must not match
     build = edit_schematic(tmp_path, "INVX1", "MP0 Y A VDD VDD", "MP0 Y A VDD Y")
-    assert check.check("INVX1", build, TEMPLATE) != []
-
-
-def test_wrong_model(tmp_path):
-    build = edit_schematic(tmp_path, "INVX1", "sg13_lv_pmos", "sg13_hv_pmos")
     assert check.check("INVX1", build, TEMPLATE) == [
-        "device mismatch: MP0 (w=1.120u l=0.130u) is a sg13_hv_pmos paired with a sg13_lv_pmos"]
+        "bulk: MP0 has its bulk on Y, where the layout ties the bulk of a PMOS to VDD"]
+
+
+def test_model_is_not_compared(tmp_path):
+    # the kind of device is for the kit's LVS; its polarity is placement, and stays compared
+    build = edit_schematic(tmp_path, "INVX1", "sg13_lv_pmos", "sg13_hv_pmos")
+    assert check.check("INVX1", build, TEMPLATE) == []
+
+
+def test_wrong_polarity(tmp_path):
+    build = edit_schematic(tmp_path, "INVX1", "sg13_lv_pmos", "sg13_lv_nmos")
+    found = check.check("INVX1", build, TEMPLATE)
+    assert found == ["bulk: MP0 has its bulk on VDD, where the layout ties the bulk of an NMOS to VSS",
+                     "device mismatch: MP0 is drawn otherwise, as the layout PMOS at (0.6, 3.76)"]
+
+
+def test_model_of_no_polarity(tmp_path):
+    build = edit_schematic(tmp_path, "INVX1", "sg13_lv_pmos", "sg13_lv_res")
+    found = check.check("INVX1", build, TEMPLATE)
+    assert "device mismatch: MP0 is a sg13_lv_res, neither an NMOS nor a PMOS" in found
 
 
 def test_missing_gds(tmp_path):
@@ -321,3 +345,38 @@ def test_command_without_template(tmp_path):
                              "--root", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout.startswith("check: INVX1: fail\ncheck: INVX1: error: ")
+
+
+def inverter(*devices):
+    return [check.Device(name, kind, gate, source, drain) for name, kind, gate, source, drain in devices]
+
+
+SCHEMATIC = inverter(("MN0", "NMOS", "A", "VSS", "Y"), ("MP0", "PMOS", "A", "VDD", "Y"))
+PORTS = {"A": "A", "Y": "Y", "VDD": "VDD", "VSS": "VSS"}
+LABELS = {1: "A", 2: "Y", 3: "VDD", 4: "VSS"}
+
+
+def test_match_counts_parallel_fingers_once():
+    drawn = inverter(("n1", "NMOS", 1, 4, 2), ("n2", "NMOS", 1, 2, 4), ("p", "PMOS", 1, 3, 2))
+    assert check.match(drawn, SCHEMATIC, LABELS, PORTS) == LABELS
+
+
+@pytest.mark.parametrize("labels", [{1: "Y", 2: "A", 3: "VDD", 4: "VSS"}, {1: "A", 2: "A", 3: "VDD", 4: "VSS"},
+                                    {1: "A", 2: "Y", 3: "VDD", 4: "VSS", 5: "VSS"}])
+def test_match_refuses_labels_that_do_not_fit(labels):
+    drawn = inverter(("n", "NMOS", 1, 4, 2), ("p", "PMOS", 1, 3, 2))
+    assert check.match(drawn, SCHEMATIC, labels, PORTS) is None
+
+
+def test_match_maps_unlabelled_nets():
+    schematic = inverter(("MN0", "NMOS", "A", "VSS", "X"), ("MN1", "NMOS", "B", "X", "Y"))
+    drawn = inverter(("n1", "NMOS", 1, 9, 2), ("n0", "NMOS", 5, 4, 9))
+    ports = {"A": "A", "B": "B", "Y": "Y", "VSS": "VSS"}
+    assert check.match(drawn, schematic, {5: "A", 1: "B", 2: "Y", 4: "VSS"}, ports)[9] == "X"
+
+
+def test_two_shorts_are_counted_but_not_named(tmp_path):
+    found = findings(tmp_path, "TH22RX1", add_box((1120, 2415, 1700, 2625)), add_box((3400, 2415, 3860, 2625)))
+    assert found[0] == "short: the layout has 9 nets where the schematic has 11"
+    assert found[1:] == ["mismatch: no assignment of the layout's unlabelled nets to the schematic's makes the "
+                         "devices agree"]
