@@ -29,21 +29,29 @@ def build(name, root, build_dir, report):
     gds = build_dir / "gds" / f"{name}.gds"
     if cell.function == "tap":
         draw.tap_cell(name, template, gds)
-        report(f"{name}: {template.tap_sites} sites, drawn")
+        report(f"{name}: draw: {template.tap_sites} sites, {gds.name} written")
     elif cell.function == "fill":
         draw.fill_cell(name, template, gds)
-        report(f"{name}: 1 site, drawn")
+        report(f"{name}: draw: 1 site, {gds.name} written")
     else:
         switch.check(cell, cdl)
-        report(f"{name}: schematic matches the reference model in every state")
+        report(f"{name}: schematic: matches the reference model in every state")
         _, ports, devices = schematic.read_cdl(cdl)
-        layout = search.search(name, devices, ports, template, report)
+        budgets = root / "specs" / "budgets.toml"
+        layout = search.search(name, devices, ports, template, report, limit=search.route_limit(name, budgets))
         (views / f"{name}.solves").write_text("\n".join(layout.lines) + "\n")
-        search.check_budget(name, layout.total, root / "specs" / "budgets.toml")
-        shapes, routing = layout.shapes, layout.routing
-        draw.logic_cell(name, shapes, routing, template, gds)
+        search.check_budget(name, layout.total, budgets)
+        placement, routing = layout.placement, layout.routing
+        columns = f"{placement.columns} column" + ("s" if placement.columns > 1 else "")
+        report(f"{name}: place: {placement.sites} sites, {columns}, least placeable {layout.least}, "
+               f"{placement.status} in {layout.placing:.3f} deterministic s")
+        report(f"{name}: route: {placement.sites} sites, {routing.status} in {routing.deterministic_time:.3f} "
+               f"deterministic s, wire {routing.wire}, {layout.total:.3f} deterministic s of solves in all")
+        draw.logic_cell(name, layout.shapes, routing, template, gds)
+        report(f"{name}: draw: {placement.sites} sites, {gds.name} written")
         verilog.write_cell(cell, views / f"{name}.v")
     lef.write_cell(name, gds, template, views / f"{name}.lef", cell)
+    report(f"{name}: views: {', '.join(path.name for path in sorted(views.iterdir()) if path.suffix != '.solves')}")
     return gds
 
 
@@ -65,17 +73,22 @@ def remove_cell(name, build_dir):
     (build_dir / "gds" / f"{name}.gds").unlink(missing_ok=True)
 
 
+def say(line):
+    # each stage is printed as it ends, so that a long build shows its progress; a line is one write, which
+    # the workers' shared standard output keeps whole
+    print(line, flush=True)
+
+
 def build_cell(name, build_dir):
-    lines = []
     start = time.monotonic()
     try:
-        build(name, ROOT, build_dir, lines.append)
+        build(name, ROOT, build_dir, say)
     except ERRORS as error:
         # leave no half-built cell behind
         remove_cell(name, build_dir)
-        return lines, str(error)
-    lines.append(f"{name}: built in {time.monotonic() - start:.1f} s")
-    return lines, None
+        return str(error)
+    say(f"{name}: built in {time.monotonic() - start:.1f} s")
+    return None
 
 
 def build_cells(names, build_dir, jobs):
@@ -92,7 +105,7 @@ def build_cells(names, build_dir, jobs):
                 yield future.result()
             except BrokenProcessPool:
                 remove_cell(name, build_dir)
-                yield [], f"{name}: the process building the cell ended abruptly"
+                yield f"{name}: the process building the cell ended abruptly"
 
 
 def core_minutes():
@@ -130,11 +143,8 @@ def main(argv=None):
         print(f"fithel: {error}", file=sys.stderr)
         return 1
     failed = False
-    for lines, error in build_cells(names, build_dir, min(args.jobs, len(names))):
-        for line in lines:
-            print(line)
-        # flush before the message so that a log of both streams keeps each cell together
-        sys.stdout.flush()
+    sys.stdout.flush()
+    for error in build_cells(names, build_dir, min(args.jobs, len(names))):
         if error is not None:
             print(f"fithel: {error}", file=sys.stderr, flush=True)
             failed = True

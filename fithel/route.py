@@ -19,13 +19,11 @@ RETRY = 5
 
 
 class RouteError(Exception):
-    def __init__(self, message, status="", deterministic_time=0.0, routing=None, solves=()):
+    def __init__(self, message, status="", deterministic_time=0.0, solves=()):
         super().__init__(message)
         self.status = status
         self.deterministic_time = deterministic_time
         self.solves = list(solves)
-        # the route found when the limit stopped the proof, kept as a hint for the next solve
-        self.routing = routing
 
 
 @dataclass
@@ -75,7 +73,7 @@ def solve(model, limit):
     return solver, status
 
 
-def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, hint=None):
+def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
     grid = Grid(template, devices.width)
     # nodes on the gate grid, at the strips, and at the first and last legal column
     strip_columns = {s.x // grid.step for s in devices.strips}
@@ -331,8 +329,6 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, hint=No
     # any route at all first, which settles most orders that can't be routed in a few seconds
     model, wire, variables = formulate(nets)
     model.clear_objective()
-    if hint is not None:
-        _hint(model, hint, variables, following)
     solver, status = run(model, "any route", limit)
     if status not in ("OPTIMAL", "FEASIBLE"):
         raise RouteError(f"{name}: route: no route found, {status}", status, spent(), solves=solves)
@@ -378,8 +374,7 @@ def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, hint=No
         solver, status, variables = least("least wire again", pairs, found, RETRY * limit)
     if status != "OPTIMAL":
         raise RouteError(f"{name}: route: least-wire solve ended {status}, not OPTIMAL", status, spent(),
-                         _result(solver, status, grid, *variables, following) if status == "FEASIBLE" else None,
-                         solves)
+                         solves=solves)
     result = _result(solver, status, grid, *variables, following)
     result.deterministic_time = spent()
     result.solves = solves

@@ -142,7 +142,25 @@ def test_parallel_build_matches_serial(tmp_path):
     assert sorted(built) == sorted(views + ["lef/fithel11t.lef"])
     assert files(tmp_path / "parallel") == built
     assert cell_order(report(serial.stdout)) == list(THREE_CELLS)
-    assert report(parallel.stdout) == report(serial.stdout)
+    # cells built side by side print their lines as they come, so only each cell's own lines keep their order
+    assert by_cell(report(parallel.stdout)) == by_cell(report(serial.stdout))
+
+
+def by_cell(lines):
+    return {name: [line for line in lines if line.split(":")[0] == name] for name in THREE_CELLS}
+
+
+def test_each_stage_prints_a_line(tmp_path):
+    result = run("-m", "fithel.build", "INVX1", "--build", str(tmp_path / "tmp_build"))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    stages = [line.split(":")[1].split()[0] for line in lines[:-1]]
+    assert stages == ["schematic", "place", "route", "draw", "views", "built"]
+    assert re.fullmatch(r"INVX1: place: 3 sites, 1 column, least placeable 3, OPTIMAL in \d+\.\d{3} deterministic s",
+                        lines[1])
+    assert re.fullmatch(r"INVX1: route: 3 sites, OPTIMAL in \d+\.\d{3} deterministic s, wire \d+, "
+                        r"\d+\.\d{3} deterministic s of solves in all", lines[2])
+    assert lines[3:5] == ["INVX1: draw: 3 sites, INVX1.gds written", "INVX1: views: INVX1.cdl, INVX1.lef, INVX1.v"]
 
 
 @pytest.mark.parametrize("jobs", [1, 3])
@@ -156,6 +174,20 @@ def test_failing_cell(tmp_path, jobs):
     [line] = result.stderr.splitlines()
     assert line.startswith("fithel:")
     assert "TAP" in line
-    assert cell_order(report(result.stdout)) == ["INVX1", "FILL1"]
+    assert sorted(set(cell_order(report(result.stdout)))) == ["FILL1", "INVX1"]
     assert sorted(path.name for path in (folder / "gds").iterdir()) == ["FILL1.gds", "INVX1.gds"]
     assert not list(folder.rglob("*.partial*"))
+
+
+def test_lines_are_printed_as_stages_end(tmp_path, monkeypatch, capsys):
+    # the route line must be out before drawing starts, not held until the cell is built
+    seen = []
+    drawing = draw.logic_cell
+
+    def logic_cell(*arguments):
+        seen.append(capsys.readouterr().out)
+        return drawing(*arguments)
+    monkeypatch.setattr(draw, "logic_cell", logic_cell)
+    assert build.build_cell("INVX1", tmp_path / "tmp_build") is None
+    [printed] = seen
+    assert printed.splitlines()[-1].startswith("INVX1: route: 3 sites, OPTIMAL")

@@ -75,7 +75,7 @@ class Router:
         self.refusals = refusals
         self.orders = []
 
-    def __call__(self, name, placement, shapes, template, hint=None):
+    def __call__(self, name, placement, shapes, template, **options):
         self.orders.append((placement.sites, placement.order))
         if len(self.orders) <= self.refusals:
             raise route.RouteError(f"{name}: route: refused", "INFEASIBLE", 1.5)
@@ -94,8 +94,11 @@ def test_cut_then_widen(monkeypatch, refusals, sites):
     assert len(router.orders) == refusals + 1
     six = [order for width, order in router.orders if width == 6]
     assert len(set(six)) == len(six)
-    assert sum("INFEASIBLE in 1.500" in line for line in lines) == refusals
-    assert lines[-1].startswith(f"TH22X1: {sites} sites, least placeable 6")
+    # the search reports each order it cuts, and logs every solve
+    assert len(lines) == refusals
+    assert all(line.startswith("TH22X1: cut: order ") and line.endswith(", INFEASIBLE in 1.500 deterministic s")
+               for line in lines)
+    assert layout.lines[-1].startswith(f"TH22X1: {sites} sites, least placeable 6")
     # the placer's solves take well under a deterministic second here
     assert 1.5 * refusals + 2.0 <= layout.total < 1.5 * refusals + 3.0
 
@@ -112,3 +115,55 @@ def test_router_error_without_status_stops(monkeypatch):
     monkeypatch.setattr(route, "route", broken)
     with pytest.raises(route.RouteError, match="no room for pin A"):
         search.search(*generated("TH22X1"), TEMPLATE, print)
+
+
+@pytest.mark.parametrize("status", ["UNKNOWN", "FEASIBLE", "MODEL_INVALID"])
+def test_only_infeasible_cuts(monkeypatch, status):
+    orders = []
+
+    def stopped(name, placement, shapes, template, **options):
+        orders.append(placement.order)
+        raise route.RouteError(f"{name}: route: stopped", status, 7.25)
+    monkeypatch.setattr(route, "route", stopped)
+    with pytest.raises(SearchError) as caught:
+        search.search(*generated("TH22X1"), TEMPLATE, print)
+    assert len(orders) == 1
+    message = str(caught.value)
+    assert message.startswith(f"TH22X1: search: the route of order {search.order_text(orders[0])} in 4 columns, 6 "
+                              f"sites ended {status} in 7.250 deterministic s")
+
+
+def test_small_limit_fails_the_search():
+    with pytest.raises(SearchError, match=r"in 4 columns, 6 sites ended UNKNOWN in 0\.00\d deterministic s"):
+        search.search(*generated("TH22X1"), TEMPLATE, print, limit=0.001)
+
+
+def test_small_limit_fails_the_build(tmp_path):
+    root = tmp_path / "root"
+    for folder in ("specs", "template"):
+        shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    budgets = root / "specs" / "budgets.toml"
+    text = budgets.read_text()
+    assert "\n[route]\n" in text
+    budgets.write_text(text.replace("\n[route]\n", "\n[route]\nTH22X1 = 0.001\n"))
+    with pytest.raises(SearchError, match="TH22X1: search: .* ended UNKNOWN"):
+        build.build("TH22X1", root, tmp_path / "tmp_build", print)
+
+
+@pytest.mark.parametrize("text, limit", [("TH22X1 = 60\n", route.DETERMINISTIC_LIMIT),
+                                         ("[route]\nTH23X1 = 300\n", route.DETERMINISTIC_LIMIT),
+                                         ("[route]\nTH22X1 = 0.5\n", 0.5), ("[route]\nTH22X1 = 300\n", 300.0)])
+def test_route_limit(tmp_path, text, limit):
+    assert search.route_limit("TH22X1", budgets(tmp_path, text)) == limit
+
+
+@pytest.mark.parametrize("text, message", [
+    ("route = 3\n", "route: not a table of limits"),
+    ("[route]\nTH22X1 = 0\n", "route: TH22X1: no positive limit"),
+    ("[route]\nTH22X1 = -1\n", "route: TH22X1: no positive limit"),
+    ("[route]\nTH22X1 = true\n", "route: TH22X1: no positive limit"),
+    ("[route]\nTH22X1 = \"60\"\n", "route: TH22X1: no positive limit"),
+])
+def test_route_limit_refused(tmp_path, text, message):
+    with pytest.raises(SearchError, match=message):
+        search.route_limit("TH22X1", budgets(tmp_path, text))
