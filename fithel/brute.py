@@ -2,17 +2,30 @@ import argparse
 import itertools
 import sys
 import time
+from collections import defaultdict
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 from fithel import schematic, spec
 from fithel import template as template_module
-from fithel.geometry import needs_contact, terminal_counts
-from fithel.place import Placer, PlaceError, fold
+from fithel.place import Placer, PlaceError
+
+RAILS = ("VDD", "VSS")
 
 
 class BruteError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width: int
 
 
 @dataclass
@@ -56,6 +69,42 @@ def least(counts):
     return best
 
 
+def fold_devices(devices, template):
+    # fewest equal fingers within the band
+    grid = template.kit_grid
+    fingers = []
+    for device in devices:
+        band = template.band(device.kind)
+        total = round(device.width * 1000)
+        count = 1
+        while count * band < total:
+            count += 1
+        if count == 1:
+            fingers.append(Finger(device.name, device.kind, device.drain, device.gate, device.source, total))
+            continue
+        width = round(Fraction(total, count * grid)) * grid
+        if width > band:
+            raise BruteError(f"{device.name}: finger of {width / 1000:.3f} um is wider than the "
+                             f"{device.kind.upper()} band of {band / 1000:.3f} um")
+        for index in range(count):
+            fingers.append(Finger(f"{device.name}.{index}", device.kind, device.drain, device.gate,
+                                  device.source, width))
+    return fingers
+
+
+def series_nodes(fingers, ports):
+    # diffusions needing no contact
+    diffusions = defaultdict(list)
+    gates = set()
+    for finger in fingers:
+        gates.add(finger.gate)
+        diffusions[finger.source].append(finger.name)
+        diffusions[finger.drain].append(finger.name)
+    return {net for net, names in diffusions.items()
+            if len(names) == len(set(names)) == 2 and net not in gates
+            and net not in RAILS and net not in ports}
+
+
 def ends(slot):
     finger, flip = slot
     return (finger.drain, finger.source) if flip else (finger.source, finger.drain)
@@ -78,8 +127,7 @@ class Rules:
         self.contacted = steps(template.pitch_contacted)
         self.padded = steps(template.pitch_padded)
         self.broken = steps(template.pitch_broken)
-        self.counts = terminal_counts(fingers)
-        self.ports = list(ports)
+        self.series = series_nodes(fingers, ports)
 
     def row(self, left, right):
         if left is None and right is None:
@@ -89,9 +137,9 @@ class Rules:
         net = ends(left)[1]
         if net != ends(right)[0]:
             return self.broken
-        if needs_contact(net, self.counts, self.ports):
-            return self.contacted
-        return self.padded
+        if net in self.series:
+            return self.padded
+        return self.contacted
 
     def pitch(self, left, right):
         return max(self.row(left[0], right[0]), self.row(left[1], right[1]))
@@ -128,7 +176,7 @@ class Brute:
     def __init__(self, name, devices, ports, template=None):
         self.name = name
         self.template = template or template_module.load()
-        self.fingers = fold(devices, self.template)
+        self.fingers = fold_devices(devices, self.template)
         if not self.fingers:
             raise BruteError(f"{name}: no devices")
         self.rows = {kind: [f for f in self.fingers if f.kind == kind] for kind in "pn"}

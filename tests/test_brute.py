@@ -1,3 +1,4 @@
+import ast
 import itertools
 import shutil
 from pathlib import Path
@@ -6,6 +7,7 @@ import pytest
 
 from fithel import brute, schematic, template
 from fithel.brute import Brute, BruteError, Count, Rules, assignments, compare, least
+from patching import apply_patch, copy_sources, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "brute"
@@ -25,9 +27,9 @@ def case(name):
     return read(CASES / f"{name}.cdl")
 
 
-def device(name, drain, gate, source, kind):
+def device(name, drain, gate, source, kind, width=0.5):
     model = schematic.PMOS if kind == "p" else schematic.NMOS
-    return schematic.Device(name, drain, gate, source, model, 0.5, 0.13)
+    return schematic.Device(name, drain, gate, source, model, width, 0.13)
 
 
 def test_inverter_by_hand():
@@ -118,6 +120,57 @@ def test_row_pitches_from_template():
     assert rules.pitch(((mp0, True), (mn2, True)), ((mp1, True), (mn3, True))) == 5
     assert rules.pitch(((mp0, True), None), ((mp1, True), None)) == 4
     assert rules.pitch(((mp0, False), (mn2, True)), ((mp1, False), (mn3, True))) == 10
+
+
+def test_fold_into_equal_fingers():
+    # bands of 0.98 um N and 1.58 um P; 1.48 um of NMOS is two fingers of 0.74 um, 3.20 um of
+    # PMOS three of 1.0667 um, 1.065 um on the 5 nm grid; 0.98 um fits its band whole
+    devices = [device("MN0", "Y", "A", "VSS", "n", 1.48), device("MP0", "Y", "A", "VDD", "p", 3.2),
+               device("MN1", "Y", "B", "VSS", "n", 0.98)]
+    fingers = brute.fold_devices(devices, TEMPLATE)
+    assert [(f.name, f.kind, f.width) for f in fingers] == [
+        ("MN0.0", "n", 740), ("MN0.1", "n", 740),
+        ("MP0.0", "p", 1065), ("MP0.1", "p", 1065), ("MP0.2", "p", 1065), ("MN1", "n", 980)]
+    assert [(f.drain, f.gate, f.source) for f in fingers] == (
+        [("Y", "A", "VSS")] * 2 + [("Y", "A", "VDD")] * 3 + [("Y", "B", "VSS")])
+
+
+def test_finger_wider_than_its_band_is_refused():
+    # on a 0.2 um grid, 1.90 um of NMOS is two fingers of 0.95 um, rounded to 1.00 um, past the 0.98 um band
+    values = {**TEMPLATE.values, "kit": {"grid": 200}}
+    with pytest.raises(BruteError, match="MN0: finger of 1.000 um is wider than the N band of 0.980 um"):
+        brute.fold_devices([device("MN0", "Y", "A", "VSS", "n", 1.9)], template.Template(values, TEMPLATE.layers))
+
+
+def test_series_node_needs_no_contact():
+    # mid joins two fingers' diffusions and nothing else; x has three terminals, Y and VSS are ports
+    fingers = [device("MN0", "Y", "A", "mid", "n"), device("MN1", "mid", "B", "VSS", "n"),
+               device("MN2", "Y", "C", "x", "n"), device("MN3", "x", "C", "VSS", "n"),
+               device("MN4", "Y", "x", "VSS", "n")]
+    ports = ["A", "B", "C", "Y", "VDD", "VSS"]
+    assert brute.series_nodes(fingers, ports) == {"mid"}
+    assert brute.series_nodes(fingers, ports + ["mid"]) == set()
+
+
+def test_rail_and_gate_need_a_contact():
+    # VSS joins two diffusions only and is no port here, but it is a rail; n1 has two terminals,
+    # one of them a gate
+    fingers = [device("MN0", "Y", "A", "VSS", "n"), device("MN1", "VSS", "B", "n1", "n"),
+               device("MN2", "Z", "n1", "W", "n")]
+    assert brute.series_nodes(fingers, ["A", "B"]) == set()
+
+
+def test_rules_are_the_brute_forces_own():
+    # the brute force may ask the placer for its answer, but folds and judges contacts by itself
+    names = set()
+    for node in ast.walk(ast.parse(Path(brute.__file__).read_text())):
+        if isinstance(node, ast.ImportFrom):
+            names |= {f"{node.module}.{alias.name}" for alias in node.names}
+        elif isinstance(node, ast.Import):
+            names |= {alias.name for alias in node.names}
+    placer = {name for name in names if name == "fithel.place" or name.startswith("fithel.place.")}
+    assert placer <= {"fithel.place.Placer", "fithel.place.PlaceError"}
+    assert not {name for name in names if name == "fithel.geometry" or name.startswith("fithel.geometry.")}
 
 
 def test_sites_just_past_a_site():
@@ -283,3 +336,15 @@ def test_cli_missing_template_fails(tmp_path):
     build = tmp_path / "build"
     assert brute.main(["INVX1", "--build", str(build), "--root", str(tmp_path)]) == 1
     assert verdict(build, "INVX1")[0] == "fail"
+
+
+def test_placer_contact_fault_disagrees(tmp_path):
+    # the patched placer spaces TH22X1's series nodes at the contacted pitch and proves 7 sites
+    patch = CASES / "contact_rule.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    folder = apply_patch(copy_sources(tmp_path), patch)
+    result = run(folder, "fithel.brute", "TH22X1", "--build", "build")
+    assert result.returncode == 1, result.stdout + result.stderr
+    lines = verdict(folder / "build", "TH22X1")
+    assert lines[0] == "fail"
+    assert lines[1].endswith("least 6 sites; placer 7 sites: DISAGREE")

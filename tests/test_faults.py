@@ -1,31 +1,17 @@
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from fithel import template as template_module
+from patching import apply_patch, copy_sources, run
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-SOURCES = ("fithel", "template", "specs", "cells", "lef")
 
 
 def patched_copy(folder, patch):
-    for name in SOURCES:
-        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / patch)], cwd=folder,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
-
-
-def run(folder, *arguments):
-    return subprocess.run([sys.executable, "-m", *arguments], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "PYTHONPATH": str(folder)}, timeout=600)
+    return apply_patch(copy_sources(folder), FAULTS / patch)
 
 
 def metal1_pieces(gds):
