@@ -788,7 +788,27 @@ def read_report(path=REPORT):
     for gate, rows in found.items():
         if [row.role for row in rows].count("chosen") != 1:
             raise SizeError(f"{path}: {gate}: {len(rows)} rows, not one chosen point")
+        _complete(path, gate, rows)
     return found
+
+
+def _label(point):
+    return f"set_n {point.set_n:.2f}, reset_p {point.reset_p:.2f}"
+
+
+def _complete(path, gate, rows):
+    # the check reruns only the rows listed, so the chosen point must come with each of its neighbours once
+    chosen = next(row.point for row in rows if row.role == "chosen")
+    wanted = [chosen, *chosen.neighbours()]
+    listed = [row.point for row in rows]
+    for point in listed:
+        if point not in wanted:
+            raise SizeError(f"{path}: {gate}: {_label(point)} is no neighbour of {_label(chosen)}")
+        if listed.count(point) > 1:
+            raise SizeError(f"{path}: {gate}: {_label(point)} is listed twice")
+    for point in wanted:
+        if point not in listed:
+            raise SizeError(f"{path}: {gate}: {_label(chosen)} lacks its neighbour {_label(point)}")
 
 
 def _close(a, b, tolerance):
@@ -802,9 +822,9 @@ def compare_report(reported, rerun):
     problems = []
     for row in reported:
         if row.point not in rerun:
-            raise SizeError(f"set_n {row.point.set_n:.2f}, reset_p {row.point.reset_p:.2f} was not rerun")
+            raise SizeError(f"{_label(row.point)} was not rerun")
         candidate = rerun[row.point]
-        label = f"set_n {row.point.set_n:.2f}, reset_p {row.point.reset_p:.2f}"
+        label = _label(row.point)
         share = candidate.worst[0]
         if candidate.admitted != row.admitted:
             problems.append(f"{label}: admitted {'yes' if candidate.admitted else 'no'}, the report says "

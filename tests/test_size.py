@@ -277,7 +277,8 @@ def swept():
               candidate(0.74, 1.00, toggle=1.5e9, share=0.05), candidate(0.74, 1.50, toggle=None, reason=REASON),
               candidate(0.30, 1.00, toggle=0.5e9)]
     refused = candidate(0.30, 1.00, share=0.05, gate="TH23X1")
-    results = {"TH22X1": [chosen, *others], "TH23X1": [refused]}
+    beside = [candidate(0.50, 1.00, share=0.04, gate="TH23X1"), candidate(0.30, 1.25, share=0.04, gate="TH23X1")]
+    results = {"TH22X1": [chosen, *others], "TH23X1": [refused, *beside]}
     return results, {"TH22X1": chosen, "TH23X1": None}
 
 
@@ -303,8 +304,9 @@ def test_report_reads_back(tmp_path):
         assert row.power == pytest.approx(made.power, rel=1e-3)
         assert row.share == pytest.approx(made.worst[0], abs=5e-4)
         assert row.admitted is made.admitted
-    [refused] = found["TH23X1"]
-    assert (refused.role, refused.admitted) == ("chosen", False)
+    refused = next(row for row in found["TH23X1"] if row.role == "chosen")
+    assert (refused.point, refused.admitted) == (Point(0.30, 1.00), False)
+    assert {row.point for row in found["TH23X1"]} == {Point(0.30, 1.00), Point(0.50, 1.00), Point(0.30, 1.25)}
 
 
 CHOSEN_ROW = "| 0.74 | 1.25 | chosen | 1.250 |"
@@ -327,6 +329,95 @@ def test_report_row_without_leading_bar_raises(tmp_path):
     old = "| 0.50 | 1.25 | neighbour |"
     path = write_report(tmp_path, lambda text: text.replace(old, old[2:], 1))
     with pytest.raises(SizeError):
+        size.read_report(path)
+
+
+GATES = [gate.name for gate in size.gates()]
+
+
+def committed_lines():
+    return size.REPORT.read_text().splitlines()
+
+
+def write_lines(folder, lines):
+    path = Path(folder) / "sizes.report.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def table_rows(lines, gate):
+    # the generator writes the chosen row first and its neighbours after it
+    head = lines.index(size.ROW_HEAD, lines.index(f"## {gate}"))
+    return list(range(head + 2, lines.index("", head)))
+
+
+def row_label(line):
+    set_n, reset_p = line.split("|")[1:3]
+    return f"set_n {set_n.strip()}, reset_p {reset_p.strip()}"
+
+
+def grid_key(point):
+    return point.set_n, point.reset_p
+
+
+def test_committed_report_lists_every_neighbour(tmp_path):
+    found = size.read_report(write_lines(tmp_path, committed_lines()))
+    assert set(found) == set(GATES)
+    for gate in GATES:
+        [chosen] = [row.point for row in found[gate] if row.role == "chosen"]
+        points = sorted((row.point for row in found[gate]), key=grid_key)
+        assert points == sorted([chosen, *chosen.neighbours()], key=grid_key), gate
+
+
+@pytest.mark.parametrize("set_n, reset_p, count", [(0.96, 1.50, 3), (0.74, 1.00, 3), (0.30, 1.00, 2),
+                                                   (0.96, 3.00, 2), (0.50, 2.00, 4)])
+def test_report_at_the_grid_edge_needs_only_the_neighbours_inside(tmp_path, set_n, reset_p, count):
+    results = {"TH22X1": [candidate(point.set_n, point.reset_p) for point in size.grid()]}
+    pick = next(made for made in results["TH22X1"] if made.point == Point(set_n, reset_p))
+    path = tmp_path / "sizes.report.md"
+    path.write_text(size.report(results, {"TH22X1": pick}, [], 10, 60.0, 5.0))
+    rows = size.read_report(path)["TH22X1"]
+    assert len(rows) == 1 + count
+    assert {row.point for row in rows} == {pick.point, *pick.point.neighbours()}
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_report_without_a_neighbour_raises(tmp_path, gate):
+    lines = committed_lines()
+    chosen, *_, last = table_rows(lines, gate)
+    path = write_lines(tmp_path, lines[:last] + lines[last + 1:])
+    with pytest.raises(SizeError, match=f"{gate}: {row_label(lines[chosen])} lacks its neighbour "
+                                        f"{row_label(lines[last])}$"):
+        size.read_report(path)
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_report_with_a_neighbour_twice_raises(tmp_path, gate):
+    lines = committed_lines()
+    _, first, *_ = table_rows(lines, gate)
+    path = write_lines(tmp_path, lines[:first + 1] + lines[first:])
+    with pytest.raises(SizeError, match=f"{gate}: {row_label(lines[first])} is listed twice$"):
+        size.read_report(path)
+
+
+def test_report_with_the_chosen_point_as_its_own_neighbour_raises(tmp_path):
+    lines = committed_lines()
+    chosen = table_rows(lines, "TH22X1")[0]
+    again = lines[chosen].replace("| chosen |", "| neighbour |")
+    path = write_lines(tmp_path, lines[:chosen + 1] + [again] + lines[chosen + 1:])
+    with pytest.raises(SizeError, match=f"TH22X1: {row_label(lines[chosen])} is listed twice$"):
+        size.read_report(path)
+
+
+# two steps along one axis, and one step along each
+@pytest.mark.parametrize("set_n, reset_p", [(0.74, 2.50), (0.96, 1.25)])
+def test_report_with_a_row_that_is_no_neighbour_raises(tmp_path, set_n, reset_p):
+    lines = committed_lines()
+    chosen, *_, last = table_rows(lines, "TH22X1")
+    extra = f"| {set_n:.2f} | {reset_p:.2f} |" + lines[last].split("|", 3)[3]
+    path = write_lines(tmp_path, lines[:last + 1] + [extra] + lines[last + 1:])
+    with pytest.raises(SizeError, match=f"TH22X1: {row_label(extra)} is no neighbour of "
+                                        f"{row_label(lines[chosen])}$"):
         size.read_report(path)
 
 
