@@ -73,11 +73,13 @@ the row says so and the same case stands in ``signoff/pending``.
      - high
      - One DATA and NULL cycle runs before the judged events; Q stays within 20 % of VDD of its rail
        throughout a held step and crosses 50 % once in a changing step.
-     - ``fithel/sequences.py`` applies the rule to INVX1 and TH22X1 after extraction at tt and ss
-       (``make sequences``). ``tests/test_sequences.py`` runs the case on the TH33X1 schematic with
-       the provisional sizes at tt and ss: A, then B, then C, after a DATA and NULL cycle; Q stays
-       within the 20 % band. The TH33X1 layout and the full walks are pending (``cell:TH33X1``,
-       ``case:sequence-pulse``).
+     - ``fithel/sequences.py`` applies the rule to the fixed event list of every logic cell (INVX1,
+       TH12X1, TH22X1, TH23X1, TH33X1 and TH22RX1) on the netlist that ``signoff extract`` writes, at tt
+       and ss (``make sequences``, verdicts ``sequences.CELL.tt`` and ``sequences.CELL.ss``). TH33X1's
+       list raises A, then B, then C after the DATA and NULL cycle, so that the inner node shares its
+       charge with the stack nodes left low. ``tests/test_sequences.py::test_th33_schematic_holds_through_charge_sharing``
+       runs the same case on the TH33X1 schematic at the sizer's widths at tt and ss, and Q stays within
+       the 20 % band. The full walks are pending (``part:sequences``, ``case:sequence-pulse``).
    * - S2
      - With GatPoly and Cont on one 0.12 um grid, no contact fits between gates 0.60 um apart: the
        nearest grid points lie 0.24 um from a gate, under 0.255 um, so the placer's proved width
@@ -153,8 +155,10 @@ the row says so and the same case stands in ``signoff/pending``.
        that a pin on track 1 clears the rail, and refuses a rail over 0.30 um;
        ``tests/test_template.py::test_committed_template_is_fresh`` checks the committed template
        against that derivation. The router and the geometry take tracks 1 to 10 from
-       ``Template.signal_tracks``. No test checks the rail against a pin on track 1 yet; the pin count
-       is pending (``part:pins``).
+       ``Template.signal_tracks``. ``tests/test_pins.py::test_rail_beside`` draws a pin on track 1
+       beside a rail of the derived width, where both access points count, and beside a rail whose
+       edge lies 5 nm nearer, where neither does; ``fithel/pins.py`` counts the points of every built cell
+       (``make checks``, verdicts ``pins.CELL``).
    * - B1
      - The router passes its limit at 10 devices: TH33X1 finds no route at 7 or 8 sites and a route at
        9 not proved least within 60 deterministic s, so the build fails, and TH44X1 fares the same at
@@ -163,17 +167,20 @@ the row says so and the same case stands in ``signoff/pending``.
      - high
      - The placer seats unequal P and N counts in columns that hold a P finger alone or an N finger
        alone. Set networks are factored (``SET_NETWORKS`` in ``fithel/schematic.py``: 5 NMOS for
-       TH23X1, 8 for TH34X1). An order the router cannot route is cut from the placer's model and the
-       next order of the same width is tried before the cell widens (``fithel/search.py``). Each cell
-       has a solve budget in ``specs/budgets.toml``, and the build fails a cell over it.
+       TH23X1, 8 for TH34X1). An order that the router proves INFEASIBLE is cut from the placer's model
+       and the next order of the same width is tried before the cell widens (``fithel/search.py``); a
+       route that ends with any other status fails the cell, since it proves nothing about the order.
+       Each cell has a solve budget in ``specs/budgets.toml``, and the build fails a cell over it.
      - ``tests/test_place.py::test_unpaired_columns``: TH23X1, 5 PMOS and 7 NMOS, places in 7
        columns, two of them an NMOS alone. ``tests/test_switch.py::test_generated_cells_match`` checks
        the factored networks of TH23X1 and TH34X1 against the reference model in every state, as
        ``fithel/build.py`` does for each cell it builds, and ``::test_planted_logic`` catches a branch
        left out of each. The build writes each cell's solves and their deterministic times to
        ``build/cells/CELL/CELL.solves``, and ``tests/test_search.py`` holds the budget (a total just
-       past it fails), cuts and widens on a stand-in router, and checks that every library cell
-       has a budget. TH33X1 routes in 9 sites and TH23X1 in 13, each within its budget. The router
+       past it fails), cuts and widens on a stand-in router, fails the search on an UNKNOWN, FEASIBLE or
+       MODEL_INVALID route without cutting (``::test_only_infeasible_cuts``) and the build of TH22X1
+       at a routing limit of 0.001 deterministic s (``::test_small_limit_fails_the_build``), and checks
+       that every library cell has a budget. TH33X1 routes in 9 sites and TH23X1 in 13, each within its budget. The router
        keeps a Boolean flow a sink: one integer flow a net was built and measured weaker, and did
        not prove TH22X1's net Q alone within 60 deterministic s, where the Boolean flows take 0.5 s.
        Pending: ``part:route-flow``, ``figure:build-budget``, ``cell:TH34X1`` and ``cell:TH44X1``.

@@ -299,7 +299,7 @@ def build_with_schematic(folder, name):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_th33_schematic_holds_through_charge_sharing(tmp_path, corner):
-    # TH33X1 has no layout yet, so its schematic stands in for the extracted netlist
+    # the schematic at the sizer's widths, so that the case runs without an extraction
     verdict = sequences.sequence("TH33X1", corner, build_with_schematic(tmp_path, "TH33X1"))
     held = [result for result in verdict.results if result.step.kind == "event" and not result.step.changes]
     assert [result.step.event for result in held][:2] == ["A up", "B up"]

@@ -62,17 +62,34 @@ the step and the reason.
 3. Devices taller than their diffusion band are folded into equal fingers. The placer finds the
    least width in whole sites, over column counts from the least up to two more, with columns
    that hold a P finger alone or an N finger alone.
-4. The search routes the placer's order at that width. An order the router can't route is cut
-   from the placer's model and the next order of the same width is tried, four orders a width,
-   before the cell is widened by a site, twice at most.
+4. The search routes the placer's order at that width. An order that the router proves INFEASIBLE
+   is cut from the placer's model and the next order of the same width is tried, four orders a
+   width, before the cell is widened by a site, twice at most. A route that ends with any other
+   status (UNKNOWN, or FEASIBLE at its limit) proves nothing about the order, so it fails the cell
+   with the order, width, status and deterministic time.
 5. The cell is drawn, and its LEF and Verilog model are written. The model is a UDP generated from
    the reference model, with the hold state where the cell has one and no delays yet.
 
 Every solve runs on one worker with a fixed seed and a limit in deterministic seconds, and only
-OPTIMAL passes. `build/cells/CELL/CELL.solves` lists each solve with its status and deterministic
-time, and the build fails a cell whose total passes its budget in `specs/budgets.toml`. Cells are
-built one a process across the cores (`--jobs`), with the same bytes as a serial build, and the
-build ends with its wall time and core-minutes beside the 12 core-minutes of the architecture's
+OPTIMAL passes. A routing solve's limit is 120 deterministic seconds unless the `[route]` table of
+`specs/budgets.toml` gives the cell its own. `build/cells/CELL/CELL.solves` lists each solve with
+its status and deterministic time, and the build fails a cell whose total passes its budget in
+`specs/budgets.toml`. Cells are built one a process across the cores (`--jobs`), with the same bytes
+as a serial build.
+
+The build prints a line as each cell ends a stage, and a line for each order that the search cuts:
+
+| line | gives |
+|---|---|
+| `CELL: schematic` | the switch-level comparison with the reference model passed |
+| `CELL: cut` | the order (each finger and its column), its width and the router's deterministic time |
+| `CELL: place` | the width reached, the column count, the least placeable width, the status and the placer's deterministic time |
+| `CELL: route` | the status, the router's deterministic time of the final order, the wire length and the solves of the cell in all |
+| `CELL: draw` | the width and the GDS written |
+| `CELL: views` | the views written |
+| `CELL: built` | the wall time of the cell |
+
+The build ends with its wall time and core-minutes beside the 12 core-minutes of the architecture's
 budget.
 
 A least-wire solve that stops FEASIBLE at its limit is solved once more, with floors for every
@@ -108,7 +125,8 @@ grid and its bisection count.
 gives the chosen point of each gate and its neighbours, the margin at every corner, the run count
 and CPU time, the two cross-checks, and TH22X1, TH12X1 and TH13X1 beside kit cells on the same bench;
 its figures are those of the `make size` run committed with it. In `make test`, `make size-check` reruns each chosen point
-and its neighbours, compares toggle rate and power within 1 % and the worst margin within 0.2 % of
+and its neighbours, fails on a report whose table lacks a grid neighbour of the chosen point or holds
+any other point, compares toggle rate and power within 1 % and the worst margin within 0.2 % of
 VDD, confirms that the rerun still picks the same point, and repeats the cross-checks at TH22X1:
 
 | cross-check | compared with | band |
@@ -127,9 +145,17 @@ aimed at.
 
 | check | module | reads | fails when |
 |---|---|---|---|
-| layout | `fithel/check.py` | GDS and CDL only; never imports the placer or router | a short, an open, a device or size that differs from the CDL, or a Metal1 or pin shape off the template's grids |
+| layout | `fithel/check.py` | GDS and CDL only; never imports the placer or router | a short, an open, a device whose polarity or terminals differ from the CDL, or a Metal1 or pin shape off the template's grids |
 | pin access | `fithel/pins.py` | GDS and the kit's technology LEF | a signal pin has fewer than two access points on distinct Metal2 tracks |
-| brute force | `fithel/brute.py` | CDL and template | the least width over every column order, flip and pairing differs from the placer's |
+| brute force | `fithel/brute.py` | CDL and template, with folding and contact rules of its own; of the placer, only its least width | the least width over every column order, flip and pairing differs from the placer's |
+
+The layout check rebuilds the devices and nets from the shapes and looks for a one-to-one map of the
+layout's nets onto the CDL's, each labelled net fixed to its port, under which every device has the
+polarity and the gate, source and drain nets that the CDL gives it; parallel fingers count as one
+device. Device sizes and model names are not compared, since they are judged by the kit's LVS in
+`signoff run`. Where no map exists, the check names the difference that one change explains: labels
+on the wrong nets, a short by the terminals of the two nets that meet, an open by the terminals of
+its two pieces, or a device too many or too few.
 
 An access point is a crossing of a Metal2 track and a signal Metal1 track where the Metal1 pad of the
 kit's Via1_XX (0.29 x 0.21 um) lies wholly inside the pin's Metal1 and is clear of all other Metal1
