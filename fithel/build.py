@@ -143,7 +143,6 @@ def main(argv=None):
         print(f"fithel: {error}", file=sys.stderr)
         return 1
     failed = False
-    sys.stdout.flush()
     for error in build_cells(names, build_dir, min(args.jobs, len(names))):
         if error is not None:
             print(f"fithel: {error}", file=sys.stderr, flush=True)
