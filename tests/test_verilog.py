@@ -52,6 +52,35 @@ def test_ports_and_no_supplies():
         assert word not in text
 
 
+DELAYS = {"A": (52.34e-12, 61e-12), "B": (1e-10, 2e-10), "R": (30e-12, 44.449e-12)}
+SPECIFY = ("\n  specify\n"
+           "    (A => Q) = (0.0523, 0.0610);\n"
+           "    (B => Q) = (0.1000, 0.2000);\n"
+           "    (R => Q) = (0.0300, 0.0444);\n"
+           "  endspecify\n")
+
+
+def test_specify_paths():
+    text = verilog.render(CELLS["TH22RX1"], DELAYS)
+    assert SPECIFY + "endmodule\n" in text
+    assert text.replace(SPECIFY, "") == verilog.render(CELLS["TH22RX1"])
+
+
+def test_specify_missing_pin_fails():
+    delays = {pin: DELAYS[pin] for pin in ("A", "B")}
+    with pytest.raises(verilog.VerilogError, match="TH22RX1: no delay for R"):
+        verilog.render(CELLS["TH22RX1"], delays)
+
+
+@pytest.mark.parametrize("name", ["INVX1", "TH22RX1"])
+def test_cell_with_delays_passes(name, tmp_path):
+    delays = {pin: DELAYS[pin] for pin in CELLS[name].inputs}
+    path = tmp_path / "cells" / f"{name}.v"
+    verilog.write_cell(CELLS[name], path, delays)
+    assert "specify" in path.read_text()
+    assert verilog.check(CELLS[name], path, tmp_path / "verilog") == []
+
+
 @pytest.mark.parametrize("name", [name for name, cell in CELLS.items() if cell.function in verilog.LOGIC])
 def test_rows_settle_every_binary_case(name):
     cell = CELLS[name]

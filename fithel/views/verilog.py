@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import math
 import re
 import subprocess
 import sys
@@ -57,9 +58,31 @@ def rows(cell):
             if not any(other != pattern and _covers(other, pattern) for other in settled)]
 
 
-def render(cell) -> str:
+# delays are {pin: (rise, fall)} in seconds, rise being the output's rising delay
+def _specify(cell, delays):
+    output = cell.outputs[0]
+    missing = [pin for pin in cell.inputs if pin not in delays]
+    if missing:
+        raise VerilogError(f"{cell.name}: no delay for {', '.join(missing)}")
+    stray = sorted(pin for pin in delays if pin not in cell.inputs)
+    if stray:
+        raise VerilogError(f"{cell.name}: delays for {', '.join(stray)}, which are not inputs")
+    paths = []
+    for pin in cell.inputs:
+        pair = delays[pin]
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2 or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                and value >= 0 for value in pair):
+            raise VerilogError(f"{cell.name}: delay of {pin} {pair!r} is not two finite times of at least 0")
+        rise, fall = (f"{value * 1e9:.4f}" for value in pair)
+        paths.append(f"({pin} => {output}) = ({rise}, {fall});")
+    return paths
+
+
+def render(cell, delays=None) -> str:
     _logic(cell)
     output = cell.outputs[0]
+    paths = None if delays is None else _specify(cell, delays)
     columns = list(cell.inputs) + ([output] if cell.hold else [])
     lines = []
     for pattern, value in rows(cell):
@@ -70,11 +93,11 @@ def render(cell) -> str:
     header = " ".join(cell.inputs) + (f" : {output} : {output}+" if cell.hold else f" : {output}")
     return TEMPLATES.get_template("cell.v.j2").render(
         name=cell.name, primitive=f"{cell.name}_table", instance="model", output=output,
-        inputs=list(cell.inputs), sequential=cell.hold, header=header, rows=lines)
+        inputs=list(cell.inputs), sequential=cell.hold, header=header, rows=lines, paths=paths)
 
 
-def write_cell(cell, path):
-    write(path, render(cell))
+def write_cell(cell, path, delays=None):
+    write(path, render(cell, delays))
 
 
 def _settles(next_q, setting, bits, state):
