@@ -13,11 +13,24 @@ FS_MISSES := TH23X1 TH33X1
 VERDICTS := $(foreach cell,$(LOGIC),check.$(cell) pins.$(cell) $(foreach corner,$(CORNERS),sequences.$(cell).$(corner))) \
   $(foreach cell,$(FS_CELLS),sequences.$(cell).fs) $(foreach cell,$(BRUTE),brute.$(cell)) size
 
-.PHONY: all views template test pytest signoff checks check pins brute size size-check testbench block sequences verdicts probe clean
+.PHONY: all library charz charz-benches views template test pytest signoff checks check pins brute size size-check \
+  testbench block sequences verdicts probe clean
 
-all: $(VENV)/installed
-	$(PY) -m fithel.build $(CELLS)
+all: library
+	$(MAKE) --no-print-directory charz
 	$(MAKE) --no-print-directory checks
+
+library: $(VENV)/installed
+	$(PY) -m fithel.build $(CELLS)
+
+# characterise the extracted cells at each corner into build/lib/, and write the Verilog models with
+# their delays from the tt Liberty
+charz: $(VENV)/installed
+	signoff extract signoff/fithel.toml $(LOGIC)
+	$(PY) -m fithel.charz $(CELLS)
+
+charz-benches: $(VENV)/installed
+	$(PY) -m fithel.charz $(LOGIC) --write-benches
 
 # the project's own checks each write a verdict and go on; make verdicts fails on a fail or a missing one
 checks:
@@ -72,6 +85,7 @@ views: all
 	done
 	for cell in $(LOGIC); do cp build/cells/$$cell/$$cell.pins.txt build/cells/$$cell/$$cell.v cells/$$cell/; done
 	cp build/lef/fithel11t.lef lef/
+	cp build/lib/*.lib build/lib/charz.report.md lib/
 
 template: $(VENV)/installed
 	$(PY) template/derive.py
@@ -94,7 +108,8 @@ signoff:
 test: $(VENV)/installed
 	@stage() { name=$$1; shift; start=$$(date +%s); "$$@"; status=$$?; \
 	  echo "stage $$name: $$(( $$(date +%s) - start )) s"; return $$status; }; \
-	stage build $(MAKE) --no-print-directory all && \
+	stage build $(MAKE) --no-print-directory library checks && \
+	stage charz $(MAKE) --no-print-directory charz && \
 	stage brute $(MAKE) --no-print-directory brute && \
 	stage size $(MAKE) --no-print-directory size-check && \
 	stage block $(MAKE) --no-print-directory block && \

@@ -4,7 +4,8 @@ Design review
 Each row is a finding from a review of the plan: L1 to L5 from the first review (limits and errors),
 S1 to S3 from the second review of the plan and the specification, and the later findings of the design
 review of the architecture, each group under the section of its name: O1 to O5 (ordinary operation),
-B1 to B6 (budgets), M1 to M3 (measurements of the first cells) and R1 to R4 (review of the changes).
+B1 to B6 (budgets), M1 to M3 (measurements of the first cells), R1 to R4 (review of the changes)
+and C2 (characterisation).
 B6 is a budget finding that stands under the review of the changes. A row gives the failing case, its
 severity, the fix in the design and the test or run that covers it. Where the part is not built yet,
 the row says so and the same case stands in ``signoff/pending``.
@@ -315,3 +316,14 @@ the row says so and the same case stands in ``signoff/pending``.
        unacknowledged.
      - Pending: ``part:demo``, with the block testbench that delays the TH13X1 return in a copy, and
        ``cell:TH13X1``.
+   * - C2
+     - The side-state rule counted R as a data input: for TH22RX1's A rising, with B and R the other
+       inputs and M - 1 = 1, it chose B = 0, R = 1, where R holds Q at 0 and the delay measure never
+       fires.
+     - high
+     - Side states come from the reference model as the settled states from which the edge moves Q,
+       so R, which counts in no threshold, stays at 0 in the arcs of A and B; R's own arc has both
+       edges.
+     - ``tests/test_charz.py::test_reset_arcs`` (A and B only with R = 0, R rising from each state
+       with Q = 1, R falling with A and B at 1) and ``::test_reset_held_high_leaves_no_data_arc``;
+       ``make charz`` characterises TH22RX1 at tt and ss, and ``signoff run`` passes its arcs.

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from fithel import draw, geometry, place, route, schematic, search, spec, switch
 from fithel import template as template_module
-from fithel.views import lef, verilog
+from fithel.views import lef
 from template import derive
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,7 +49,6 @@ def build(name, root, build_dir, report):
                f"deterministic s, wire {routing.wire}, {layout.total:.3f} deterministic s of solves in all")
         draw.logic_cell(name, layout.shapes, routing, template, gds)
         report(f"{name}: draw: {placement.sites} sites, {gds.name} written")
-        verilog.write_cell(cell, views / f"{name}.v")
     lef.write_cell(name, gds, template, views / f"{name}.lef", cell)
     report(f"{name}: views: {', '.join(path.name for path in sorted(views.iterdir()) if path.suffix != '.solves')}")
     return gds

@@ -138,7 +138,7 @@ def test_parallel_build_matches_serial(tmp_path):
     built = files(tmp_path / "serial")
     views = [f"gds/{name}.gds" for name in THREE_CELLS]
     views += [f"cells/{name}/{name}.{suffix}" for name in THREE_CELLS for suffix in ("cdl", "lef")]
-    views += ["cells/INVX1/INVX1.solves", "cells/INVX1/INVX1.v"]
+    views += ["cells/INVX1/INVX1.solves"]
     assert sorted(built) == sorted(views + ["lef/fithel11t.lef"])
     assert files(tmp_path / "parallel") == built
     assert cell_order(report(serial.stdout)) == list(THREE_CELLS)
@@ -160,7 +160,7 @@ def test_each_stage_prints_a_line(tmp_path):
                         lines[1])
     assert re.fullmatch(r"INVX1: route: 3 sites, OPTIMAL in \d+\.\d{3} deterministic s, wire \d+, "
                         r"\d+\.\d{3} deterministic s of solves in all", lines[2])
-    assert lines[3:5] == ["INVX1: draw: 3 sites, INVX1.gds written", "INVX1: views: INVX1.cdl, INVX1.lef, INVX1.v"]
+    assert lines[3:5] == ["INVX1: draw: 3 sites, INVX1.gds written", "INVX1: views: INVX1.cdl, INVX1.lef"]
 
 
 @pytest.mark.parametrize("jobs", [1, 3])

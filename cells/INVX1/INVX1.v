@@ -16,4 +16,8 @@ module INVX1 (A, Y);
   output Y;
 
   INVX1_table model (Y, A);
+
+  specify
+    (A => Y) = (0.1167, 0.1040);
+  endspecify
 endmodule

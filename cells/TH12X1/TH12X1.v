@@ -17,4 +17,9 @@ module TH12X1 (A, B, Q);
   output Q;
 
   TH12X1_table model (Q, A, B);
+
+  specify
+    (A => Q) = (0.1513, 0.1644);
+    (B => Q) = (0.1575, 0.1674);
+  endspecify
 endmodule

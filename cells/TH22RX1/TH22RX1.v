@@ -22,4 +22,10 @@ module TH22RX1 (A, B, R, Q);
   output Q;
 
   TH22RX1_table model (Q, A, B, R);
+
+  specify
+    (A => Q) = (0.2165, 0.2470);
+    (B => Q) = (0.2157, 0.2430);
+    (R => Q) = (0.3323, 0.2364);
+  endspecify
 endmodule

@@ -21,4 +21,9 @@ module TH22X1 (A, B, Q);
   output Q;
 
   TH22X1_table model (Q, A, B);
+
+  specify
+    (A => Q) = (0.1883, 0.2215);
+    (B => Q) = (0.1837, 0.2172);
+  endspecify
 endmodule

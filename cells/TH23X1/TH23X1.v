@@ -25,4 +25,10 @@ module TH23X1 (A, B, C, Q);
   output Q;
 
   TH23X1_table model (Q, A, B, C);
+
+  specify
+    (A => Q) = (0.2584, 0.3934);
+    (B => Q) = (0.2778, 0.4017);
+    (C => Q) = (0.2691, 0.3966);
+  endspecify
 endmodule

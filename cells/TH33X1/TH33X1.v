@@ -23,4 +23,10 @@ module TH33X1 (A, B, C, Q);
   output Q;
 
   TH33X1_table model (Q, A, B, C);
+
+  specify
+    (A => Q) = (0.2269, 0.3645);
+    (B => Q) = (0.2306, 0.3763);
+    (C => Q) = (0.2246, 0.3652);
+  endspecify
 endmodule

@@ -9,9 +9,11 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages into `.venv` by pip, builds every cell into `build/` and runs `make checks` |
-| `make test` | builds every cell from source, runs the checks, the brute force, the sizer check, the block, the sequences on the extracted cells, the tests, the whole sign-off and the verdicts |
+| `make` | installs the Python packages into `.venv` by pip, builds every cell into `build/`, characterises the logic cells (`make charz`) and runs `make checks` |
+| `make test` | builds every cell from source, runs the checks, characterises the cells, runs the brute force, the sizer check, the block, the sequences on the extracted cells, the tests, the whole sign-off and the verdicts |
 | `make checks` | runs the independent checker and the pin-access report on every logic cell; each writes a verdict and the target goes on |
+| `make charz` | extracts the logic cells with `signoff extract`, characterises them at tt and ss into the Liberty files in `build/lib/`, and writes their Verilog models with the delays from the tt Liberty |
+| `make charz-benches` | writes the characterisation benches into `bench/charz/` |
 | `make brute` | enumerates every placement of INVX1, TH12X1 and TH22X1 and compares the least width with the placer's |
 | `make size` | sweeps the stack widths of every gate with a hold state and writes `specs/sizes.toml`, its report `specs/sizes.report.md` and the benches in `bench/size/` |
 | `make size-check` | reruns the chosen widths of each gate and their neighbours on the grid and compares them with the report; writes a verdict |
@@ -19,7 +21,7 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 | `make block` | places and routes the block in OpenROAD, merges and fills its GDS and runs the kit's density rules on it |
 | `make sequences` | extracts the logic cells with `signoff extract` and runs their input sequences at tt and ss, and those of TH22X1, TH23X1 and TH33X1 at fs, 1.08 V, -40 C, where only TH22X1's verdict is gated |
 | `make verdicts` | fails when a verdict of the checker, the pin-access report, the brute force, the sizer check or the sequences in `build/verdicts/` is a fail or is missing |
-| `make views` | copies the views just built over the committed CDL, LEF, Verilog and pin-access reports |
+| `make views` | copies the views just built over the committed CDL, LEF, Verilog, pin-access reports, Liberty files and characterisation report |
 | `make template` | derives `template/fithel11t.toml` again from the kit's rule values |
 | `make probe` | builds TH34X1 and TH44X1 outside the library into `build/probe/` and reports their widths and solves |
 
@@ -67,8 +69,8 @@ the step and the reason.
    width, before the cell is widened by a site, twice at most. A route that ends with any other
    status (UNKNOWN, or FEASIBLE at its limit) proves nothing about the order, so it fails the cell
    with the order, width, status and deterministic time.
-5. The cell is drawn, and its LEF and Verilog model are written. The model is a UDP generated from
-   the reference model, with the hold state where the cell has one and no delays yet.
+5. The cell is drawn and its LEF is written. The Verilog model comes later from the
+   characterisation, since its delays are read from the Liberty.
 
 Every solve runs on one worker with a fixed seed and a limit in deterministic seconds, and only
 OPTIMAL passes. A routing solve's limit is 120 deterministic seconds unless the `[route]` table of
@@ -100,6 +102,53 @@ architecture's single integer flow a net was built and measured slower to prove,
 `signoff/pending` as `part:route-flow`. The router first looks for any route, then proves each
 net's least wire alone, and uses those as floors in the least-wire solve of all nets.
 
+## Characterisation
+
+`fithel/charz.py` simulates each logic cell in ngspice on the netlist that `signoff extract` writes,
+with the kit's models at each corner, and writes both Liberty files from one jinja2 template
+(`fithel/views/templates/library.lib.j2`). Inputs are straight ramps whose 20 % to 80 % time is the
+table's slew, delay is measured at 50 % and slew from 20 % to 80 %, on the kit's grid of 7 slews
+(18.6 ps to 2.507 ns) and 7 loads (1 to 300 fF).
+
+| corner | models | VDD | temperature | Liberty |
+|---|---|---|---|---|
+| tt | `mos_tt` | 1.20 V | 25 C | `lib/fithel_tt_1p20V_25C.lib` |
+| ss | `mos_ss` | 1.08 V | 125 C | `lib/fithel_ss_1p08V_125C.lib` |
+
+| bench in `bench/charz/` | what it measures |
+|---|---|
+| `CELL.PIN.N.sp` | both edges of the arc from PIN to the output at all 49 points: delay, slew, the supply's energy and the input's charge; one bench for each side state |
+| `CELL.PIN.quiet.sp` | the energy of PIN rising and falling while the output holds, by slew, at 1 fF |
+| `CELL.leakage.sp` | one operating point for each settled state, held states with Q = 0 and Q = 1 apart |
+
+An input edge moves Q only from certain side states, which come from the reference model: the
+settled states from which that edge changes Q. Each side state has its own bench, which walks to it
+from NULL with fast edges on the other inputs, and the tables keep, at each point, the side state
+with the greatest delay. `lib/charz.report.md` names the side states that set each table. TH23X1's
+A rising, for example, is simulated with B alone and with C alone at 1. TH22RX1's A and B arcs come
+out with R at 0, since with R at 1 no edge of A or B moves Q, and its R arc has both edges: R rising
+from each state with Q = 1 and R falling with A and B at 1.
+
+| Liberty figure | taken from |
+|---|---|
+| delay, slew | the slowest side state at each point; a bench steps at most 5 ps |
+| internal energy of an arc | the supply's energy over the edge, less the leakage of the state after it and, on a rising output, the load's C V^2 |
+| internal energy of an input | the second of two toggles with the output held, so that floating stack nodes end where they start |
+| capacitance | the input's charge over VDD at 96.6 ps and 23.4 fF, the greatest of its benches, rise and fall apart |
+| leakage | the power of the supply and of the inputs held at VDD at each state's operating point |
+
+An edge may return charge to the supply, as the kit's own passive powers show, so a single energy may
+be negative; an arc whose rise and fall energies sum to less than 0 fails the writer, as does any
+missing or non-finite value or a delay, slew, capacitance or leakage that is not above 0. An input's
+rise and fall energies sum to about 0 and are not held to that rule. The Liberty writes a gate with
+a hold state as a `statetable` on the internal node `IQ` with `state_function : "IQ"` on Q, and INVX1
+and TH12X1 with a `function`. TAP and FILL1 carry their area only.
+
+The Verilog models take their `specify` delays from the tt Liberty at 96.6 ps and 23.4 fF, a point
+of the grid. The stage runs the benches of both corners in a pool of one ngspice process a core, each
+on one thread, and prints its wall time and core-minutes beside the architecture's 20; in the run
+that made the committed Liberty it took 13.7 core-minutes in 103 s wall on 8 cores.
+
 ## Sizer
 
 `fithel/size.py` chooses the widths of the set and reset stacks of every gate with a hold state by
@@ -123,7 +172,7 @@ grid and its bisection count.
 
 `specs/sizes.toml` is generated by `make size` and says so. Its report, `specs/sizes.report.md`,
 gives the chosen point of each gate and its neighbours, the margin at every corner, the run count
-and CPU time, the two cross-checks, and TH22X1, TH12X1 and TH13X1 beside kit cells on the same bench;
+and CPU time, the cross-checks, and TH22X1, TH12X1 and TH13X1 beside kit cells on the same bench;
 its figures are those of the `make size` run committed with it. In `make test`, `make size-check` reruns each chosen point
 and its neighbours, fails on a report whose table lacks a grid neighbour of the chosen point or holds
 any other point, compares toggle rate and power within 1 % and the worst margin within 0.2 % of
@@ -132,6 +181,7 @@ VDD, confirms that the rerun still picks the same point, and repeats the cross-c
 | cross-check | compared with | band |
 |---|---|---|
 | toggle rate | 1 / (2 x the slower of the delays from an input's start to Q within 10 % of its rail), from the 250 MHz run | 25 % |
+| toggle rate | 1 / (2 x stage delay) of the tt Liberty at 96.6 ps and 23.4 fF, the stage being half the input's full ramp, the delay and 0.4 / 0.6 of Q's slew, for the slowest input and edge | 25 % |
 | power | a second run with the load doubled: the added power against C V^2 f of the added 23.4 fF | 25 % |
 
 The added load also lengthens the keeper fight, so the added power lies above C V^2 f; the band
@@ -209,11 +259,12 @@ The figures are those of `make block` in the CI run of the change that added TH2
 |---|---|
 | `specs/` | cell specifications, the sizer's widths and their report, and solve budgets |
 | `template/` | `derive.py` and the row template it writes |
-| `fithel/` | one module per stage: spec, size, schematic, switch, place, route, search, draw, views, build, check, pins, brute, sequences |
-| `bench/` | the project's ngspice init and the sizer's benches, which `make size` writes |
+| `fithel/` | one module per stage: spec, size, schematic, switch, place, route, search, draw, views, build, charz, check, pins, brute, sequences |
+| `bench/` | the project's ngspice init, the sizer's benches, which `make size` writes, and the characterisation benches, which `make charz-benches` writes |
 | `cells/CELL/` | committed CDL, LEF, Verilog model and pin-access report of each cell |
 | `demo/` | the block's generator, testbench and place-and-route flow |
 | `lef/` | the site LEF |
+| `lib/` | the Liberty files of tt and ss and the characterisation report, written by `make charz` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `cases/` holds own inputs, `fixtures/` files from elsewhere, `faults/` the planted faults |
 | `build/` | everything generated, ignored by git |
