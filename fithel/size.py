@@ -13,6 +13,7 @@ from pathlib import Path
 from fithel import schematic, spec
 from fithel import template as template_module
 from fithel.spice import MODELS, SpiceError, run
+from fithel.views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench" / "size"
@@ -67,6 +68,7 @@ MARGIN_TOLERANCE = 0.002
 # the cross-checks at the chosen TH22X1, each within a band that a factor of 2 either way passes well outside
 CROSS_GATE = "TH22X1"
 CROSS_BAND = 0.25
+TYPICAL_LIBRARY = "fithel_tt_1p20V_25C"
 
 HALVES = [f"half{index}" for index in range(2 * CYCLES)]
 
@@ -726,13 +728,55 @@ def power_cross(candidate, heavy):
                      f"band {100 * CROSS_BAND:.0f} %: {'pass' if verdict else 'fail'}")
 
 
+def liberty_stage(tables):
+    # the time from an input's start to Q within 10 % of its rail, from the Liberty at the sizer's slew
+    # and load: half the input's full ramp, the delay at 50 %, and Q's linear edge from 50 to 90 %,
+    # which is 0.4 / 0.6 of its 20 to 80 % slew; the slowest input and edge count
+    slew_index, load_index = liberty.SLEWS.index(SLEW), liberty.LOADS.index(LOAD)
+    stages = []
+    for pin, table in tables.items():
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            if delay not in table or transition not in table:
+                raise SizeError(f"Liberty: {pin}: no {delay if delay not in table else transition}")
+            stages.append((SLEW / 0.6 / 2 + table[delay].values[slew_index][load_index]
+                           + 0.4 / 0.6 * table[transition].values[slew_index][load_index], pin, delay))
+    if not stages:
+        raise SizeError("Liberty: no arc")
+    return max(stages)
+
+
+def liberty_cross(candidate, path):
+    # the sizer's toggle rate, on the schematic, against 1 / (2 x stage delay) of the extracted cell's
+    # Liberty (figure toggle)
+    try:
+        tables = liberty.read(path)[candidate.gate]
+    except liberty.LibertyError as error:
+        return False, f"cross-check {candidate.gate}: cannot read the Liberty: {error}"
+    except KeyError:
+        return False, f"cross-check {candidate.gate}: {path} has no cell {candidate.gate}"
+    if len(tables) != 1:
+        return False, f"cross-check {candidate.gate}: {len(tables)} outputs in {path}"
+    try:
+        stage, pin, edge = liberty_stage(next(iter(tables.values())))
+    except SizeError as error:
+        return False, f"cross-check {candidate.gate}: {path}: {error}"
+    predicted = 1 / (2 * stage)
+    error = candidate.toggle / predicted - 1
+    verdict = abs(error) <= CROSS_BAND
+    return verdict, (f"cross-check {candidate.gate}: toggle {candidate.toggle / 1e9:.3f} GHz against "
+                     f"1 / (2 x {stage * 1e12:.1f} ps) = {predicted / 1e9:.3f} GHz from {pin} {edge} of the tt "
+                     f"Liberty, {100 * error:+.1f} %, band {100 * CROSS_BAND:.0f} %: "
+                     f"{'pass' if verdict else 'fail'}")
+
+
 def cross_checks(cell, candidate, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(schematic.spice(cell, candidate.point.sizes(cell)))
     heavy = read_measures(run(toggle_deck(cell, REFERENCE, 2 * LOAD), folder), ["charge"])
     power = -heavy["charge"] * TYPICAL_SUPPLY / ((CYCLES - 1) / REFERENCE)
-    results = [toggle_cross(candidate), power_cross(candidate, power)]
+    results = [toggle_cross(candidate), power_cross(candidate, power),
+               liberty_cross(candidate, Path(folder).parent.parent / "lib" / f"{TYPICAL_LIBRARY}.lib")]
     return all(verdict for verdict, _ in results), [line for _, line in results]
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from fithel import size, spec
+from fithel.views import liberty
 from fithel.size import (BISECTIONS, CYCLES, HIGHEST, MARGIN, MARGIN_TOLERANCE, RAIL_BAND, REFERENCE,
                          SUPPLIES, TEMPERATURES, TYPICAL_SUPPLY, Candidate, Point, SizeError)
 
@@ -656,3 +657,55 @@ def test_power_cross_band(ratio, passes):
     base = timed(1e9)
     step = ratio * size.LOAD * TYPICAL_SUPPLY ** 2 * REFERENCE
     assert size.power_cross(base, base.power + step)[0] is passes
+
+
+# cross-check against the Liberty (figure toggle)
+
+def typical_library(tmp_path, rise_delay=190e-12, fall_delay=220e-12, slew=100e-12):
+    def edge(delay):
+        return liberty.Edge([[delay] * 7 for _ in range(7)], [[slew] * 7 for _ in range(7)],
+                            [[1e-15] * 7 for _ in range(7)])
+
+    cells = spec.load(ROOT / "specs" / "cells.toml")
+    pins = cells["TH22X1"].inputs
+    cell = liberty.Cell("TH22X1", 15.5232, "logic", [liberty.Input(pin, 3e-15, 3e-15) for pin in pins], "Q",
+                        [liberty.Arc(pin, "positive_unate", edge(rise_delay), edge(fall_delay)) for pin in pins],
+                        [liberty.Leakage("!A&!B&!Q", 100e-12)])
+    path = tmp_path / "fithel_tt_1p20V_25C.lib"
+    liberty.write(path, liberty.Corner("tt", "fithel_tt_1p20V_25C", "tt", 1.2, 25), [cell], cells)
+    return path
+
+
+def stage_time(delay=220e-12, slew=100e-12):
+    # half the full input ramp, the delay, and 0.4 / 0.6 of Q's slew, by hand
+    return 96.6e-12 / 0.6 / 2 + delay + 0.4 / 0.6 * slew
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.249, True), (1.251, False), (0.751, True), (0.749, False),
+                                           (2.0, False), (0.5, False)])
+def test_liberty_cross_band(ratio, passes, tmp_path):
+    path = typical_library(tmp_path)
+    toggle = ratio / (2 * stage_time())
+    verdict, line = size.liberty_cross(candidate(0.74, 1.50, toggle=toggle), path)
+    assert verdict is passes, line
+
+
+def test_liberty_cross_takes_the_slower_edge_either_way(tmp_path):
+    fall_slower = typical_library(tmp_path / "fall", rise_delay=190e-12, fall_delay=300e-12)
+    rise_slower = typical_library(tmp_path / "rise", rise_delay=300e-12, fall_delay=190e-12)
+    toggle = 1 / (2 * stage_time(300e-12))
+    for path, edge in ((fall_slower, "cell_fall"), (rise_slower, "cell_rise")):
+        verdict, line = size.liberty_cross(candidate(0.74, 1.50, toggle=toggle), path)
+        assert verdict and f"{edge} of the tt Liberty" in line, line
+
+
+def test_liberty_cross_fails_without_the_liberty(tmp_path):
+    verdict, line = size.liberty_cross(candidate(0.74, 1.50, toggle=1e9), tmp_path / "none.lib")
+    assert not verdict and "cannot read the Liberty" in line
+
+
+def test_liberty_cross_fails_on_a_garbled_liberty(tmp_path):
+    path = typical_library(tmp_path)
+    path.write_text(path.read_text().replace("cell_fall (TIMING_DELAY_7x7)", "cell_fall (TIMING_DELAY_7x7) }"))
+    verdict, line = size.liberty_cross(candidate(0.74, 1.50, toggle=1e9), path)
+    assert not verdict and "cannot read the Liberty" in line
