@@ -676,7 +676,8 @@ def main(argv=None):
         missing = [name for name in args.cells if name not in specs]
         if missing:
             raise CharzError(f"{args.spec}: {missing[0]}: no such cell")
-        chosen = [specs[name] for name in dict.fromkeys(args.cells)]
+        # the library lists its cells in the order of the specification, whatever order they are given in
+        chosen = [cell for name, cell in specs.items() if name in args.cells]
         logic = [cell for cell in chosen if cell.function in verilog.LOGIC]
         if args.write_benches:
             for path in write_benches(logic):

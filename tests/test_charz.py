@@ -204,3 +204,17 @@ def test_area_from_the_lef(tmp_path):
     path.write_text("MACRO X\nEND X\n")
     with pytest.raises(charz.CharzError, match="no SIZE"):
         charz.area(path)
+
+
+def test_cells_keep_the_specification_order(tmp_path, monkeypatch):
+    seen = []
+
+    def characterise(cells, corners, build, jobs):
+        seen.append([cell.name for cell in cells])
+        return {}, ["stop here"]
+
+    monkeypatch.setattr(charz, "characterise", characterise)
+    monkeypatch.setattr(charz, "area", lambda path: 1.0)
+    for order in (["TH22X1", "INVX1", "TAP"], ["TAP", "INVX1", "TH22X1"]):
+        assert charz.main([*order, "--build", str(tmp_path)]) == 1
+    assert seen == [["INVX1", "TH22X1"], ["INVX1", "TH22X1"]]

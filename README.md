@@ -147,7 +147,7 @@ and TH12X1 with a `function`. TAP and FILL1 carry their area only.
 The Verilog models take their `specify` delays from the tt Liberty at 96.6 ps and 23.4 fF, a point
 of the grid. The stage runs the benches of both corners in a pool of one ngspice process a core, each
 on one thread, and prints its wall time and core-minutes beside the architecture's 20; in the run
-that made the committed Liberty it took 13.7 core-minutes in 103 s wall on 8 cores.
+that made the committed Liberty it took 14.0 core-minutes in 106 s wall on 8 cores.
 
 ## Sizer
 

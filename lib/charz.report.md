@@ -10,10 +10,6 @@ Each table of an arc keeps, at every point of the grid, the slowest of the side 
 |---|---|---|---|---|---|
 | INVX1 | A | rise | Y=0 | 116.7 | 103.1 |
 | INVX1 | A | fall | Y=1 | 104.0 | 77.7 |
-| TH12X1 | A | rise | B=0 Q=0 | 151.3 | 104.1 |
-| TH12X1 | A | fall | B=0 Q=1 | 164.4 | 84.5 |
-| TH12X1 | B | rise | A=0 Q=0 | 157.5 | 104.4 |
-| TH12X1 | B | fall | A=0 Q=1 | 167.4 | 84.4 |
 | TH22X1 | A | rise | B=1 Q=0 | 188.3 | 113.5 |
 | TH22X1 | A | fall | B=0 Q=1 | 221.5 | 98.7 |
 | TH22X1 | B | rise | A=1 Q=0 | 183.7 | 113.5 |
@@ -36,6 +32,10 @@ Each table of an arc keeps, at every point of the grid, the slowest of the side 
 | TH22RX1 | B | fall | A=0 R=0 Q=1 | 243.0 | 103.2 |
 | TH22RX1 | R | rise | A=1 B=1 Q=0 | 332.3 | 118.6 |
 | TH22RX1 | R | fall | A=1 B=1 Q=1 | 236.4 | 88.2 |
+| TH12X1 | A | rise | B=0 Q=0 | 151.3 | 104.1 |
+| TH12X1 | A | fall | B=0 Q=1 | 164.4 | 84.5 |
+| TH12X1 | B | rise | A=0 Q=0 | 157.5 | 104.4 |
+| TH12X1 | B | fall | A=0 Q=1 | 167.4 | 84.4 |
 
 ## ss, 1.08 V, 125 C
 
@@ -43,10 +43,6 @@ Each table of an arc keeps, at every point of the grid, the slowest of the side 
 |---|---|---|---|---|---|
 | INVX1 | A | rise | Y=0 | 161.5 | 158.4 |
 | INVX1 | A | fall | Y=1 | 145.6 | 126.2 |
-| TH12X1 | A | rise | B=0 Q=0 | 219.7 | 161.6 |
-| TH12X1 | A | fall | B=0 Q=1 | 245.6 | 138.6 |
-| TH12X1 | B | rise | A=0 Q=0 | 229.1 | 162.2 |
-| TH12X1 | B | fall | A=0 Q=1 | 254.8 | 138.5 |
 | TH22X1 | A | rise | B=1 Q=0 | 273.3 | 174.6 |
 | TH22X1 | A | fall | B=0 Q=1 | 318.0 | 157.2 |
 | TH22X1 | B | rise | A=1 Q=0 | 270.2 | 174.6 |
@@ -69,3 +65,7 @@ Each table of an arc keeps, at every point of the grid, the slowest of the side 
 | TH22RX1 | B | fall | A=0 R=0 Q=1 | 361.0 | 163.8 |
 | TH22RX1 | R | rise | A=1 B=1 Q=0 | 532.6 | 182.4 |
 | TH22RX1 | R | fall | A=1 B=1 Q=1 | 363.0 | 143.7 |
+| TH12X1 | A | rise | B=0 Q=0 | 219.7 | 161.6 |
+| TH12X1 | A | fall | B=0 Q=1 | 245.6 | 138.6 |
+| TH12X1 | B | rise | A=0 Q=0 | 229.1 | 162.2 |
+| TH12X1 | B | fall | A=0 Q=1 | 254.8 | 138.5 |
