@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 import time
 from collections import deque
@@ -10,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from fithel import spec
+from fithel import sequences, spec
+from fithel.build import core_minutes
 from fithel.spice import CORNERS, MODELS, SpiceError, run
 from fithel.views import liberty, verilog
 
@@ -362,20 +362,6 @@ def corner_file(corner):
                       f".param vdd={corner.vdd:g}"]) + "\n"
 
 
-def netlist_ports(netlist, name):
-    try:
-        text = Path(netlist).read_text()
-    except FileNotFoundError:
-        raise CharzError(f"{netlist}: netlist missing") from None
-    except OSError as error:
-        raise CharzError(f"{netlist}: cannot read: {error.strerror}") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise CharzError(f"{netlist}: no subcircuit {name}")
-
-
 def expected_points(bench):
     if bench.kind == "arc":
         return [(slew, load) for slew in range(len(liberty.SLEWS)) for load in range(len(liberty.LOADS))]
@@ -589,7 +575,10 @@ def liberty_corner(name):
 
 
 def check_ports(cell, netlist):
-    names = netlist_ports(netlist, cell.name)
+    try:
+        names = sequences.ports(Path(netlist), cell.name)
+    except sequences.SequenceError as error:
+        raise CharzError(str(error)) from None
     wanted = [*cell.inputs, *cell.outputs, *SUPPLIES]
     if names != wanted:
         raise CharzError(f"{netlist}: ports {' '.join(names)}, the benches need {' '.join(wanted)}")
@@ -616,7 +605,8 @@ def characterise(cells, corners, build, jobs):
             for bench in benches(cell):
                 work.append((cell, bench, CORNERS[name], netlist, build / "charz" / name / bench.name))
     # the longest benches first, so that no core waits on one at the end
-    work.sort(key=lambda item: (-len(item[1].events) * (49 if item[1].kind == "arc" else 1), item[1].name))
+    points = len(liberty.SLEWS) * len(liberty.LOADS)
+    work.sort(key=lambda item: (-len(item[1].events) * (points if item[1].kind == "arc" else 1), item[1].name))
     results = {}
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         for item, (points, error) in zip(work, pool.map(lambda item: _job(*item), work)):
@@ -649,14 +639,6 @@ def report(sides_by_corner, cells, libraries):
                                  f"{edge.delay[slew][load] * 1e12:.1f} | {edge.slew[slew][load] * 1e12:.1f} |")
         lines.append("")
     return "\n".join(lines)
-
-
-def core_minutes():
-    seconds = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        seconds += usage.ru_utime + usage.ru_stime
-    return seconds / 60
 
 
 def main(argv=None):
