@@ -4,8 +4,8 @@ Design review
 Each row is a finding from a review of the plan: L1 to L5 from the first review (limits and errors),
 S1 to S3 from the second review of the plan and the specification, and the later findings of the design
 review of the architecture, each group under the section of its name: O1 to O5 (ordinary operation),
-B1 to B6 (budgets), M1 to M3 (measurements of the first cells), R1 to R4 (review of the changes)
-and C2 (characterisation).
+B1 to B6 (budgets), M1 to M3 (measurements of the first cells), R1 to R4 (review of the changes),
+C2 (characterisation) and P1 (gate pads).
 B6 is a budget finding that stands under the review of the changes. A row gives the failing case, its
 severity, the fix in the design and the test or run that covers it. Where the part is not built yet,
 the row says so and the same case stands in ``signoff/pending``.
@@ -181,7 +181,8 @@ the row says so and the same case stands in ``signoff/pending``.
        past it fails), cuts and widens on a stand-in router, fails the search on an UNKNOWN, FEASIBLE or
        MODEL_INVALID route without cutting (``::test_only_infeasible_cuts``) and the build of TH22X1
        at a routing limit of 0.001 deterministic s (``::test_small_limit_fails_the_build``), and checks
-       that every library cell has a budget. TH33X1 routes in 9 sites and TH23X1 in 13, each within its budget. The router
+       that every library cell has a budget. TH33X1 routes in 7 sites and TH23X1 in 11, with the pad offsets of
+       P1, each within its budget. The router
        keeps a Boolean flow a sink: one integer flow a net was built and measured weaker, and did
        not prove TH22X1's net Q alone within 60 deterministic s, where the Boolean flows take 0.5 s.
        Pending: ``part:route-flow``, ``figure:build-budget``, ``cell:TH34X1`` and ``cell:TH44X1``.
@@ -327,3 +328,19 @@ the row says so and the same case stands in ``signoff/pending``.
      - ``tests/test_charz.py::test_reset_arcs`` (A and B only with R = 0, R rising from each state
        with Q = 1, R falling with A and B at 1) and ``::test_reset_held_high_leaves_no_data_arc``;
        ``make charz`` characterises TH22RX1 at tt and ss, and ``signoff run`` passes its arcs.
+   * - P1
+     - Every gate pad was centred on its gate, with its Metal1 edge 0.08 um from the next contact
+       column, so no other net could pass there under M1.b: the placer's first order of TH22X1 at its
+       least width of 6 sites ended INFEASIBLE in the router, and every gate was one or two sites
+       wider than the placer's least.
+     - high
+     - The router chooses each pad's track and its offset, centred or one gate-grid step (0.12 um)
+       either way on a GatPoly jog, under Gat.b to the other gates and pads, Gat.d and Cnt.e to the
+       diffusion and Gat.b / 2 to the cell's sides, with Cnt.d in the pad's size. The checker reads
+       each pad and jog back.
+     - ``tests/test_route.py::test_least_width_with_centred_pads_is_infeasible`` and
+       ``::test_least_width_routes_with_shifted_pads`` (TH22X1 at 6 sites), ``::test_pad_keeps_gat_b_to_the_next_gate``,
+       ``::test_pads_of_two_gates_keep_gat_b``, ``::test_pad_keeps_cnt_e_and_gat_d_to_activ``,
+       ``::test_pad_keeps_half_gat_b_to_the_cell_side``; ``tests/test_draw.py::test_shifted_pad_is_drawn_and_read_back``;
+       ``tests/test_check.py::test_gate_pad_read_back``; ``signoff run`` passes ``drc`` and ``lvs`` on
+       every rebuilt cell.

@@ -115,6 +115,33 @@ def template_findings(top, layers, t):
                        and not any(rule(box) for rule in (is_rail, is_horizontal, is_vertical, is_strip))]
 
 
+def gate_findings(top, layers, t):
+    # each GatPoly shape is a gate across both rows or a pad on a signal track around one contact, on the
+    # gate grid and overlapping exactly one gate, whose centre lies at most one gate-grid step from the pad's
+    shapes, contacts = boxes(top, layers["gatpoly"]), boxes(top, layers["cont"])
+    bottom, top_edge = t.nmos_activ_bottom - t.device_gate_endcap, t.pmos_activ_top + t.device_gate_endcap
+    half, size = t.device_gate_length // 2, t.device_pad
+    signal = {t.track(k) for k in t.signal_tracks()}
+
+    def is_gate(box):
+        return box.width() == t.device_gate_length and (box.bottom, box.top) == (bottom, top_edge) and (
+            box.left + half) % t.grid_gate == 0
+
+    gates = [box for box in shapes if is_gate(box)]
+    findings = []
+    for box in shapes:
+        if box in gates:
+            continue
+        centre = box.center()
+        holes = [c for c in contacts if c.center() == centre and c.width() == c.height() == t.device_contact]
+        owners = [gate for gate in gates if gate.overlaps(box)]
+        if (box.width(), box.height()) != (size, size) or centre.y not in signal or centre.x % t.grid_gate or not holes:
+            findings.append(f"off grid: GatPoly {box} is neither a gate nor a pad of the template")
+        elif len(owners) != 1 or abs(owners[0].center().x - centre.x) > t.grid_gate:
+            findings.append(f"off grid: GatPoly pad {box} is not on one gate within one gate-grid step of its centre")
+    return findings
+
+
 def extract(layout, top, layers):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layer = {key: l2n.make_polygon_layer(layers[key], key)
@@ -338,7 +365,8 @@ def layout_devices(circuit):
 def check(cell, build, t):
     schematic, circuit, spelling = read_schematic(build / "cells" / cell / f"{cell}.cdl", cell)
     layout, top, layers = read_layout(build / "gds" / f"{cell}.gds", cell, t)
-    findings = grid_findings(layout, top, layers, t) + template_findings(top, layers, t)
+    findings = (grid_findings(layout, top, layers, t) + template_findings(top, layers, t)
+                + gate_findings(top, layers, t))
     # keep l2n referenced: its netlist and nets die with it
     l2n, labels, stray = extract(layout, top, layers)
     ports = {pin.name().upper(): spelling.get(pin.name(), pin.name()) for pin in circuit.each_pin()}

@@ -102,7 +102,9 @@ def logic_cell(name, devices, routing, template, path):
     top = template.pmos_activ_top + endcap
     for c, x in enumerate(devices.gates):
         canvas.box("gatpoly", Box(x - half_gate, bottom, x + half_gate, top))
-        y = template.track(routing.pads[c])
+        # a pad off its gate's centre overlaps the gate, and the two merge into the jog
+        k, column = routing.pads[c]
+        x, y = column * routing.step, template.track(k)
         canvas.box("gatpoly", Box(x - pad, y - pad, x + pad, y + pad))
         canvas.box("cont", Box(x - contact, y - contact, x + contact, y + contact))
     for strip in devices.strips:

@@ -16,6 +16,8 @@ FLOOR_LIMIT = 2.0
 RETRY_FLOOR_LIMIT = 20.0
 PAIR_LIMIT = 4.0
 RETRY = 5
+# a gate pad sits centred on its gate or one gate-grid step to either side on a GatPoly jog
+SHIFTS = (0, -1, 1)
 
 
 class RouteError(Exception):
@@ -81,6 +83,8 @@ class Frame:
     window: dict = field(default_factory=dict)
     legal: list = field(default_factory=list)
     column_index: dict = field(default_factory=dict)
+    pad_options: dict = field(default_factory=dict)
+    pad_conflicts: list = field(default_factory=list)
 
     @property
     def top(self):
@@ -115,7 +119,7 @@ def solve(model, limit):
     return solver, status
 
 
-def frame(name, placement, devices, template):
+def frame(name, placement, devices, template, shifts=SHIFTS):
     grid = Grid(template, devices.width)
     # nodes on the gate grid, at the strips, and at the first and last legal column
     strip_columns = {s.x // grid.step for s in devices.strips}
@@ -149,7 +153,46 @@ def frame(name, placement, devices, template):
     result.legal = [k for k in result.tracks if template.track(k) - reach >= devices.n_top
                     and template.track(k) + reach <= devices.p_bottom]
     result.column_index = {grid.x(i): i for i in columns}
+    pad_options(result, shifts)
     return result
+
+
+def pad_box(t, x, k):
+    half = t.device_pad // 2
+    return Box(x - half, t.track(k) - half, x + half, t.track(k) + half)
+
+
+def pad_options(f, shifts):
+    # the tracks and contact columns where each gate's pad keeps Gat.b to the other gates, Gat.d
+    # and Cnt.e to the diffusion and Gat.b / 2 to the cell's sides; Cnt.d is the pad's own size
+    t, devices, grid = f.template, f.devices, f.grid
+    half_gate, contact = t.device_gate_length // 2, t.device_contact // 2
+    bottom, top = t.nmos_activ_bottom - t.device_gate_endcap, t.pmos_activ_top + t.device_gate_endcap
+    stripes = [Box(x - half_gate, bottom, x + half_gate, top) for x in devices.gates]
+    contact_to_activ = t.device_pad_contact_to_activ - contact
+    for c, x in enumerate(devices.gates):
+        options = []
+        for shift in shifts:
+            j = f.column_index.get(x + shift * t.grid_gate)
+            if j is None or j not in f.following or j not in f.preceding:
+                continue
+            for k in f.legal:
+                pad = pad_box(t, grid.x(j), k)
+                hole = Box(grid.x(j) - contact, t.track(k) - contact, grid.x(j) + contact, t.track(k) + contact)
+                if (pad.left < t.side_gatpoly or pad.right > devices.width - t.side_gatpoly
+                        or any(pad.distance(box) < t.device_gate_to_activ or pad.overlaps(box)
+                               or hole.distance(box) < contact_to_activ for box in devices.activ)
+                        or any(pad.touches(s) or pad.distance(s) < t.device_gatpoly_space
+                               for other, s in enumerate(stripes) if other != c)):
+                    continue
+                options.append((k, j))
+        f.pad_options[c] = options
+    # pads of two gates closer than Gat.b
+    for c, d in itertools.combinations(range(len(devices.gates)), 2):
+        for k, j in f.pad_options[c]:
+            for l, m in f.pad_options[d]:
+                if pad_box(t, grid.x(j), k).distance(pad_box(t, grid.x(m), l)) < t.device_gatpoly_space:
+                    f.pad_conflicts.append(((c, k, j), (d, l, m)))
 
 
 def grid_nodes(f, v):
@@ -252,7 +295,7 @@ def spacing(f, v):
 
 
 def gate_pads(f, v):
-    # one pad per gate column on a track clear of Activ
+    # one pad per gate column: a contact on a track clear of Activ, inside a Metal1 run of three nodes
     if not f.legal:
         raise RouteError(f"{f.name}: route: no track for gate contacts between the rows")
     for c, x in enumerate(f.devices.gates):
@@ -262,15 +305,22 @@ def gate_pads(f, v):
         i = f.column_index.get(x)
         if i not in f.following or i not in f.preceding:
             raise RouteError(f"{f.name}: route: gate column {c} is off the routing grid")
-        before, after = f.preceding[i], f.following[i]
         choices = []
-        for k in f.legal:
-            p = v.model.new_bool_var(f"pad_{c}_{k}")
-            v.pads[c, k] = p
+        for k, j in f.pad_options[c]:
+            before, after = f.preceding[j], f.following[j]
+            if not all((net, b, k) in v.use for b in (before, j, after)):
+                continue
+            p = v.model.new_bool_var(f"pad_{c}_{k}" if j == i else f"pad_{c}_{k}_{j}")
+            v.pads[c, k, j] = p
             choices.append(p)
-            v.model.add_bool_and([v.use[net, before, k], v.use[net, i, k], v.use[net, after, k],
-                                  v.horizontal[net, before, k], v.horizontal[net, i, k]]).only_enforce_if(p)
+            v.model.add_bool_and([v.use[net, before, k], v.use[net, j, k], v.use[net, after, k],
+                                  v.horizontal[net, before, k], v.horizontal[net, j, k]]).only_enforce_if(p)
+        if not choices:
+            raise RouteError(f"{f.name}: route: no room for the pad of gate column {c}")
         v.model.add_exactly_one(choices)
+    for first, second in f.pad_conflicts:
+        if first in v.pads and second in v.pads:
+            v.model.add_bool_or([~v.pads[first], ~v.pads[second]])
 
 
 def metal2_tracks(f):
@@ -335,8 +385,7 @@ def terminals(f, v, n):
             raise RouteError(f"{f.name}: route: strip of {n} at x={strip.x} reaches no track")
         result.append([(cells[0], None)])
     for c in f.pad_columns.get(n, []):
-        i = f.column_index[f.devices.gates[c]]
-        result.append([((i, k), v.pads[c, k]) for k in f.legal])
+        result.append([((j, k), p) for (d, k, j), p in v.pads.items() if d == c])
     pin_terminal = [((v.pin_start[key], key[1]), q) for key, q in v.pins.items() if key[0] == n]
     if pin_terminal:
         result.append(pin_terminal)
@@ -387,8 +436,8 @@ def formulate(f, nets):
     return v
 
 
-def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT):
-    f = frame(name, placement, devices, template)
+def route(name, placement, devices, template, limit=DETERMINISTIC_LIMIT, shifts=SHIFTS):
+    f = frame(name, placement, devices, template, shifts)
     if not f.nets:
         return Routing(step=f.grid.step, status="OPTIMAL")
     solves = []
@@ -466,6 +515,8 @@ def _hint(f, v, routing):
         v.model.add_hint(var, routing.horizontal.get((i, f.following[i], k)) == n)
     for (n, i, k), var in v.vertical.items():
         v.model.add_hint(var, routing.vertical.get((i, k)) == n)
+    for (c, k, j), var in v.pads.items():
+        v.model.add_hint(var, routing.pads.get(c) == (k, j))
 
 
 def read(solver, status, f, v):
@@ -481,9 +532,9 @@ def read(solver, status, f, v):
     for key, var in v.vertical.items():
         if solver.value(var):
             result.vertical[key[1:]] = key[0]
-    for (c, k), var in v.pads.items():
+    for (c, k, j), var in v.pads.items():
         if solver.value(var):
-            result.pads[c] = k
+            result.pads[c] = (k, j)
     for (n, k, first, last), var in v.pins.items():
         if solver.value(var):
             result.pins.setdefault(n, []).append((k, first, last))

@@ -142,6 +142,7 @@ def derive(root):
     put("device", "gate_length", gate, "Gat.a")
     put("device", "gate_endcap", rule("Gat_c"), "Gat.c")
     put("device", "gate_to_activ", rule("Gat_d"), "Gat.d")
+    put("device", "gatpoly_space", rule("Gat_b"), "Gat.b")
     put("device", "contact", cont, "Cnt.a")
     put("device", "contact_space", rule("Cnt_b"), "Cnt.b")
     put("device", "activ_enclosure", rule("Cnt_c"), "Cnt.c")

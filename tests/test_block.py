@@ -180,8 +180,8 @@ def test_one_grid_step_off(tmp_path):
     text = (CASES / "ongrid.def").read_text().replace("( 960 4620 ) N", "( 965 4620 ) N")
     (tmp_path / "shifted.def").write_text(text)
     checked, found = misses(tmp_path / "shifted.def")
-    assert found == ["upright/A at 1.205/6.72", "upright/A at 1.685/6.72", "upright/Y at 1.685/7.14",
-                     "upright/Y at 2.165/7.14"]
+    assert found == ["upright/A at 1.205/7.14", "upright/A at 1.685/7.14", "upright/Y at 1.685/7.56",
+                     "upright/Y at 2.165/7.56"]
 
 
 def test_points_past_the_last_track(tmp_path):
@@ -349,10 +349,10 @@ def test_merge_fills_every_density_layer(tmp_path):
 
 
 def test_instance_past_the_die_fails(tmp_path):
-    # TH22X1 is 3.36 um wide: at x = 27.36 um it ends on the die edge, at 27.84 one site past it
+    # TH22X1 is 2.88 um wide: at x = 27.84 um it ends on the die edge, at 28.32 one site past it
     text = (CASES / "ongrid.def").read_text()
-    (tmp_path / "edge.def").write_text(text.replace("( 1920 9240 ) FS", "( 27360 9240 ) FS"))
-    (tmp_path / "past.def").write_text(text.replace("( 1920 9240 ) FS", "( 27840 9240 ) FS"))
+    (tmp_path / "edge.def").write_text(text.replace("( 1920 9240 ) FS", "( 27840 9240 ) FS"))
+    (tmp_path / "past.def").write_text(text.replace("( 1920 9240 ) FS", "( 28320 9240 ) FS"))
     misses(tmp_path / "edge.def")
     with pytest.raises(BlockError, match="outside the die"):
         misses(tmp_path / "past.def")

@@ -13,11 +13,14 @@ from fithel import template as template_module
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = template_module.load(ROOT / "template" / "fithel11t.toml")
 LOGIC = ("INVX1", "TH12X1", "TH22X1", "TH23X1", "TH33X1", "TH22RX1")
-# INVX1: pin A on track 5, pin Y on track 6, the Y wire at x = 900 and its NMOS drain strip
-PIN_A = (95, 1995, 865, 2205)
+# INVX1: pin A on track 6, pin Y on track 7, the Y wire at x = 900 and its NMOS drain strip
+PIN_A = (95, 2415, 865, 2625)
 Y_WIRE = (820, 1260, 980, 1680)
 Y_STRIP = (820, 315, 980, 1365)
 VSS_RAIL = (0, -135, 1440, 135)
+# INVX1's gate pad on track 6 and its contact
+PAD = (330, 2370, 630, 2670)
+PAD_CONTACT = (400, 2440, 560, 2600)
 
 
 def prepare(tmp_path, cell):
@@ -101,24 +104,24 @@ def test_built_cell_passes(tmp_path, cell):
 
 
 def test_short_between_pins(tmp_path):
-    # a vertical wire on the contact grid from track 5 to track 6 joins A and Y
-    found = findings(tmp_path, "INVX1", add_box((580, 2100, 740, 2520)))
+    # a vertical wire on the contact grid from track 6 to track 7 joins A and Y
+    found = findings(tmp_path, "INVX1", add_box((580, 2520, 740, 2940)))
     assert "short: A and Y are joined" in found
     assert "short: the layout has 3 nets where the schematic has 4" in found
     assert not any(f.startswith("off grid") for f in found)
 
 
 def test_short_between_internal_and_output(tmp_path):
-    # a track 6 wire from the end of TH22X1's inner gate wire to Q's wire at x = 3040 to 3200
-    found = findings(tmp_path, "TH22X1", add_box((2740, 2415, 3080, 2625)))
+    # a track 6 wire from the end of TH22X1's inner wire at x = 2280 to Q's at x = 2640
+    found = findings(tmp_path, "TH22X1", add_box((2200, 2415, 2720, 2625)))
     assert found == ["short: the layout has 7 nets where the schematic has 8",
                      "short: inner (D of MNS0, D of MPR0, G of MNO, G of MPO, D of MNK, D of MPK) and Q (D of MNO, "
                      "D of MPO, G of MNK, G of MPK) are joined in the layout"]
 
 
 def test_short_between_internal_nets(tmp_path):
-    # a track 6 wire from the end of TH22RX1's rn wire at x = 1280 to the inner wire at x = 1540
-    found = findings(tmp_path, "TH22RX1", add_box((1120, 2415, 1700, 2625)))
+    # a track 6 wire from the end of TH22RX1's rn wire at x = 1200 to the inner wire at x = 1560
+    found = findings(tmp_path, "TH22RX1", add_box((1120, 2415, 1640, 2625)))
     assert found == ["short: the layout has 10 nets where the schematic has 11",
                      "short: inner (D of MNS0, D of MPR0, D of MPRR, G of MNO, G of MPO, D of MNK, D of MPK) and rn "
                      "(G of MNSR, G of MPRR, D of MNRN, D of MPRN) are joined in the layout"]
@@ -131,9 +134,9 @@ def test_open_by_removed_wire(tmp_path):
 
 
 def test_open_by_split_wire(tmp_path):
-    # the inner wire of TH22X1 from track 6 to track 7 at x = 1680, cut in two
-    wire = (1600, 2520, 1760, 2940)
-    found = findings(tmp_path, "TH22X1", replace_box(wire, (1600, 2520, 1760, 2700), (1600, 2760, 1760, 2940)))
+    # the inner wire of TH22X1 from track 5 to track 6 at x = 1680, cut in two
+    wire = (1600, 2100, 1760, 2520)
+    found = findings(tmp_path, "TH22X1", replace_box(wire, (1600, 2100, 1760, 2280), (1600, 2340, 1760, 2520)))
     assert "open: the layout has 9 nets where the schematic has 8" in found
 
 
@@ -145,7 +148,7 @@ def test_label_on_two_pieces(tmp_path):
 
 
 def test_two_labels_on_one_piece(tmp_path):
-    found = findings(tmp_path, "INVX1", add_label("Y", 600, 2100))
+    found = findings(tmp_path, "INVX1", add_label("Y", 600, 2520))
     assert "short: A and Y are joined" in found
 
 
@@ -164,9 +167,9 @@ def test_missing_and_unknown_label(tmp_path):
     (Y_WIRE, ["metal1"], 5, 0, "off grid: Metal1 (825,1260;985,1680) is no rail, wire or contact strip"),
     (Y_WIRE, ["metal1"], 0, 5, "off grid: Metal1 (820,1265;980,1685) is no rail, wire or contact strip"),
     (Y_STRIP, ["metal1"], 0, -5, "off grid: Metal1 (820,310;980,1360) is no rail, wire or contact strip"),
-    (PIN_A, ["metal1", "metal1_pin"], 5, 0, "off grid: Metal1.pin (100,1995;870,2205) is neither a rail nor a pin"),
-    (PIN_A, ["metal1", "metal1_pin"], 60, 0, "off grid: Metal1.pin (155,1995;925,2205) is neither a rail nor a pin"),
-    (PIN_A, ["metal1", "metal1_pin"], 0, -5, "off grid: Metal1.pin (95,1990;865,2200) is neither a rail nor a pin"),
+    (PIN_A, ["metal1", "metal1_pin"], 5, 0, "off grid: Metal1.pin (100,2415;870,2625) is neither a rail nor a pin"),
+    (PIN_A, ["metal1", "metal1_pin"], 60, 0, "off grid: Metal1.pin (155,2415;925,2625) is neither a rail nor a pin"),
+    (PIN_A, ["metal1", "metal1_pin"], 0, -5, "off grid: Metal1.pin (95,2410;865,2620) is neither a rail nor a pin"),
     (VSS_RAIL, ["metal1", "metal1_pin"], 5, 0, "off grid: Metal1.pin (5,-135;1445,135) is neither a rail nor a pin"),
 ])
 def test_shape_off_template(tmp_path, box, layers, dx, dy, expected):
@@ -174,10 +177,31 @@ def test_shape_off_template(tmp_path, box, layers, dx, dy, expected):
     assert any(f.startswith(expected) for f in found), found
 
 
+@pytest.mark.parametrize("dx, dy, expected", [
+    (120, 0, []),
+    (240, 0, []),
+    (-120, 0, ["off grid: GatPoly pad (210,2370;510,2670) is not on one gate within one gate-grid step of its centre"]),
+    (60, 0, ["off grid: GatPoly (390,2370;690,2670) is neither a gate nor a pad of the template"]),
+    (0, 5, ["off grid: GatPoly (330,2375;630,2675) is neither a gate nor a pad of the template"]),
+])
+def test_gate_pad_read_back(tmp_path, dx, dy, expected):
+    # INVX1's pad, one gate-grid step left of its gate, and its contact moved together: centred and one
+    # step right are pads of the template, two steps left is not
+    found = findings(tmp_path, "INVX1", move_box(PAD, ["gatpoly"], dx, dy), move_box(PAD_CONTACT, ["cont"], dx, dy))
+    assert [line for line in found if "GatPoly" in line] == expected
+    if not expected:
+        assert found == []
+
+
+def test_gate_pad_without_its_contact(tmp_path):
+    found = findings(tmp_path, "INVX1", move_box(PAD_CONTACT, ["cont"], 120))
+    assert "off grid: GatPoly (330,2370;630,2670) is neither a gate nor a pad of the template" in found
+
+
 def test_pin_moved_without_its_metal(tmp_path):
     found = findings(tmp_path, "INVX1", move_box(PIN_A, ["metal1_pin"], 60))
-    assert "off grid: Metal1.pin (155,1995;925,2205) is neither a rail nor a pin of the template" in found
-    assert "off grid: Metal1 (95,1995;865,2205) is no rail, wire or contact strip of the template" in found
+    assert "off grid: Metal1.pin (155,2415;925,2625) is neither a rail nor a pin of the template" in found
+    assert "off grid: Metal1 (95,2415;865,2625) is no rail, wire or contact strip of the template" in found
 
 
 def test_shape_off_kit_grid(tmp_path):
@@ -320,7 +344,7 @@ def test_command_pass_and_fail(tmp_path):
     result = command(build, "INVX1")
     assert (result.returncode, result.stdout) == (0, "check: INVX1: pass\n")
     assert (build / "verdicts" / "check.INVX1.txt").read_text() == "pass\n"
-    edit(build, "INVX1", add_box((580, 2100, 740, 2520)))
+    edit(build, "INVX1", add_box((580, 2520, 740, 2940)))
     result = command(build, "INVX1")
     lines = (build / "verdicts" / "check.INVX1.txt").read_text().splitlines()
     assert result.returncode == 1
@@ -376,7 +400,8 @@ def test_match_maps_unlabelled_nets():
 
 
 def test_two_shorts_are_counted_but_not_named(tmp_path):
-    found = findings(tmp_path, "TH22RX1", add_box((1120, 2415, 1700, 2625)), add_box((3400, 2415, 3860, 2625)))
+    # rn to inner on track 6, and inner to Q on track 4
+    found = findings(tmp_path, "TH22RX1", add_box((1120, 2415, 1640, 2625)), add_box((4120, 1575, 4640, 1785)))
     assert found[0] == "short: the layout has 9 nets where the schematic has 11"
     assert found[1:] == ["mismatch: no assignment of the layout's unlabelled nets to the schematic's makes the "
                          "devices agree"]

@@ -1,9 +1,10 @@
+import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from fithel import draw
+from fithel import check, draw, geometry, place, route, schematic
 from fithel import template as template_module
 from fithel.geometry import Box
 
@@ -143,3 +144,23 @@ def test_tap_keeps_psd_along_its_top_edge(tmp_path):
     ties = [box for box in boxes(path, "activ") if box[1] > HEIGHT // 2]
     assert len(ties) == 1
     assert HEIGHT - 310 - ties[0][3] == 30
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_shifted_pad_is_drawn_and_read_back(tmp_path, shift):
+    # INVX1 routed with its pad held one gate-grid step to one side, drawn, then read by the checker
+    name, ports, devices = schematic.read_cdl(ROOT / "cells" / "INVX1" / "INVX1.cdl")
+    placement = place.place(name, devices, ports, TEMPLATE)
+    shapes = geometry.build(placement, TEMPLATE)
+    routing = route.route(name, placement, shapes, TEMPLATE, shifts=(shift,))
+    build = tmp_path / "build"
+    draw.logic_cell(name, shapes, routing, TEMPLATE, build / "gds" / "INVX1.gds")
+    (build / "cells" / name).mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / name / "INVX1.cdl", build / "cells" / name)
+    x = shapes.gates[0] + shift * TEMPLATE.grid_gate
+    [(k, _)] = routing.pads.values()
+    y = TEMPLATE.track(k)
+    pads = [box for box in boxes(build / "gds" / "INVX1.gds", "gatpoly") if box[3] - box[1] == 300]
+    assert pads == [(x - 150, y - 150, x + 150, y + 150)]
+    assert (x - 80, y - 80, x + 80, y + 80) in boxes(build / "gds" / "INVX1.gds", "cont")
+    assert check.check(name, build, TEMPLATE) == []

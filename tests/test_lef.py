@@ -90,7 +90,7 @@ def edit(built, tmp_path, change):
 
 
 def second_label_on_input(layout, top, layers):
-    top.shapes(layers["metal1_text"]).insert(db.Text("Y", db.Trans(200, 2100)))
+    top.shapes(layers["metal1_text"]).insert(db.Text("Y", db.Trans(200, 2520)))
 
 
 def without_output_label(layout, top, layers):

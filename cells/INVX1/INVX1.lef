@@ -14,7 +14,7 @@ MACRO INVX1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.995 0.92 2.205 ;
+        RECT 0.095 2.415 0.92 2.625 ;
     END
   END A
   PIN Y
@@ -22,11 +22,13 @@ MACRO INVX1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.52 2.415 1.345 2.625 ;
-        RECT 0.82 0.315 0.98 1.785 ;
-        RECT 0.82 2.625 0.98 4.305 ;
-        RECT 0.98 1.575 1.28 1.785 ;
-        RECT 1.12 1.785 1.28 2.415 ;
+        RECT 0.52 2.835 1.345 3.045 ;
+        RECT 0.82 0.315 0.88 1.785 ;
+        RECT 0.82 3.045 0.98 4.305 ;
+        RECT 0.88 0.315 0.98 2.205 ;
+        RECT 0.98 1.575 1.04 2.205 ;
+        RECT 1.04 1.995 1.28 2.205 ;
+        RECT 1.12 2.205 1.28 2.835 ;
     END
   END Y
   PIN VDD

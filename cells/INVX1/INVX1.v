@@ -18,6 +18,6 @@ module INVX1 (A, Y);
   INVX1_table model (Y, A);
 
   specify
-    (A => Y) = (0.1167, 0.1040);
+    (A => Y) = (0.1166, 0.1040);
   endspecify
 endmodule

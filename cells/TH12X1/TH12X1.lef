@@ -6,7 +6,7 @@ MACRO TH12X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN TH12X1 0 0 ;
-  SIZE 2.88 BY 4.62 ;
+  SIZE 2.4 BY 4.62 ;
   SYMMETRY X Y ;
   SITE Fithel11T ;
   PIN A
@@ -14,7 +14,7 @@ MACRO TH12X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.995 0.92 2.205 ;
+        RECT 0.52 2.415 1.4 2.625 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO TH12X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1 2.835 1.88 3.045 ;
+        RECT 0.52 2.835 1.4 3.045 ;
     END
   END B
   PIN Q
@@ -30,11 +30,11 @@ MACRO TH12X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.96 2.415 2.785 2.625 ;
-        RECT 2.26 0.315 2.42 1.575 ;
-        RECT 2.26 1.575 2.6 1.785 ;
-        RECT 2.26 2.625 2.42 4.305 ;
-        RECT 2.44 1.785 2.6 2.415 ;
+        RECT 1.48 1.995 2.305 2.205 ;
+        RECT 2.02 0.315 2.18 1.155 ;
+        RECT 2.02 1.155 2.24 1.365 ;
+        RECT 2.02 2.205 2.18 4.305 ;
+        RECT 2.08 1.365 2.24 1.995 ;
     END
   END Q
   PIN VDD
@@ -43,8 +43,8 @@ MACRO TH12X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.485 2.88 4.755 ;
-        RECT 1.6 3.255 1.76 4.485 ;
+        RECT 0 4.485 2.4 4.755 ;
+        RECT 1.42 3.255 1.58 4.485 ;
     END
   END VDD
   PIN VSS
@@ -53,21 +53,18 @@ MACRO TH12X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.135 2.88 0.135 ;
+        RECT 0 -0.135 2.4 0.135 ;
         RECT 0.22 0.135 0.38 0.945 ;
-        RECT 1.6 0.135 1.76 1.365 ;
+        RECT 1.42 0.135 1.58 1.365 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.22 3.255 0.64 3.465 ;
+      RECT 0.16 1.575 0.32 3.255 ;
+      RECT 0.16 3.255 0.38 3.465 ;
       RECT 0.22 3.465 0.38 4.305 ;
-      RECT 0.64 2.415 0.8 3.465 ;
-      RECT 0.8 2.415 1.28 2.625 ;
-      RECT 0.88 0.315 1.04 1.155 ;
-      RECT 0.88 1.155 1.28 1.365 ;
-      RECT 1.12 1.365 1.28 2.415 ;
-      RECT 1.28 1.995 2.24 2.205 ;
+      RECT 0.32 1.575 1.88 1.785 ;
+      RECT 0.82 0.315 0.98 1.575 ;
   END
 END TH12X1
 

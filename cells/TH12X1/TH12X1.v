@@ -19,7 +19,7 @@ module TH12X1 (A, B, Q);
   TH12X1_table model (Q, A, B);
 
   specify
-    (A => Q) = (0.1513, 0.1644);
-    (B => Q) = (0.1575, 0.1674);
+    (A => Q) = (0.1505, 0.1629);
+    (B => Q) = (0.1562, 0.1651);
   endspecify
 endmodule

@@ -23,7 +23,7 @@ module TH22X1 (A, B, Q);
   TH22X1_table model (Q, A, B);
 
   specify
-    (A => Q) = (0.1883, 0.2215);
-    (B => Q) = (0.1837, 0.2172);
+    (A => Q) = (0.1879, 0.2208);
+    (B => Q) = (0.1828, 0.2159);
   endspecify
 endmodule

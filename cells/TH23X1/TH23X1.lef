@@ -6,7 +6,7 @@ MACRO TH23X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN TH23X1 0 0 ;
-  SIZE 6.24 BY 4.62 ;
+  SIZE 5.28 BY 4.62 ;
   SYMMETRY X Y ;
   SITE Fithel11T ;
   PIN A
@@ -14,7 +14,7 @@ MACRO TH23X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.4 2.415 4.28 2.625 ;
+        RECT 2.92 2.415 3.8 2.625 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO TH23X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1 1.995 3.44 2.205 ;
+        RECT 1 1.995 2.96 2.205 ;
     END
   END B
   PIN C
@@ -30,7 +30,7 @@ MACRO TH23X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.4 2.415 2.72 2.625 ;
+        RECT 0.4 2.415 2.36 2.625 ;
     END
   END C
   PIN Q
@@ -38,13 +38,11 @@ MACRO TH23X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.48 1.575 5.8 1.785 ;
-        RECT 5.62 0.315 5.78 1.575 ;
-        RECT 5.62 3.255 5.84 3.465 ;
-        RECT 5.62 3.465 5.78 4.305 ;
-        RECT 5.68 2.835 5.96 3.045 ;
-        RECT 5.68 3.045 5.84 3.255 ;
-        RECT 5.8 1.575 5.96 2.835 ;
+        RECT 4 1.575 5.185 1.785 ;
+        RECT 4.9 0.315 5.06 1.575 ;
+        RECT 4.9 2.835 5.12 3.045 ;
+        RECT 4.9 3.045 5.06 4.305 ;
+        RECT 4.96 1.785 5.12 2.835 ;
     END
   END Q
   PIN VDD
@@ -53,9 +51,9 @@ MACRO TH23X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.485 6.24 4.755 ;
-        RECT 2.14 2.835 2.3 4.485 ;
-        RECT 4.96 3.255 5.12 4.485 ;
+        RECT 0 4.485 5.28 4.755 ;
+        RECT 1.9 2.835 2.06 4.485 ;
+        RECT 4.3 3.255 4.46 4.485 ;
     END
   END VDD
   PIN VSS
@@ -64,33 +62,35 @@ MACRO TH23X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.135 6.24 0.135 ;
+        RECT 0 -0.135 5.28 0.135 ;
         RECT 0.22 0.135 0.38 0.945 ;
-        RECT 2.8 0.135 2.96 0.945 ;
-        RECT 4.96 0.135 5.12 1.365 ;
+        RECT 2.5 0.135 2.66 0.945 ;
+        RECT 4.3 0.135 4.46 1.365 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.14 0.315 2.3 0.735 ;
-      RECT 2.14 0.735 2.36 0.945 ;
-      RECT 2.2 0.945 2.36 1.155 ;
-      RECT 2.2 1.155 3.32 1.365 ;
-      RECT 3.16 0.735 3.32 1.155 ;
-      RECT 3.32 0.735 3.52 0.945 ;
-      RECT 3.52 0.315 3.68 0.945 ;
-      RECT 1.42 0.315 1.58 1.155 ;
-      RECT 1.42 1.155 1.76 1.365 ;
+      RECT 1.9 0.315 2.06 0.735 ;
+      RECT 1.9 0.735 2.12 0.945 ;
+      RECT 1.96 0.945 2.12 1.155 ;
+      RECT 1.96 1.155 3.04 1.365 ;
+      RECT 3.04 0.735 3.1 1.365 ;
+      RECT 3.1 0.315 3.26 0.945 ;
+      RECT 3.1 0.945 3.2 1.365 ;
+      RECT 1.3 0.315 1.46 0.735 ;
+      RECT 1.3 0.735 1.52 0.945 ;
+      RECT 1.36 0.945 1.52 1.365 ;
+      RECT 1.52 1.155 1.76 1.365 ;
       RECT 1.6 1.365 1.76 1.575 ;
-      RECT 1.6 1.575 4.12 1.785 ;
-      RECT 4.12 1.155 4.24 2.205 ;
-      RECT 4.24 0.315 4.4 1.365 ;
-      RECT 4.24 1.365 4.28 2.205 ;
-      RECT 4.24 2.835 4.4 4.305 ;
-      RECT 4.28 1.995 4.6 2.205 ;
-      RECT 4.4 2.835 4.76 3.045 ;
-      RECT 4.6 1.995 4.76 2.835 ;
-      RECT 4.76 2.415 5.6 2.625 ;
+      RECT 1.6 1.575 3.64 1.785 ;
+      RECT 3.64 1.155 3.7 2.205 ;
+      RECT 3.7 0.315 3.86 1.365 ;
+      RECT 3.7 1.365 3.8 2.205 ;
+      RECT 3.7 2.835 3.86 4.305 ;
+      RECT 3.8 1.995 4.12 2.205 ;
+      RECT 3.86 2.835 4.28 3.045 ;
+      RECT 4.12 1.995 4.28 2.835 ;
+      RECT 4.28 2.415 4.76 2.625 ;
   END
 END TH23X1
 

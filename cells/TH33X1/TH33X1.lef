@@ -6,7 +6,7 @@ MACRO TH33X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN TH33X1 0 0 ;
-  SIZE 4.32 BY 4.62 ;
+  SIZE 3.36 BY 4.62 ;
   SYMMETRY X Y ;
   SITE Fithel11T ;
   PIN A
@@ -14,7 +14,7 @@ MACRO TH33X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1 2.415 2 2.625 ;
+        RECT 1 2.415 1.88 2.625 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO TH33X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.52 1.575 1.4 1.785 ;
+        RECT 0.52 1.995 1.4 2.205 ;
     END
   END B
   PIN C
@@ -30,7 +30,7 @@ MACRO TH33X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.995 0.92 2.205 ;
+        RECT 0.095 1.575 0.92 1.785 ;
     END
   END C
   PIN Q
@@ -38,12 +38,11 @@ MACRO TH33X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.32 1.575 3.46 1.785 ;
-        RECT 3.46 0.315 3.62 1.995 ;
-        RECT 3.46 1.995 3.8 2.205 ;
-        RECT 3.46 2.835 3.8 3.045 ;
-        RECT 3.46 3.045 3.62 4.305 ;
-        RECT 3.64 2.205 3.8 2.835 ;
+        RECT 2.08 1.575 3.265 1.785 ;
+        RECT 2.98 0.315 3.14 1.575 ;
+        RECT 2.98 2.835 3.2 3.045 ;
+        RECT 2.98 3.045 3.14 4.305 ;
+        RECT 3.04 1.785 3.2 2.835 ;
     END
   END Q
   PIN VDD
@@ -52,9 +51,9 @@ MACRO TH33X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.485 4.32 4.755 ;
+        RECT 0 4.485 3.36 4.755 ;
         RECT 0.22 2.835 0.38 4.485 ;
-        RECT 2.8 3.255 2.96 4.485 ;
+        RECT 2.38 3.255 2.54 4.485 ;
     END
   END VDD
   PIN VSS
@@ -63,21 +62,22 @@ MACRO TH33X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.135 4.32 0.135 ;
+        RECT 0 -0.135 3.36 0.135 ;
         RECT 0.22 0.135 0.38 1.365 ;
-        RECT 2.8 0.135 2.96 1.365 ;
+        RECT 2.38 0.135 2.54 1.365 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.96 1.155 2.24 1.365 ;
-      RECT 1.96 1.365 2.12 1.995 ;
-      RECT 1.96 1.995 2.36 2.205 ;
-      RECT 2.08 0.315 2.24 1.155 ;
-      RECT 2.08 2.835 2.36 3.045 ;
-      RECT 2.08 3.045 2.24 4.305 ;
-      RECT 2.2 2.205 2.36 2.835 ;
-      RECT 2.36 2.415 3.44 2.625 ;
+      RECT 1.72 1.155 1.94 1.365 ;
+      RECT 1.72 1.365 1.88 1.995 ;
+      RECT 1.72 1.995 2.08 2.205 ;
+      RECT 1.78 0.315 1.94 1.155 ;
+      RECT 1.78 2.835 2.2 3.045 ;
+      RECT 1.78 3.045 1.94 4.305 ;
+      RECT 2.08 1.995 2.24 2.415 ;
+      RECT 2.08 2.415 2.84 2.625 ;
+      RECT 2.2 2.625 2.36 3.045 ;
   END
 END TH33X1
 

@@ -41,11 +41,11 @@ Both `make` and `make test` work on a fresh machine that has the tools below; `.
 | cell | function | sites | area (um2) |
 |---|---|---|---|
 | INVX1 | Y = !A | 3 | 6.65 |
-| TH12X1 | 1 of 2 (OR, no hold state) | 6 | 13.31 |
-| TH22RX1 | 2 of 2 with hysteresis, R = 1 forces Q = 0 | 12 | 26.61 |
-| TH22X1 | 2 of 2 with hysteresis (C-element) | 7 | 15.52 |
-| TH23X1 | 2 of 3 with hysteresis | 13 | 28.83 |
-| TH33X1 | 3 of 3 with hysteresis (C-element) | 9 | 19.96 |
+| TH12X1 | 1 of 2 (OR, no hold state) | 5 | 11.09 |
+| TH22RX1 | 2 of 2 with hysteresis, R = 1 forces Q = 0 | 10 | 22.18 |
+| TH22X1 | 2 of 2 with hysteresis (C-element) | 6 | 13.31 |
+| TH23X1 | 2 of 3 with hysteresis | 11 | 24.39 |
+| TH33X1 | 3 of 3 with hysteresis (C-element) | 7 | 15.52 |
 | TAP | NWell to VDD, substrate to VSS | 2 | 4.44 |
 | FILL1 | one site of rails and wells | 1 | 2.22 |
 
@@ -95,7 +95,30 @@ The build ends with its wall time and core-minutes beside the 12 core-minutes of
 budget.
 
 A least-wire solve that stops FEASIBLE at its limit is solved once more, with floors for every
-pair of nets and five times the limit; only TH22RX1 needs it today.
+pair of nets and five times the limit; no cell of the library needs it today.
+
+Each gate's pad, a GatPoly square around one contact, sits on any track clear of the diffusion,
+centred on its gate or one gate-grid step (0.12 um) to either side on a GatPoly jog. The router
+offers a pad only where it keeps Gat.b to the other gates and pads, Gat.d and Cnt.e to the diffusion
+and Gat.b / 2 to the cell's sides, and it chooses the track and the offset with the wires. A centred
+pad's Metal1 ends 0.08 um from the next contact column, which leaves another net no room there under
+M1.b; a shifted pad makes that room. The router minimises wire only, so a pad may be shifted where a
+centred one would route as short, as INVX1's is. The checker reads each pad back and fails a GatPoly
+shape that is neither a gate nor a pad within one gate-grid step of its gate.
+
+With shifted pads every cell reaches the least width that the placer proves:
+
+| cell | least placeable | sites | orders cut | solves (deterministic s) | budget |
+|---|---|---|---|---|---|
+| INVX1 | 3 | 3 | 0 | 0.5 | 2 |
+| TH12X1 | 5 | 5 | 0 | 7.7 | 15 |
+| TH22X1 | 6 | 6 | 0 | 5.5 | 12 |
+| TH33X1 | 7 | 7 | 0 | 6.2 | 120 |
+| TH23X1 | 11 | 11 | 3 | 227.7 | 400 |
+| TH22RX1 | 10 | 10 | 0 | 46.8 | 100 |
+
+The figures are those of the build in the CI run of the change that gave the router its pad
+offsets; `build/cells/CELL/CELL.solves` lists every solve.
 
 The router keeps one Boolean flow from a net's root terminal to each other terminal. The
 architecture's single integer flow a net was built and measured slower to prove, so it stands in
@@ -244,14 +267,14 @@ the block with the kit's filler script; signoff's `routed` check judges the resu
 
 | figure | value |
 |---|---|
-| cells | 27 logic cells, 12 TAP, 98 FILL1 in 6 rows of 67 sites |
-| utilisation | 69.7 % by logic cells, 75.6 % with taps |
-| core, die | 32.16 x 27.72 um, 92.64 x 64.68 um, most of the die filled to the kit's global density |
+| cells | 27 logic cells, 12 TAP, 77 FILL1 in 6 rows of 56 sites |
+| utilisation | 69.9 % by logic cells, 77.1 % with taps |
+| core, die | 26.88 x 27.72 um, 87.36 x 64.68 um, most of the die filled to the kit's global density |
 | detailed-route violations | 0 |
 | pins with two or more access points by OpenROAD's pin access | 99 of 99 |
-| place and route | 2.6 s wall, 2.8 s CPU |
+| place and route | 4.0 s wall, 4.2 s CPU |
 
-The figures are those of `make block` in the CI run of the change that added TH22RX1.
+The figures are those of `make block` in the CI run of the change that gave the router its pad offsets.
 
 ## Layout
 

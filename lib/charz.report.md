@@ -8,64 +8,64 @@ Each table of an arc keeps, at every point of the grid, the slowest of the side 
 
 | cell | input | output edge | side states | delay (ps) | slew (ps) |
 |---|---|---|---|---|---|
-| INVX1 | A | rise | Y=0 | 116.7 | 103.1 |
-| INVX1 | A | fall | Y=1 | 104.0 | 77.7 |
-| TH22X1 | A | rise | B=1 Q=0 | 188.3 | 113.5 |
-| TH22X1 | A | fall | B=0 Q=1 | 221.5 | 98.7 |
-| TH22X1 | B | rise | A=1 Q=0 | 183.7 | 113.5 |
-| TH22X1 | B | fall | A=0 Q=1 | 217.2 | 98.7 |
-| TH23X1 | A | rise | B=1 C=0 Q=0 | 258.4 | 124.4 |
-| TH23X1 | A | fall | B=0 C=0 Q=1 | 393.4 | 125.4 |
-| TH23X1 | B | rise | A=0 C=1 Q=0 | 277.8 | 123.6 |
-| TH23X1 | B | fall | A=0 C=0 Q=1 | 401.7 | 125.4 |
-| TH23X1 | C | rise | A=0 B=1 Q=0 | 269.1 | 123.6 |
-| TH23X1 | C | fall | A=0 B=0 Q=1 | 396.6 | 125.4 |
-| TH33X1 | A | rise | B=1 C=1 Q=0 | 226.9 | 120.5 |
-| TH33X1 | A | fall | B=0 C=0 Q=1 | 364.5 | 120.8 |
-| TH33X1 | B | rise | A=1 C=1 Q=0 | 230.6 | 121.1 |
-| TH33X1 | B | fall | A=0 C=0 Q=1 | 376.3 | 121.1 |
-| TH33X1 | C | rise | A=1 B=1 Q=0 | 224.6 | 120.4 |
-| TH33X1 | C | fall | A=0 B=0 Q=1 | 365.2 | 120.8 |
-| TH22RX1 | A | rise | B=1 R=0 Q=0 | 216.5 | 118.4 |
-| TH22RX1 | A | fall | B=0 R=0 Q=1 | 247.0 | 103.2 |
-| TH22RX1 | B | rise | A=1 R=0 Q=0 | 215.7 | 118.4 |
-| TH22RX1 | B | fall | A=0 R=0 Q=1 | 243.0 | 103.2 |
-| TH22RX1 | R | rise | A=1 B=1 Q=0 | 332.3 | 118.6 |
-| TH22RX1 | R | fall | A=1 B=1 Q=1 | 236.4 | 88.2 |
-| TH12X1 | A | rise | B=0 Q=0 | 151.3 | 104.1 |
-| TH12X1 | A | fall | B=0 Q=1 | 164.4 | 84.5 |
-| TH12X1 | B | rise | A=0 Q=0 | 157.5 | 104.4 |
-| TH12X1 | B | fall | A=0 Q=1 | 167.4 | 84.4 |
+| INVX1 | A | rise | Y=0 | 116.6 | 103.0 |
+| INVX1 | A | fall | Y=1 | 104.0 | 77.6 |
+| TH22X1 | A | rise | B=1 Q=0 | 187.9 | 113.6 |
+| TH22X1 | A | fall | B=0 Q=1 | 220.8 | 98.7 |
+| TH22X1 | B | rise | A=1 Q=0 | 182.8 | 113.6 |
+| TH22X1 | B | fall | A=0 Q=1 | 215.9 | 98.7 |
+| TH23X1 | A | rise | B=1 C=0 Q=0 | 255.3 | 124.1 |
+| TH23X1 | A | fall | B=0 C=0 Q=1 | 389.0 | 124.6 |
+| TH23X1 | B | rise | A=0 C=1 Q=0 | 273.6 | 123.4 |
+| TH23X1 | B | fall | A=0 C=0 Q=1 | 395.9 | 124.6 |
+| TH23X1 | C | rise | A=0 B=1 Q=0 | 265.1 | 123.4 |
+| TH23X1 | C | fall | A=0 B=0 Q=1 | 390.7 | 124.6 |
+| TH33X1 | A | rise | B=1 C=1 Q=0 | 226.0 | 120.5 |
+| TH33X1 | A | fall | B=0 C=0 Q=1 | 362.6 | 120.5 |
+| TH33X1 | B | rise | A=1 C=1 Q=0 | 229.7 | 121.1 |
+| TH33X1 | B | fall | A=0 C=0 Q=1 | 373.5 | 120.8 |
+| TH33X1 | C | rise | A=1 B=1 Q=0 | 223.0 | 120.5 |
+| TH33X1 | C | fall | A=0 B=0 Q=1 | 361.9 | 120.5 |
+| TH22RX1 | A | rise | B=1 R=0 Q=0 | 215.9 | 118.1 |
+| TH22RX1 | A | fall | B=0 R=0 Q=1 | 245.5 | 102.8 |
+| TH22RX1 | B | rise | A=1 R=0 Q=0 | 214.1 | 118.1 |
+| TH22RX1 | B | fall | A=0 R=0 Q=1 | 240.8 | 102.8 |
+| TH22RX1 | R | rise | A=1 B=1 Q=0 | 323.0 | 118.3 |
+| TH22RX1 | R | fall | A=1 B=1 Q=1 | 230.3 | 88.0 |
+| TH12X1 | A | rise | B=0 Q=0 | 150.5 | 104.2 |
+| TH12X1 | A | fall | B=0 Q=1 | 162.9 | 84.4 |
+| TH12X1 | B | rise | A=0 Q=0 | 156.2 | 104.5 |
+| TH12X1 | B | fall | A=0 Q=1 | 165.1 | 84.4 |
 
 ## ss, 1.08 V, 125 C
 
 | cell | input | output edge | side states | delay (ps) | slew (ps) |
 |---|---|---|---|---|---|
-| INVX1 | A | rise | Y=0 | 161.5 | 158.4 |
-| INVX1 | A | fall | Y=1 | 145.6 | 126.2 |
-| TH22X1 | A | rise | B=1 Q=0 | 273.3 | 174.6 |
-| TH22X1 | A | fall | B=0 Q=1 | 318.0 | 157.2 |
-| TH22X1 | B | rise | A=1 Q=0 | 270.2 | 174.6 |
-| TH22X1 | B | fall | A=0 Q=1 | 318.2 | 157.2 |
-| TH23X1 | A | rise | B=1 C=0 Q=0 | 388.8 | 191.2 |
-| TH23X1 | A | fall | B=0 C=0 Q=1 | 557.7 | 192.2 |
-| TH23X1 | B | rise | A=0 C=1 Q=0 | 422.9 | 190.0 |
-| TH23X1 | B | fall | A=0 C=0 Q=1 | 575.8 | 192.2 |
-| TH23X1 | C | rise | A=0 B=1 Q=0 | 411.1 | 190.0 |
-| TH23X1 | C | fall | A=0 B=0 Q=1 | 573.8 | 192.2 |
-| TH33X1 | A | rise | B=1 C=1 Q=0 | 335.0 | 184.6 |
-| TH33X1 | A | fall | B=0 C=0 Q=1 | 513.1 | 185.7 |
-| TH33X1 | B | rise | A=1 C=1 Q=0 | 342.6 | 185.7 |
-| TH33X1 | B | fall | A=0 C=0 Q=1 | 535.1 | 186.3 |
-| TH33X1 | C | rise | A=1 B=1 Q=0 | 338.3 | 184.7 |
-| TH33X1 | C | fall | A=0 B=0 Q=1 | 525.8 | 185.7 |
-| TH22RX1 | A | rise | B=1 R=0 Q=0 | 322.6 | 182.0 |
-| TH22RX1 | A | fall | B=0 R=0 Q=1 | 360.8 | 163.8 |
-| TH22RX1 | B | rise | A=1 R=0 Q=0 | 324.2 | 182.0 |
-| TH22RX1 | B | fall | A=0 R=0 Q=1 | 361.0 | 163.8 |
-| TH22RX1 | R | rise | A=1 B=1 Q=0 | 532.6 | 182.4 |
-| TH22RX1 | R | fall | A=1 B=1 Q=1 | 363.0 | 143.7 |
-| TH12X1 | A | rise | B=0 Q=0 | 219.7 | 161.6 |
-| TH12X1 | A | fall | B=0 Q=1 | 245.6 | 138.6 |
-| TH12X1 | B | rise | A=0 Q=0 | 229.1 | 162.2 |
-| TH12X1 | B | fall | A=0 Q=1 | 254.8 | 138.5 |
+| INVX1 | A | rise | Y=0 | 161.4 | 158.3 |
+| INVX1 | A | fall | Y=1 | 145.5 | 126.2 |
+| TH22X1 | A | rise | B=1 Q=0 | 272.0 | 174.8 |
+| TH22X1 | A | fall | B=0 Q=1 | 316.1 | 157.1 |
+| TH22X1 | B | rise | A=1 Q=0 | 268.2 | 174.8 |
+| TH22X1 | B | fall | A=0 Q=1 | 315.4 | 157.1 |
+| TH23X1 | A | rise | B=1 C=0 Q=0 | 382.6 | 190.5 |
+| TH23X1 | A | fall | B=0 C=0 Q=1 | 549.8 | 190.9 |
+| TH23X1 | B | rise | A=0 C=1 Q=0 | 414.6 | 189.6 |
+| TH23X1 | B | fall | A=0 C=0 Q=1 | 565.7 | 190.9 |
+| TH23X1 | C | rise | A=0 B=1 Q=0 | 403.3 | 189.5 |
+| TH23X1 | C | fall | A=0 B=0 Q=1 | 563.5 | 190.9 |
+| TH33X1 | A | rise | B=1 C=1 Q=0 | 332.7 | 184.7 |
+| TH33X1 | A | fall | B=0 C=0 Q=1 | 508.9 | 185.0 |
+| TH33X1 | B | rise | A=1 C=1 Q=0 | 340.4 | 185.6 |
+| TH33X1 | B | fall | A=0 C=0 Q=1 | 529.6 | 185.6 |
+| TH33X1 | C | rise | A=1 B=1 Q=0 | 334.9 | 184.6 |
+| TH33X1 | C | fall | A=0 B=0 Q=1 | 519.1 | 185.1 |
+| TH22RX1 | A | rise | B=1 R=0 Q=0 | 321.3 | 181.6 |
+| TH22RX1 | A | fall | B=0 R=0 Q=1 | 357.7 | 163.1 |
+| TH22RX1 | B | rise | A=1 R=0 Q=0 | 320.9 | 181.5 |
+| TH22RX1 | B | fall | A=0 R=0 Q=1 | 356.8 | 163.0 |
+| TH22RX1 | R | rise | A=1 B=1 Q=0 | 514.6 | 181.9 |
+| TH22RX1 | R | fall | A=1 B=1 Q=1 | 352.2 | 143.4 |
+| TH12X1 | A | rise | B=0 Q=0 | 218.4 | 161.8 |
+| TH12X1 | A | fall | B=0 Q=1 | 243.1 | 138.5 |
+| TH12X1 | B | rise | A=0 Q=0 | 226.9 | 162.3 |
+| TH12X1 | B | fall | A=0 Q=1 | 250.9 | 138.5 |
