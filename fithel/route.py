@@ -166,10 +166,10 @@ def pad_options(f, shifts):
     # the tracks and contact columns where each gate's pad keeps Gat.b to the other gates, Gat.d
     # and Cnt.e to the diffusion and Gat.b / 2 to the cell's sides; Cnt.d is the pad's own size
     t, devices, grid = f.template, f.devices, f.grid
-    half_gate, contact = t.device_gate_length // 2, t.device_contact // 2
+    half_gate, half_contact = t.device_gate_length // 2, t.device_contact // 2
     bottom, top = t.nmos_activ_bottom - t.device_gate_endcap, t.pmos_activ_top + t.device_gate_endcap
     stripes = [Box(x - half_gate, bottom, x + half_gate, top) for x in devices.gates]
-    contact_to_activ = t.device_pad_contact_to_activ - contact
+    contact_to_activ = t.device_pad_contact_to_activ - half_contact
     for c, x in enumerate(devices.gates):
         options = []
         for shift in shifts:
@@ -178,12 +178,14 @@ def pad_options(f, shifts):
                 continue
             for k in f.legal:
                 pad = pad_box(t, grid.x(j), k)
-                hole = Box(grid.x(j) - contact, t.track(k) - contact, grid.x(j) + contact, t.track(k) + contact)
+                contact = Box(grid.x(j) - half_contact, t.track(k) - half_contact,
+                              grid.x(j) + half_contact, t.track(k) + half_contact)
+                # a distance of 0 is an overlap, so each test below also refuses shapes that meet
                 if (pad.left < t.side_gatpoly or pad.right > devices.width - t.side_gatpoly
-                        or any(pad.distance(box) < t.device_gate_to_activ or pad.overlaps(box)
-                               or hole.distance(box) < contact_to_activ for box in devices.activ)
-                        or any(pad.touches(s) or pad.distance(s) < t.device_gatpoly_space
-                               for other, s in enumerate(stripes) if other != c)):
+                        or any(pad.distance(box) < t.device_gate_to_activ
+                               or contact.distance(box) < contact_to_activ for box in devices.activ)
+                        or any(pad.distance(stripe) < t.device_gatpoly_space
+                               for other, stripe in enumerate(stripes) if other != c)):
                     continue
                 options.append((k, j))
         f.pad_options[c] = options
