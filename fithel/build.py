@@ -46,7 +46,8 @@ def build(name, root, build_dir, report):
         report(f"{name}: place: {placement.sites} sites, {columns}, least placeable {layout.least}, "
                f"{placement.status} in {layout.placing:.3f} deterministic s")
         report(f"{name}: route: {placement.sites} sites, {routing.status} in {routing.deterministic_time:.3f} "
-               f"deterministic s, wire {routing.wire}, {layout.total:.3f} deterministic s of solves in all")
+               f"deterministic s, wire {routing.wire}, {layout.total:.3f} deterministic s of solves in all "
+               f"(budget {search.budget(name, budgets):g})")
         draw.logic_cell(name, layout.shapes, routing, template, gds)
         report(f"{name}: draw: {placement.sites} sites, {gds.name} written")
     lef.write_cell(name, gds, template, views / f"{name}.lef", cell)

@@ -159,7 +159,7 @@ def test_each_stage_prints_a_line(tmp_path):
     assert re.fullmatch(r"INVX1: place: 3 sites, 1 column, least placeable 3, OPTIMAL in \d+\.\d{3} deterministic s",
                         lines[1])
     assert re.fullmatch(r"INVX1: route: 3 sites, OPTIMAL in \d+\.\d{3} deterministic s, wire \d+, "
-                        r"\d+\.\d{3} deterministic s of solves in all", lines[2])
+                        r"\d+\.\d{3} deterministic s of solves in all \(budget 2\)", lines[2])
     assert lines[3:5] == ["INVX1: draw: 3 sites, INVX1.gds written", "INVX1: views: INVX1.cdl, INVX1.lef"]
 
 

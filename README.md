@@ -86,7 +86,7 @@ The build prints a line as each cell ends a stage, and a line for each order tha
 | `CELL: schematic` | the switch-level comparison with the reference model passed |
 | `CELL: cut` | the order (each finger and its column), its width and the router's deterministic time |
 | `CELL: place` | the width reached, the column count, the least placeable width, the status and the placer's deterministic time |
-| `CELL: route` | the status, the router's deterministic time of the final order, the wire length and the solves of the cell in all |
+| `CELL: route` | the status, the router's deterministic time of the final order, the wire length, and the solves of the cell in all beside its budget |
 | `CELL: draw` | the width and the GDS written |
 | `CELL: views` | the views written |
 | `CELL: built` | the wall time of the cell |
