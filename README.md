@@ -272,7 +272,7 @@ the block with the kit's filler script; signoff's `routed` check judges the resu
 | core, die | 26.88 x 27.72 um, 87.36 x 64.68 um, most of the die filled to the kit's global density |
 | detailed-route violations | 0 |
 | pins with two or more access points by OpenROAD's pin access | 99 of 99 |
-| place and route | 4.0 s wall, 4.2 s CPU |
+| place and route | 2.5 s wall, 2.7 s CPU |
 
 The figures are those of `make block` in the CI run of the change that gave the router its pad offsets.
 
