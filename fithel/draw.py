@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from fithel.geometry import Box, contact_stack
+from fithel.geometry import Box, contact_stack, gate_box, square
 
 
 class DrawError(Exception):
@@ -94,19 +94,13 @@ def logic_cell(name, devices, routing, template, path):
     frame(canvas, width)
     for box in devices.activ:
         canvas.box("activ", box)
-    endcap = template.device_gate_endcap
-    half_gate = template.device_gate_length // 2
-    pad = template.device_pad // 2
-    contact = template.device_contact // 2
-    bottom = template.nmos_activ_bottom - endcap
-    top = template.pmos_activ_top + endcap
     for c, x in enumerate(devices.gates):
-        canvas.box("gatpoly", Box(x - half_gate, bottom, x + half_gate, top))
+        canvas.box("gatpoly", gate_box(template, x))
         # a pad off its gate's centre overlaps the gate, and the two merge into the jog
         k, column = routing.pads[c]
         x, y = column * routing.step, template.track(k)
-        canvas.box("gatpoly", Box(x - pad, y - pad, x + pad, y + pad))
-        canvas.box("cont", Box(x - contact, y - contact, x + contact, y + contact))
+        canvas.box("gatpoly", square(x, y, template.device_pad))
+        canvas.box("cont", square(x, y, template.device_contact))
     for strip in devices.strips:
         canvas.box("metal1", strip.box)
         for box in strip.contacts:

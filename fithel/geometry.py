@@ -51,6 +51,17 @@ class Devices:
     p_bottom: int = 0
 
 
+def gate_box(template, x):
+    # a gate's GatPoly across both rows, past each row's Activ by Gat.c
+    half = template.device_gate_length // 2
+    return Box(x - half, template.nmos_activ_bottom - template.device_gate_endcap,
+               x + half, template.pmos_activ_top + template.device_gate_endcap)
+
+
+def square(x, y, size):
+    return Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
 def terminal_counts(devices):
     counts = {}
     for device in devices:

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from fithel.geometry import RAILS, Box
+from fithel.geometry import RAILS, Box, gate_box, square
 
 SEED = 1
 DETERMINISTIC_LIMIT = 120.0
@@ -157,19 +157,12 @@ def frame(name, placement, devices, template, shifts=SHIFTS):
     return result
 
 
-def pad_box(t, x, k):
-    half = t.device_pad // 2
-    return Box(x - half, t.track(k) - half, x + half, t.track(k) + half)
-
-
 def pad_options(f, shifts):
     # the tracks and contact columns where each gate's pad keeps Gat.b to the other gates, Gat.d
     # and Cnt.e to the diffusion and Gat.b / 2 to the cell's sides; Cnt.d is the pad's own size
     t, devices, grid = f.template, f.devices, f.grid
-    half_gate, half_contact = t.device_gate_length // 2, t.device_contact // 2
-    bottom, top = t.nmos_activ_bottom - t.device_gate_endcap, t.pmos_activ_top + t.device_gate_endcap
-    stripes = [Box(x - half_gate, bottom, x + half_gate, top) for x in devices.gates]
-    contact_to_activ = t.device_pad_contact_to_activ - half_contact
+    stripes = [gate_box(t, x) for x in devices.gates]
+    contact_to_activ = t.device_pad_contact_to_activ - t.device_contact // 2
     for c, x in enumerate(devices.gates):
         options = []
         for shift in shifts:
@@ -177,9 +170,8 @@ def pad_options(f, shifts):
             if j is None or j not in f.following or j not in f.preceding:
                 continue
             for k in f.legal:
-                pad = pad_box(t, grid.x(j), k)
-                contact = Box(grid.x(j) - half_contact, t.track(k) - half_contact,
-                              grid.x(j) + half_contact, t.track(k) + half_contact)
+                pad = square(grid.x(j), t.track(k), t.device_pad)
+                contact = square(grid.x(j), t.track(k), t.device_contact)
                 # a distance of 0 is an overlap, so each test below also refuses shapes that meet
                 if (pad.left < t.side_gatpoly or pad.right > devices.width - t.side_gatpoly
                         or any(pad.distance(box) < t.device_gate_to_activ
@@ -193,7 +185,8 @@ def pad_options(f, shifts):
     for c, d in itertools.combinations(range(len(devices.gates)), 2):
         for k, j in f.pad_options[c]:
             for l, m in f.pad_options[d]:
-                if pad_box(t, grid.x(j), k).distance(pad_box(t, grid.x(m), l)) < t.device_gatpoly_space:
+                first = square(grid.x(j), t.track(k), t.device_pad)
+                if first.distance(square(grid.x(m), t.track(l), t.device_pad)) < t.device_gatpoly_space:
                     f.pad_conflicts.append(((c, k, j), (d, l, m)))
 
 
