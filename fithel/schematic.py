@@ -1,3 +1,4 @@
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -35,6 +36,22 @@ SET_NETWORKS = {
     (3, 4): ("parallel", [("series", [0, 1, ("parallel", [2, 3])]),
                           ("series", [2, 3, ("parallel", [0, 1])])]),
 }
+
+
+# the role of every device that the schematic writes, by its name; stacks are numbered
+ROLES = {"MN0": "inverter", "MP0": "inverter", "MNO": "output", "MPO": "output",
+         "MNK": "keeper", "MPK": "keeper", "MNSR": "reset foot", "MPRR": "reset pull-up",
+         "MNRN": "reset inverter", "MPRN": "reset inverter"}
+STACKS = {"MNS": "set", "MPR": "reset", "MNG": "keeper gate", "MNN": "nor", "MPN": "nor"}
+
+
+def role(name):
+    if name in ROLES:
+        return ROLES[name]
+    match = re.fullmatch(r"([A-Z]+?)(\d+)", name)
+    if match and match.group(1) in STACKS:
+        return STACKS[match.group(1)]
+    raise spec.SpecError(f"{name}: no device of that name in a schematic of this library")
 
 
 def set_network(cell):
@@ -105,10 +122,16 @@ def devices(cell, sizes):
                        Device("MPRR", "inner", "rn", "VDD", PMOS, sizes["reset_pr"], length),
                        Device("MNRN", "rn", spec.RESET_PIN, "VSS", NMOS, spec.LEAST_WIDTH, length),
                        Device("MPRN", "rn", spec.RESET_PIN, "VDD", PMOS, spec.LEAST_WIDTH, length)]
+        # a gated keeper reaches VSS only through one NMOS a data input, in parallel, so that it
+        # lets go of the inner node when every input is 0 and the reset stack pulls it up unopposed
+        keep = "keep" if sizes["keeper"] == "gated" else "VSS"
         result += [Device("MNO", q, "inner", "VSS", NMOS, sizes["out_n"], length),
                    Device("MPO", q, "inner", "VDD", PMOS, sizes["out_p"], length),
-                   Device("MNK", "inner", q, "VSS", NMOS, sizes["keep_n"], length),
+                   Device("MNK", "inner", q, keep, NMOS, sizes["keep_n"], length),
                    Device("MPK", "inner", q, "VDD", PMOS, sizes["keep_p"], length)]
+        if keep != "VSS":
+            result += network("MNG", NMOS, ("parallel", list(range(len(data)))), keep, "VSS",
+                              sizes["gate_n"], length, "keep", data)
         return result
     raise spec.SpecError(f"{cell.name}: no schematic for this kind of cell yet")
 
@@ -176,9 +199,10 @@ def read_cdl(path):
     return name, pins, found
 
 
-def write(name, root=ROOT, folder=None):
+def write(name, root=ROOT, folder=None, sizes_path=None):
     cell = spec.cell(name, path=root / "specs" / "cells.toml")
-    sizes = {} if cell.function in ("tap", "fill") else spec.sizes(name, path=root / "specs" / "sizes.toml")
+    sizes_path = sizes_path or root / "specs" / "sizes.toml"
+    sizes = {} if cell.function in ("tap", "fill") else spec.sizes(name, path=sizes_path)
     path = Path(folder or root / "build" / "cells" / name) / f"{name}.cdl"
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial")

@@ -12,18 +12,24 @@ from pathlib import Path
 
 from fithel import schematic, spec
 from fithel import template as template_module
-from fithel.spice import MODELS, SpiceError, run
+from fithel.spice import CORNERS, MODELS, SpiceError, run
 from fithel.views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench" / "size"
 SIZES = ROOT / "specs" / "sizes.toml"
+PROBE_SIZES = ROOT / "specs" / "sizes.probe.toml"
 REPORT = ROOT / "specs" / "sizes.report.md"
 CELLS = ROOT / "specs" / "cells.toml"
 
 # widths a device of each stack, in um
 SET_WIDTHS = (0.30, 0.50, 0.74, 0.96)
 RESET_WIDTHS = (1.00, 1.25, 1.50, 2.00, 2.50, 3.00)
+
+# the keepers of the cells that the library draws: the build's search found no route for a gated
+# TH23X1 or TH33X1 (part:gated-layout in signoff/pending), so a gated choice goes to make probe through
+# specs/sizes.probe.toml and specs/sizes.toml keeps the safest plain point
+DRAWN_KEEPERS = ("plain",)
 
 # the output inverter at sg13g2_inv_1's sizes and the keeper at the least size
 FIXED = {"out_n": 0.74, "out_p": 1.12, "keep_n": 0.15, "keep_p": 0.15, "length": 0.13}
@@ -72,6 +78,18 @@ TYPICAL_LIBRARY = "fithel_tt_1p20V_25C"
 
 HALVES = [f"half{index}" for index in range(2 * CYCLES)]
 
+# the input steps of the charge-sharing and hold benches, each long enough for Q to settle at every
+# corner; a time step of at most 20 ps put the inner node's peak within 1 mV of a 10 ps step's in 60 %
+# of the time
+EVENT_STEP = 2e-9
+CHARGE_STEP = 20e-12
+CHARGES = ["threshold", "inner_high", "q_low"]
+# a held Q moves less than this share of VDD over the hold at ss, as the specification's hold_droop
+HOLD_CORNER = CORNERS["ss"]
+HOLD_TIME = 100e-6
+HOLD_STEP = 1e-6
+HOLD_LIMIT = 0.10
+
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 PRINTED = re.compile(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)$")
 
@@ -84,9 +102,13 @@ class SizeError(Exception):
 class Point:
     set_n: float
     reset_p: float
+    keeper: str = "plain"
 
     def sizes(self, cell):
-        result = {"set_n": self.set_n, "reset_p": self.reset_p, **FIXED}
+        result = {"keeper": self.keeper, "set_n": self.set_n, "reset_p": self.reset_p, **FIXED}
+        if self.keeper == "gated":
+            length = result.pop("length")
+            result |= {"gate_n": spec.LEAST_WIDTH, "length": length}
         if cell.reset == "low":
             # the foot NMOS is in series with the set stack and the PMOS on rn beside the reset stack
             result["reset_n"] = self.set_n
@@ -99,7 +121,7 @@ class Point:
             index = values.index(getattr(self, axis))
             for step in (-1, 1):
                 if 0 <= index + step < len(values):
-                    other = dict(set_n=self.set_n, reset_p=self.reset_p)
+                    other = dict(set_n=self.set_n, reset_p=self.reset_p, keeper=self.keeper)
                     other[axis] = values[index + step]
                     found.append(Point(**other))
         return found
@@ -117,6 +139,10 @@ class Candidate:
     reason: str = ""
     runs: int = 0
     cpu: float = 0.0
+    # gated keeper only: by corner, the inner node's margin below the threshold and Q's move from
+    # VDD during the charge sharing, with the corner's VDD; by hold state, Q's move from its rail and VDD
+    charges: dict = field(default_factory=dict)
+    holds: dict = field(default_factory=dict)
 
     @property
     def worst(self):
@@ -124,10 +150,47 @@ class Candidate:
         return min(((min(reset, set_) / supply, key) for key, (reset, set_, supply) in self.margins.items()),
                    default=(None, None))
 
+    def fight(self, index):
+        # the least margin of one fight, 0 reset and 1 set, over corners
+        return min(((values[index] / values[2], key) for key, values in self.margins.items()), default=(None, None))
+
+    @property
+    def charge(self):
+        return min(((margin / supply, key) for key, (margin, _, supply) in self.charges.items()),
+                   default=(None, None))
+
+    @property
+    def charge_move(self):
+        return max(((move / supply, key) for key, (_, move, supply) in self.charges.items()),
+                   default=(None, None))
+
+    @property
+    def hold(self):
+        return max(((move / supply, state) for state, (move, supply) in self.holds.items()),
+                   default=(None, None))
+
+    @property
+    def refusal(self):
+        # why the candidate is not admitted, or None; a plain keeper is judged by its fights alone
+        share, _ = self.worst
+        if self.reason:
+            return self.reason
+        if share is None or share < MARGIN:
+            return "margin"
+        if self.merit is None:
+            return "no toggle rate"
+        if self.point.keeper == "plain":
+            return None
+        charge, move, hold = self.charge[0], self.charge_move[0], self.hold[0]
+        if charge is None or charge < MARGIN or move is None or move > RAIL_BAND:
+            return "charge sharing"
+        if hold is None or hold >= HOLD_LIMIT:
+            return "hold"
+        return None
+
     @property
     def admitted(self):
-        share, _ = self.worst
-        return not self.reason and share is not None and share >= MARGIN and self.merit is not None
+        return self.refusal is None
 
     @property
     def merit(self):
@@ -147,8 +210,8 @@ def gates(path=CELLS):
     return [cell for cell in spec.load(path).values() if cell.function == "threshold" and cell.hold]
 
 
-def grid():
-    return [Point(set_n, reset_p) for set_n in SET_WIDTHS for reset_p in RESET_WIDTHS]
+def grid(keeper="plain"):
+    return [Point(set_n, reset_p, keeper) for set_n in SET_WIDTHS for reset_p in RESET_WIDTHS]
 
 
 def _ports(cell, levels, q):
@@ -169,10 +232,13 @@ def fight_bench(cell):
         levels = {pin: ("vdd" if pin in combination else "0") for pin in cell.inputs}
         lines.append(f"* set by {' '.join(combination)}, Q held at 0")
         lines.append(f"xset{index} {_ports(cell, levels, '0')} {cell.name}")
-    lines += ["* output inverter with its input on its output, at its threshold",
-              f"xthreshold_n vm vm 0 0 {schematic.NMOS} w={FIXED['out_n']:.3f}u l={FIXED['length']:.3f}u",
-              f"xthreshold_p vm vm vdd vdd {schematic.PMOS} w={FIXED['out_p']:.3f}u l={FIXED['length']:.3f}u"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + _threshold()) + "\n"
+
+
+def _threshold():
+    return ["* output inverter with its input on its output, at its threshold",
+            f"xthreshold_n vm vm 0 0 {schematic.NMOS} w={FIXED['out_n']:.3f}u l={FIXED['length']:.3f}u",
+            f"xthreshold_p vm vm vdd vdd {schematic.PMOS} w={FIXED['out_p']:.3f}u l={FIXED['length']:.3f}u"]
 
 
 def toggle_bench(cell):
@@ -185,12 +251,107 @@ def toggle_bench(cell):
     return "\n".join(lines) + "\n"
 
 
+def walk(events):
+    return " ".join(f"{pin}{'+' if level else '-'}" for pin, level in events)
+
+
+def charge_events(cell):
+    # the reset stack's inner nodes charge to VDD at NULL; data input 0, whose reset PMOS touches the
+    # inner node, rises first so that they stay charged, and its fall, with the last data input at 1,
+    # dumps them all onto the inner node while Q must hold 1
+    data = cell.data_inputs
+    if len(data) < 2:
+        raise SizeError(f"{cell.name}: charge sharing needs two data inputs")
+    events = [(pin, 1) for pin in data[:cell.m]]
+    events += [(pin, 0) for pin in data[1:cell.m] if pin != data[-1]]
+    if data[-1] not in data[:cell.m]:
+        events.append((data[-1], 1))
+    events.append((data[0], 0))
+    levels, q = {pin: 0 for pin in cell.inputs}, 0
+    for index, (pin, level) in enumerate(events):
+        levels[pin] = level
+        q = cell.next_q(levels, q)
+        if index >= cell.m - 1 and q != 1:
+            raise SizeError(f"{cell.name}: Q is 0 after {walk(events[:index + 1])}; the charge-sharing bench "
+                            f"needs Q set to 1 and held through the last event")
+    if sum(levels[pin] for pin in data) >= cell.m:
+        raise SizeError(f"{cell.name}: {walk(events)} ends with the threshold met, so Q does not hold")
+    return events
+
+
+def hold_states(cell):
+    # every vector with at least one and fewer than m data inputs at 1, with Q at 1 and at 0; Q = 1 is
+    # set by every data input and kept by lowering the others, Q = 0 by raising the vector from NULL
+    states = []
+    for count in range(1, cell.m):
+        for high in itertools.combinations(cell.data_inputs, count):
+            for q in (1, 0):
+                if q:
+                    steps = [[(pin, 1) for pin in cell.data_inputs],
+                             [(pin, 0) for pin in cell.data_inputs if pin not in high]]
+                else:
+                    steps = [[(pin, 1) for pin in high]]
+                levels, state = {pin: 0 for pin in cell.inputs}, 0
+                for step in steps:
+                    levels.update(step)
+                    state = cell.next_q(levels, state)
+                if state != q or cell.next_q(levels, 1 - q) != 1 - q:
+                    raise SizeError(f"{cell.name}: {' '.join(high)} at 1 with Q = {q} is no hold state")
+                states.append((high, q, steps))
+    return states
+
+
+def _pwl(changes):
+    # one 0/1 control from its changes by step; step k starts at (k + 1) x EVENT_STEP and takes RAMP
+    points, level = [(0.0, 0)], 0
+    for step, new in changes:
+        start = (step + 1) * EVENT_STEP
+        points += [(start, level), (start + RAMP, new)]
+        level = new
+    return "pwl(" + " ".join(f"{time:.4e} {value}" for time, value in points) + ")"
+
+
+def _drive(cell, steps, suffix=""):
+    # each data input is a B-source of its control times v(vdd), so that one bench serves every supply
+    # that the deck alters; R stays at 0
+    lines, nodes = [], {pin: "0" for pin in cell.inputs}
+    for pin in cell.data_inputs:
+        changes = [(index, level) for index, step in enumerate(steps) for name, level in step if name == pin]
+        if not changes:
+            continue
+        node = f"{pin.lower()}{suffix}"
+        lines += [f"vctl_{node} ctl_{node} 0 {_pwl(changes)}",
+                  f"b{node} {node} 0 v=v(vdd)*v(ctl_{node})"]
+        nodes[pin] = node
+    return lines, nodes
+
+
+def charge_bench(cell):
+    events = charge_events(cell)
+    lines, nodes = _drive(cell, [[event] for event in events])
+    return "\n".join([f"* {cell.name} charge sharing: {walk(events)}, Q held at 1 through the last",
+                      "vdd vdd 0 1.2",
+                      *lines,
+                      f"xcell {_ports(cell, nodes, 'q')} {cell.name}",
+                      *_threshold()]) + "\n"
+
+
+def hold_bench(cell):
+    lines = [f"* {cell.name} hold: one instance a hold state, each set through its inputs", "vdd vdd 0 1.2"]
+    for index, (high, q, steps) in enumerate(hold_states(cell)):
+        drive, nodes = _drive(cell, steps, str(index))
+        lines += [f"* {' '.join(high)} at 1, Q = {q}", *drive,
+                  f"xhold{index} {_ports(cell, nodes, f'q{index}')} {cell.name}"]
+    return "\n".join(lines) + "\n"
+
+
 def write_benches(folder=BENCH, cells=CELLS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in gates(cells):
-        for kind, text in (("fight", fight_bench(cell)), ("toggle", toggle_bench(cell))):
+        for kind, text in (("fight", fight_bench(cell)), ("toggle", toggle_bench(cell)),
+                           ("charge", charge_bench(cell)), ("hold", hold_bench(cell))):
             path = folder / f"{cell.name}.{kind}.sp"
             path.write_text("* generated by fithel/size.py (make size)\n" + text)
             written.append(path)
@@ -231,46 +392,121 @@ def _float(text, line):
         raise SizeError(f"unparsed line {line.strip()!r}") from None
 
 
-def read_fights(output, cell):
-    expected = {(supply, temperature) for supply in SUPPLIES for temperature in TEMPERATURES}
-    wanted = ["vm", "xreset.inner"] + [f"xset{index}.inner" for index in range(len(set_states(cell)))]
-    found, point, values = {}, None, {}
-
-    def close():
-        if point is None:
-            return
-        if sorted(values) != sorted(wanted):
-            raise SizeError(f"point {point}: printed {' '.join(sorted(values)) or 'nothing'}")
-        threshold = values["vm"]
-        reset = values["xreset.inner"] - threshold
-        set_ = threshold - max(values[name] for name in wanted[2:])
-        found[point] = (reset, set_)
-
+def read_points(output, what):
+    # the output of a deck that loops over supplies and temperatures, split at the echo of each point
+    blocks, point = {}, None
     for line in output.splitlines():
         words = line.split()
         if words[:1] == ["point"]:
-            close()
             try:
                 point = (float(words[1]), float(words[2]))
             except (IndexError, ValueError):
                 raise SizeError(f"unparsed line {line.strip()!r}") from None
-            if point in found:
+            if point in blocks:
                 raise SizeError(f"point {point} printed twice")
-            values = {}
-            continue
-        match = PRINTED.match(line.strip())
-        if match and point is not None:
+            blocks[point] = []
+        elif point is not None:
+            blocks[point].append(line)
+    expected = {(supply, temperature) for supply in SUPPLIES for temperature in TEMPERATURES}
+    if set(blocks) != expected:
+        missing = sorted(expected - set(blocks))
+        raise SizeError(f"no {what} printed for {missing}" if missing else "unexpected points")
+    return blocks
+
+
+def read_fights(output, cell):
+    wanted = ["vm", "xreset.inner"] + [f"xset{index}.inner" for index in range(len(set_states(cell)))]
+    found = {}
+    for point, lines in read_points(output, "fight").items():
+        values = {}
+        for line in lines:
+            match = PRINTED.match(line.strip())
+            if not match:
+                continue
             value = _float(match.group(2), line)
             if not math.isfinite(value):
                 raise SizeError(f"point {point}: {line.strip()!r} is not finite")
             if match.group(1).lower() in values:
                 raise SizeError(f"point {point}: {match.group(1)} printed twice")
             values[match.group(1).lower()] = value
-    close()
-    if set(found) != expected:
-        missing = sorted(expected - set(found))
-        raise SizeError(f"no fight printed for {missing}" if missing else "unexpected points")
+        if sorted(values) != sorted(wanted):
+            raise SizeError(f"point {point}: printed {' '.join(sorted(values)) or 'nothing'}")
+        threshold = values["vm"]
+        found[point] = (values["xreset.inner"] - threshold, threshold - max(values[name] for name in wanted[2:]))
     return found
+
+
+def charge_deck(cell, process):
+    # the judged event is the last one; its window runs from its start to the end of its step
+    count = len(charge_events(cell))
+    start, end = count * EVENT_STEP, (count + 1) * EVENT_STEP
+    return "\n".join([
+        f"* {cell.name} charge sharing at {process}",
+        _library(process),
+        ".include cell.spice",
+        f".include {BENCH / f'{cell.name}.charge.sp'}",
+        ".control",
+        f"foreach temperature {' '.join(f'{value:g}' for value in TEMPERATURES)}",
+        "  option temp=$temperature",
+        f"  foreach supply {' '.join(f'{value:g}' for value in SUPPLIES)}",
+        "    alter vdd dc=$supply",
+        f"    tran {EVENT_STEP / 400:.4e} {end:.4e} 0 {CHARGE_STEP:.4e}",
+        "    echo point $supply $temperature",
+        f"    meas tran threshold find v(vm) at={start:.4e}",
+        f"    meas tran inner_high max v(xcell.inner) from={start:.4e} to={end:.4e}",
+        f"    meas tran q_low min v(q) from={start:.4e} to={end:.4e}",
+        "  end",
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_charges(output):
+    # by supply and temperature, the inner node's margin below the threshold and Q's move from VDD
+    found = {}
+    for point, lines in read_points(output, "charge sharing").items():
+        try:
+            values = read_measures("\n".join(lines), CHARGES)
+        except SizeError as error:
+            raise SizeError(f"point {point}: {error}") from None
+        found[point] = (values["threshold"] - values["inner_high"], point[0] - values["q_low"])
+    return found
+
+
+def hold_deck(cell):
+    corner = HOLD_CORNER
+    states = hold_states(cell)
+    # the hold starts one step after the last setting step starts
+    start = (max(len(steps) for _, _, steps in states) + 1) * EVENT_STEP
+    end = start + HOLD_TIME
+    measures = [f"meas tran hold{index} {'min' if q else 'max'} v(q{index}) from={start:.4e} to={end:.4e}"
+                for index, (_, q, _) in enumerate(states)]
+    return "\n".join([
+        f"* {cell.name} hold at {corner.describe()}",
+        corner.models,
+        f".temp {corner.temperature:g}",
+        ".include cell.spice",
+        f".include {BENCH / f'{cell.name}.hold.sp'}",
+        ".control",
+        f"alter vdd dc={corner.vdd:g}",
+        # the edges are breakpoints of the controls, so a long step is safe once they have passed
+        f"tran {EVENT_STEP / 200:.4e} {end:.4e} 0 {HOLD_STEP:.4e}",
+        *measures,
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_holds(output, cell):
+    # by hold state, Q's move from its rail over the hold
+    states = hold_states(cell)
+    values = read_measures(output, [f"hold{index}" for index in range(len(states))])
+    supply = HOLD_CORNER.vdd
+    return {(high, q): (supply - values[f"hold{index}"] if q else values[f"hold{index}"], supply)
+            for index, (high, q, _) in enumerate(states)}
 
 
 def toggle_deck(cell, frequency, load=LOAD, supply=TYPICAL_SUPPLY, delays=False):
@@ -371,6 +607,11 @@ def measure(cell, point, folder, load=LOAD):
     for process in PROCESSES:
         for (supply, temperature), (reset, set_) in read_fights(runner(fight_deck(cell, process)), cell).items():
             candidate.margins[process, supply, temperature] = (reset, set_, supply)
+    if point.keeper == "gated":
+        for process in PROCESSES:
+            for (supply, temperature), (margin, move) in read_charges(runner(charge_deck(cell, process))).items():
+                candidate.charges[process, supply, temperature] = (margin, move, supply)
+        candidate.holds = read_holds(runner(hold_deck(cell)), cell)
 
     def passes(frequency):
         return toggles(read_measures(runner(toggle_deck(cell, frequency, load)), HALVES))
@@ -393,7 +634,7 @@ def measure(cell, point, folder, load=LOAD):
     return candidate
 
 
-def drawable(point, template=None):
+def fits(point, template=None):
     # only stacks of one finger a device are chosen, since the build's search routes no cell with a
     # wider reset stack (figure:keeper-margin in signoff/pending)
     template = template or template_module.load()
@@ -401,8 +642,21 @@ def drawable(point, template=None):
             and round(point.reset_p * 1000) <= template.band("p"))
 
 
+def drawable(point, template=None):
+    return fits(point, template) and point.keeper in DRAWN_KEEPERS
+
+
 def choose(candidates, template=None):
-    return best([candidate for candidate in candidates if drawable(candidate.point, template)])
+    return best([candidate for candidate in candidates if fits(candidate.point, template)])
+
+
+def select(candidates, template=None):
+    # the plain keeper first; a gated one only where no plain candidate that can be drawn is admitted
+    for keeper in spec.KEEPERS:
+        pick = choose([candidate for candidate in candidates if candidate.point.keeper == keeper], template)
+        if pick is not None:
+            return pick
+    return None
 
 
 def best(candidates):
@@ -426,9 +680,14 @@ def safest(candidates):
     return max(candidates, key=key)
 
 
+def drawn(pick):
+    # the chosen point where the library draws its keeper, or None
+    return pick if pick is not None and pick.point.keeper in DRAWN_KEEPERS else None
+
+
 def written(pick, candidates):
-    # the point that specs/sizes.toml holds: the chosen one, or the safest that can be drawn
-    return pick or safest([candidate for candidate in candidates if drawable(candidate.point)])
+    # the point that specs/sizes.toml holds: the chosen one where it is drawn, or the safest that is
+    return drawn(pick) or safest([candidate for candidate in candidates if drawable(candidate.point)])
 
 
 _worker = {}
@@ -444,7 +703,7 @@ def _task(job):
     try:
         return measure(cell, point, _worker["folder"])
     except (SizeError, SpiceError) as error:
-        raise SizeError(f"{name} at set_n {point.set_n}, reset_p {point.reset_p}: {error}") from None
+        raise SizeError(f"{name} at {_label(point)}: {error}") from None
 
 
 def sweep(jobs, workers, build, cells=CELLS):
@@ -471,20 +730,61 @@ def corner_name(key):
     return f"{process} {supply:.2f} V {temperature:g} C"
 
 
-ROW_HEAD = ("| set_n (um) | reset_p (um) | point | toggle (GHz) | power (uW) | merit (GHz/mW) "
-            "| worst margin (% VDD) | worst corner | admitted |")
+ROW_HEAD = ("| set_n (um) | reset_p (um) | keeper | point | toggle (GHz) | power (uW) | merit (GHz/mW) "
+            "| worst margin (% VDD) | worst corner | charge margin (% VDD) | charge Q move (% VDD) "
+            "| hold move (% VDD) | admitted |")
+SWEPT_HEAD = ("| keeper | set_n (um) | reset_p (um) | reset margin (% VDD) | set margin (% VDD) "
+              "| charge margin (% VDD) | charge Q move (% VDD) | hold move (% VDD) | merit (GHz/mW) | admitted |")
+
+
+def _admitted(candidate):
+    return "yes" if candidate.admitted else f"no: {candidate.refusal}"
 
 
 def row(candidate, role):
     share, key = candidate.worst
-    admitted = "yes" if candidate.admitted else f"no: {candidate.reason or 'margin'}"
-    return (f"| {candidate.point.set_n:.2f} | {candidate.point.reset_p:.2f} | {role} "
+    return (f"| {candidate.point.set_n:.2f} | {candidate.point.reset_p:.2f} | {candidate.point.keeper} | {role} "
             f"| {_value(candidate.toggle, 1e-9, 3)} | {_value(candidate.power, 1e6, 3)} "
             f"| {_value(candidate.merit, 1e-12, 1)} | {_value(share, 100, 1)} "
-            f"| {corner_name(key) if key else '-'} | {admitted} |")
+            f"| {corner_name(key) if key else '-'} | {_value(candidate.charge[0], 100, 1)} "
+            f"| {_value(candidate.charge_move[0], 100, 2)} | {_value(candidate.hold[0], 100, 2)} "
+            f"| {_admitted(candidate)} |")
 
 
-def report(results, chosen, comparison, runs, cpu, wall):
+def swept_row(candidate):
+    return (f"| {candidate.point.keeper} | {candidate.point.set_n:.2f} | {candidate.point.reset_p:.2f} "
+            f"| {_value(candidate.fight(0)[0], 100, 1)} | {_value(candidate.fight(1)[0], 100, 1)} "
+            f"| {_value(candidate.charge[0], 100, 1)} | {_value(candidate.charge_move[0], 100, 2)} "
+            f"| {_value(candidate.hold[0], 100, 2)} | {_value(candidate.merit, 1e-12, 1)} | {_admitted(candidate)} |")
+
+
+def keeper_reason(pick, candidates):
+    # which keeper the gate got and why, from the plain candidates that fit one finger a device
+    plain = [candidate for candidate in candidates if candidate.point.keeper == "plain" and drawable(candidate.point)]
+    admitted = sum(candidate.admitted for candidate in plain)
+    if pick is not None and pick.point.keeper == "plain":
+        return (f"Keeper: plain, since {admitted} of the {len(plain)} plain candidates that fit one finger a "
+                f"device are admitted.")
+    safe = safest(plain) if plain else None
+    because = (f"none of the {len(plain)} plain candidates that fit one finger a device is admitted (the safest, "
+               f"set_n {safe.point.set_n:.2f} um, reset_p {safe.point.reset_p:.2f} um, has a worst margin of "
+               f"{_value(safe.worst[0], 100, 1)} % VDD at {corner_name(safe.worst[1])})" if safe and safe.margins
+               else "no plain candidate that fits one finger a device was swept")
+    if pick is not None and drawn(pick):
+        return f"Keeper: gated, since {because}, so the gate was swept again with the gated keeper."
+    if pick is not None:
+        return (f"Keeper: gated, since {because}, so the gate was swept again with the gated keeper. The chosen "
+                f"gated point is set_n {pick.point.set_n:.2f} um, reset_p {pick.point.reset_p:.2f} um (merit "
+                f"{_value(pick.merit, 1e-12, 1)} GHz/mW, worst margin {_value(pick.worst[0], 100, 1)} %, charge "
+                f"margin {_value(pick.charge[0], 100, 1)} %, hold move {_value(pick.hold[0], 100, 2)} % of VDD). "
+                f"The library does not draw a gated keeper yet, since the build's search routes no gated cell, so "
+                f"`specs/sizes.toml` holds the safest plain candidate below, the gate is a listed miss, and "
+                f"`make probe` builds the gated point from `specs/sizes.probe.toml`.")
+    return (f"No candidate of either keeper that fits one finger a device is admitted: {because}. "
+            f"`specs/sizes.toml` holds the safest candidate of either keeper, and the gate is a listed miss.")
+
+
+def report(results, chosen, comparison, runs, cpu, wall, cells=CELLS):
     lines = [
         "# Sizer sweep",
         "",
@@ -495,52 +795,101 @@ def report(results, chosen, comparison, runs, cpu, wall):
         f"in {', '.join(f'{value:.2f}' for value in RESET_WIDTHS)} um a device. The output inverter is at "
         f"sg13g2_inv_1's sizes ({FIXED['out_n']:.2f}/{FIXED['out_p']:.2f} um) and the keeper at "
         f"{FIXED['keep_n']:.2f}/{FIXED['keep_p']:.2f} um, all {FIXED['length']:.2f} um long. TH22RX1's foot NMOS "
-        f"takes the set width and its PMOS on rn the reset width. The chosen point is the best admitted one whose "
-        f"devices each fit one finger of their diffusion band ({_band('n')} um NMOS, {_band('p')} um PMOS), since "
-        f"the build's search routes no cell with a wider stack.",
+        f"takes the set width and its PMOS on rn the reset width. A plain keeper's NMOS has its source on VSS; a "
+        f"gated keeper's reaches VSS through one NMOS of {spec.LEAST_WIDTH:.2f} um a data input, in parallel, so "
+        f"that it lets go of the inner node when every input is 0.",
+        "",
+        f"Every gate is swept with the plain keeper. Where no plain candidate that fits one finger of its "
+        f"diffusion band ({_band('n')} um NMOS, {_band('p')} um PMOS) is admitted, the gate is swept again with the "
+        f"gated keeper, since the build's search routes no cell with a wider stack. The chosen point is the "
+        f"admitted one of the highest merit that fits one finger a device, with the plain keeper where there is "
+        f"one and with the gated keeper otherwise. The library draws only the keepers in "
+        f"{', '.join(DRAWN_KEEPERS)}, since the build's search routes no gated cell yet; where the chosen point "
+        f"has another keeper, `specs/sizes.toml` holds the safest candidate that is drawn and "
+        f"`specs/sizes.probe.toml` the chosen point, which `make probe` builds.",
         "",
         f"A candidate is admitted when, at each of {', '.join(PROCESSES)}, {' and '.join(f'{v:.2f}' for v in SUPPLIES)} V "
         f"and {' and '.join(f'{t:g}' for t in TEMPERATURES)} C, the inner node of each stack on against the keeper, with "
-        f"Q held at its old level, lies at least {MARGIN * 100:.0f} % of VDD past the output inverter's threshold. The "
-        f"toggle rate is the highest at which Q comes within {RAIL_BAND * 100:.0f} % of its rails in every half "
+        f"Q held at its old level, lies at least {MARGIN * 100:.0f} % of VDD past the output inverter's threshold; "
+        f"the worst margin is the least of both fights over the corners. A gated keeper does not fight the reset "
+        f"stack, so its reset margin is that of the inner node pulled up unopposed. A plain candidate is judged by "
+        f"the fights alone. A gated candidate must also pass two benches:",
+        "",
+        "| bench | corners | event | limit |",
+        "|---|---|---|---|",
+        f"| `bench/size/GATE.charge.sp` | the {len(PROCESSES) * len(SUPPLIES) * len(TEMPERATURES)} above | from "
+        f"NULL, with the reset stack's inner nodes at VDD, the data inputs walk so that Q is set to 1, then the "
+        f"first data input, whose reset PMOS touches the inner node, falls while the last stays at 1 | over "
+        f"{EVENT_STEP * 1e9:g} ns from the start of that fall, the inner node stays {MARGIN * 100:.0f} % of VDD "
+        f"below the threshold (charge margin) and Q within {RAIL_BAND * 100:.0f} % of VDD (charge Q move) |",
+        f"| `bench/size/GATE.hold.sp` | {HOLD_CORNER.describe()} | every hold state, Q = 1 and Q = 0, set "
+        f"through the inputs | Q moves less than {HOLD_LIMIT * 100:.0f} % of VDD from its rail over "
+        f"{HOLD_TIME * 1e6:g} us (hold move) |",
+        "",
+        f"The toggle rate is the highest at which Q comes within {RAIL_BAND * 100:.0f} % of its rails in every half "
         f"period of {CYCLES} cycles, all data inputs together, found by {BISECTIONS} bisections between "
         f"{REFERENCE / 1e6:.0f} MHz and {HIGHEST / 1e9:.2f} GHz. Power is the supply's average over cycles 2 to "
         f"{CYCLES} at {REFERENCE / 1e6:.0f} MHz. Both are at tt, {TYPICAL_SUPPLY:.2f} V, {TYPICAL_TEMPERATURE:g} C, "
         f"with inputs of {SLEW * 1e12:.1f} ps slew and a {LOAD * 1e15:.1f} fF load. The merit is the toggle rate "
         f"over the power.",
         "",
-        "| gate | set_n (um) | reset_p (um) | toggle (GHz) | power (uW) | merit (GHz/mW) | worst margin (% VDD) "
-        "| admitted | provisional set_n, reset_p (um) | provisional merit (GHz/mW) | provisional worst margin (% VDD) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| gate | keeper | set_n (um) | reset_p (um) | toggle (GHz) | power (uW) | merit (GHz/mW) "
+        "| worst margin (% VDD) | charge margin (% VDD) | hold move (% VDD) | admitted "
+        "| provisional set_n, reset_p (um) | provisional merit (GHz/mW) | provisional worst margin (% VDD) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, candidates in results.items():
         pick = written(chosen[name], candidates)
-        old = next((c for c in candidates if (c.point.set_n, c.point.reset_p) == PROVISIONAL.get(name)), None)
+        old = next((c for c in candidates if name in PROVISIONAL and c.point == Point(*PROVISIONAL[name])), None)
         before = ("| - | - | - |" if old is None else
                   f"| {old.point.set_n:.2f}, {old.point.reset_p:.2f} | {_value(old.merit, 1e-12, 1)} "
                   f"| {_value(old.worst[0], 100, 1)} |")
-        lines.append(f"| {name} | {pick.point.set_n:.2f} | {pick.point.reset_p:.2f} "
+        lines.append(f"| {name} | {pick.point.keeper} | {pick.point.set_n:.2f} | {pick.point.reset_p:.2f} "
                      f"| {_value(pick.toggle, 1e-9, 3)} | {_value(pick.power, 1e6, 3)} "
                      f"| {_value(pick.merit, 1e-12, 1)} | {_value(pick.worst[0], 100, 1)} "
-                     f"| {'yes' if chosen[name] else 'no'} {before}")
-    lines += ["", f"The sweep made {runs} ngspice runs in {cpu / 60:.1f} CPU-minutes ({wall:.0f} s wall)."]
+                     f"| {_value(pick.charge[0], 100, 1)} | {_value(pick.hold[0], 100, 2)} "
+                     f"| {'yes' if drawn(chosen[name]) else 'no'} {before}")
+    gated = [candidate for candidates in results.values() for candidate in candidates
+             if candidate.point.keeper == "gated"]
+    lines += ["", f"The sweep made {runs} ngspice runs in {cpu / 60:.1f} CPU-minutes ({wall:.0f} s wall), of which "
+                  f"the gated candidates took {sum(c.runs for c in gated)} runs and "
+                  f"{sum(c.cpu for c in gated) / 60:.1f} CPU-minutes. The provisional widths are judged with the "
+                  f"plain keeper. `make size-check` reruns the chosen point and its neighbours, with the chosen "
+                  f"keeper only.",
+              "",
+              "Each gate's section ends with every candidate swept, each margin at its worst corner. The charge and "
+              "hold columns are empty for the plain keeper, whose candidates do not run those benches."]
     for name, candidates in results.items():
         pick = chosen[name]
-        lines += ["", f"## {name}", ""]
-        wide = best(candidates)
-        if wide is not None and wide is not pick:
-            lines += [f"On the whole grid the best admitted point is set_n {wide.point.set_n:.2f} um, reset_p "
-                      f"{wide.point.reset_p:.2f} um (merit {_value(wide.merit, 1e-12, 1)} GHz/mW, worst margin "
-                      f"{_value(wide.worst[0], 100, 1)} % VDD), whose reset stack is wider than the PMOS band.", ""]
-        if pick is None:
-            pick = written(pick, candidates)
-            lines += ["No candidate that fits one finger a device is admitted. `specs/sizes.toml` holds the one "
-                      "with the largest worst margin, and the gate is a listed miss.", ""]
-        lines += [ROW_HEAD, "|---|---|---|---|---|---|---|---|---|", row(pick, "chosen")]
+        lines += ["", f"## {name}", "", keeper_reason(pick, candidates), ""]
+        for keeper in spec.KEEPERS:
+            wide = best([candidate for candidate in candidates if candidate.point.keeper == keeper])
+            if wide is not None and not fits(wide.point):
+                lines += [f"With the {keeper} keeper, the best admitted point on the whole grid is set_n "
+                          f"{wide.point.set_n:.2f} um, reset_p {wide.point.reset_p:.2f} um (merit "
+                          f"{_value(wide.merit, 1e-12, 1)} GHz/mW, worst margin {_value(wide.worst[0], 100, 1)} % "
+                          f"VDD), whose reset stack is wider than the PMOS band.", ""]
+        pick = written(pick, candidates)
+        if pick.point.keeper == "gated":
+            lines += [f"The charge-sharing walk is {walk(charge_events(spec.cell(name, path=cells)))}.", ""]
+        lines += [ROW_HEAD, "|---" * ROW_HEAD.count(" | ") + "|---|", row(pick, "chosen")]
         lines += [row(other, "neighbour") for other in _neighbours(pick, candidates)]
-        lines += ["", "| corner | reset margin (mV) | set margin (mV) |", "|---|---|---|"]
+        if pick.charges:
+            lines += ["", "| corner | reset margin (mV) | set margin (mV) | charge margin (mV) | charge Q move (mV) |",
+                      "|---|---|---|---|---|"]
+        else:
+            lines += ["", "| corner | reset margin (mV) | set margin (mV) |", "|---|---|---|"]
         for key, (reset, set_, _) in sorted(pick.margins.items()):
-            lines.append(f"| {corner_name(key)} | {reset * 1e3:.0f} | {set_ * 1e3:.0f} |")
+            charge = ""
+            if key in pick.charges:
+                charge = f" {pick.charges[key][0] * 1e3:.0f} | {pick.charges[key][1] * 1e3:.1f} |"
+            lines.append(f"| {corner_name(key)} | {reset * 1e3:.0f} | {set_ * 1e3:.0f} |{charge}")
+        if pick.holds:
+            lines += ["", f"| data inputs at 1 | Q | hold move at {HOLD_CORNER.name} (mV) |", "|---|---|---|"]
+            lines += [f"| {' '.join(high)} | {q} | {move * 1e3:.2f} |" for (high, q), (move, _) in pick.holds.items()]
+        lines += ["", SWEPT_HEAD, "|---" * SWEPT_HEAD.count(" | ") + "|---|"]
+        order = sorted(candidates, key=lambda c: (spec.KEEPERS.index(c.point.keeper), c.point.set_n, c.point.reset_p))
+        lines += [swept_row(candidate) for candidate in order]
     lines += comparison
     return "\n".join(lines) + "\n"
 
@@ -548,6 +897,22 @@ def report(results, chosen, comparison, runs, cpu, wall):
 def _neighbours(pick, candidates):
     wanted = pick.point.neighbours()
     return [candidate for candidate in candidates if candidate.point in wanted]
+
+
+def _toml(value):
+    return f'"{value}"' if isinstance(value, str) else f"{value:.2f}"
+
+
+def probe_text(chosen, cells=CELLS):
+    lines = ["# generated by fithel/size.py (make size): the chosen points whose keeper the library does not draw",
+             "# yet, which make probe builds; widths in um", ""]
+    for name, cell in spec.load(cells).items():
+        pick = chosen.get(name)
+        if pick is not None and not drawn(pick):
+            lines.append(f"[{name}]")
+            lines += [f"{key} = {_toml(value)}" for key, value in pick.point.sizes(cell).items()]
+            lines.append("")
+    return "\n".join(lines)
 
 
 def sizes_text(chosen, results, cells=CELLS):
@@ -561,7 +926,7 @@ def sizes_text(chosen, results, cells=CELLS):
         else:
             table = written(chosen.get(name), results[name]).point.sizes(cell)
         lines.append(f"[{name}]")
-        lines += [f"{key} = {value:.2f}" for key, value in table.items()]
+        lines += [f"{key} = {_toml(value)}" for key, value in table.items()]
         lines.append("")
     return "\n".join(lines)
 
@@ -780,8 +1145,9 @@ def cross_checks(cell, candidate, folder):
     return all(verdict for verdict, _ in results), [line for _, line in results]
 
 
-REPORTED = re.compile(r"^\| ([0-9.]+) \| ([0-9.]+) \| (chosen|neighbour) \| ([-0-9.]+) \| ([-0-9.]+) \| ([-0-9.]+) "
-                      r"\| ([-0-9.]+) \| ([^|]+) \| (yes|no[^|]*) \|$")
+REPORTED = re.compile(r"^\| ([0-9.]+) \| ([0-9.]+) \| (\w+) \| (chosen|neighbour) \| ([-0-9.]+) \| ([-0-9.]+) "
+                      r"\| ([-0-9.]+) \| ([-0-9.]+) \| ([^|]+) \| ([-0-9.]+) \| ([-0-9.]+) \| ([-0-9.]+) "
+                      r"\| (yes|no[^|]*) \|$")
 
 
 @dataclass
@@ -792,10 +1158,18 @@ class Reported:
     power: float | None
     share: float | None
     admitted: bool
+    charge: float | None = None
+    charge_move: float | None = None
+    hold: float | None = None
 
 
 def _number(text, scale):
-    return None if text == "-" else float(text) / scale
+    if text == "-":
+        return None
+    try:
+        return float(text) / scale
+    except ValueError:
+        raise SizeError(f"{text!r} is no number") from None
 
 
 def read_report(path=REPORT):
@@ -821,12 +1195,18 @@ def read_report(path=REPORT):
             match = REPORTED.match(line)
             if not match:
                 raise SizeError(f"{path}:{number}: unparsed row {line!r}")
-            set_n, reset_p, role, toggle, power, _, share, _, admitted = match.groups()
-            point = Point(float(set_n), float(reset_p))
+            set_n, reset_p, keeper, role, toggle, power, _, share, _, charge, move, hold, admitted = match.groups()
+            point = Point(float(set_n), float(reset_p), keeper)
             if point.set_n not in SET_WIDTHS or point.reset_p not in RESET_WIDTHS:
                 raise SizeError(f"{path}:{number}: {set_n}, {reset_p} is not on the grid")
-            found[gate].append(Reported(point, role, _number(toggle, 1e-9), _number(power, 1e6),
-                                        _number(share, 100), admitted == "yes"))
+            if keeper not in spec.KEEPERS:
+                raise SizeError(f"{path}:{number}: keeper {keeper!r} is not one of {', '.join(spec.KEEPERS)}")
+            try:
+                found[gate].append(Reported(point, role, _number(toggle, 1e-9), _number(power, 1e6),
+                                            _number(share, 100), admitted == "yes", _number(charge, 100),
+                                            _number(move, 100), _number(hold, 100)))
+            except SizeError as error:
+                raise SizeError(f"{path}:{number}: {error}") from None
             continue
         table = False
     for gate, rows in found.items():
@@ -837,7 +1217,8 @@ def read_report(path=REPORT):
 
 
 def _label(point):
-    return f"set_n {point.set_n:.2f}, reset_p {point.reset_p:.2f}"
+    keeper = ", gated keeper" if point.keeper == "gated" else ""
+    return f"set_n {point.set_n:.2f}, reset_p {point.reset_p:.2f}{keeper}"
 
 
 def _complete(path, gate, rows):
@@ -882,11 +1263,26 @@ def compare_report(reported, rerun):
         if row.share is None or share is None or abs(share - row.share) > MARGIN_TOLERANCE:
             problems.append(f"{label}: worst margin {_value(share, 100, 1)} % VDD, the report says "
                             f"{_value(row.share, 100, 1)}")
+        # a plain keeper has none of these, in the report and in the rerun
+        for name, value, old in (("charge margin", candidate.charge[0], row.charge),
+                                 ("charge Q move", candidate.charge_move[0], row.charge_move),
+                                 ("hold move", candidate.hold[0], row.hold)):
+            if (value is None) != (old is None) or (value is not None and abs(value - old) > MARGIN_TOLERANCE):
+                problems.append(f"{label}: {name} {_value(value, 100, 2)} % VDD, the report says "
+                                f"{_value(old, 100, 2)}")
     chosen = next(row.point for row in reported if row.role == "chosen")
-    pick = written(choose(list(rerun.values())), list(rerun.values()))
+    pick = written(select(list(rerun.values())), list(rerun.values()))
     if pick is None or pick.point != chosen:
-        problems.append(f"the rerun picks {'nothing' if pick is None else pick.point}, the report {chosen}")
+        problems.append(f"the rerun picks {'nothing' if pick is None else _label(pick.point)}, the report "
+                        f"{_label(chosen)}")
     return problems
+
+
+def holds_chosen(cell, point, path=SIZES):
+    # the keeper and every size of the point, against the table written for the cell
+    def rounded(sizes):
+        return {key: value if isinstance(value, str) else round(value, 3) for key, value in sizes.items()}
+    return rounded(point.sizes(cell)) == rounded(spec.sizes(cell.name, path=path))
 
 
 def check(jobs, build, cells=CELLS, report_path=REPORT, sizes_path=SIZES):
@@ -905,10 +1301,8 @@ def check(jobs, build, cells=CELLS, report_path=REPORT, sizes_path=SIZES):
     for name, cell in library.items():
         problems = compare_report(reported[name], rerun[name])
         chosen = next(row.point for row in reported[name] if row.role == "chosen")
-        written = spec.sizes(name, path=sizes_path)
-        if {key: round(value, 3) for key, value in chosen.sizes(cell).items()} != \
-                {key: round(value, 3) for key, value in written.items()}:
-            problems.append(f"{sizes_path} does not hold the chosen widths")
+        if not holds_chosen(cell, chosen, sizes_path):
+            problems.append(f"{sizes_path} does not hold the chosen keeper and widths")
         passed &= not problems
         lines.append(f"{name}: {len(reported[name])} points rerun: {'pass' if not problems else 'fail'}")
         lines += [f"  {problem}" for problem in problems]
@@ -954,7 +1348,13 @@ def main(argv=None):
         work = [(cell.name, point) for cell in library for point in grid()]
         found = sweep(work, args.jobs, build)
         results = {cell.name: [c for c in found if c.gate == cell.name] for cell in library}
-        chosen = {name: choose(candidates) for name, candidates in results.items()}
+        # the gated keeper only for the gates that no plain candidate that can be drawn serves
+        work = [(name, point) for name, candidates in results.items() if choose(candidates) is None
+                for point in grid("gated")]
+        if work:
+            found += sweep(work, args.jobs, build)
+            results = {cell.name: [c for c in found if c.gate == cell.name] for cell in library}
+        chosen = {name: select(candidates) for name, candidates in results.items()}
         wall = time.time() - start
         runs = sum(candidate.runs for candidate in found)
         cpu = sum(candidate.cpu for candidate in found)
@@ -965,11 +1365,16 @@ def main(argv=None):
         rows += ["", "## Cross-checks", ""] + [f"- {line}" for line in cross]
         REPORT.write_text(report(results, chosen, rows, runs, cpu, wall))
         SIZES.write_text(sizes_text(chosen, results))
+        PROBE_SIZES.write_text(probe_text(chosen))
         for name, pick in chosen.items():
             if pick is None:
                 print(f"{name}: no candidate admitted, a listed miss")
+            elif not drawn(pick):
+                print(f"{name}: {pick.point.keeper} keeper, set_n {pick.point.set_n:.2f} um, "
+                      f"reset_p {pick.point.reset_p:.2f} um, not drawn: a listed miss, built by make probe")
             else:
-                print(f"{name}: set_n {pick.point.set_n:.2f} um, reset_p {pick.point.reset_p:.2f} um")
+                print(f"{name}: {pick.point.keeper} keeper, set_n {pick.point.set_n:.2f} um, "
+                      f"reset_p {pick.point.reset_p:.2f} um")
         print("\n".join(cross))
         print(f"size: {runs} runs, {cpu / 60:.1f} CPU-minutes, {wall:.0f} s wall")
         return 0 if passed else 1

@@ -9,6 +9,8 @@ FUNCTIONS = ("threshold", "inverter", "buffer", "tie", "tap", "fill")
 RESETS = ("none", "low")
 FIELDS = ("function", "m", "n", "hold", "reset", "drive", "inputs", "outputs")
 RESET_PIN = "R"
+# a plain keeper holds the inner node low straight to VSS; a gated one through one NMOS a data input
+KEEPERS = ("plain", "gated")
 
 # least drawn width and length of sg13_lv_nmos and sg13_lv_pmos, in um
 LEAST_WIDTH = 0.15
@@ -72,7 +74,7 @@ def cell(name, path="specs/cells.toml") -> Cell:
     return cells[name]
 
 
-def sizes(name, path="specs/sizes.toml") -> dict[str, float]:
+def sizes(name, path="specs/sizes.toml") -> dict[str, float | str]:
     spec = cell(name, Path(path).with_name("cells.toml"))
     table = read_toml(path).get(name)
     if table is None:
@@ -81,9 +83,13 @@ def sizes(name, path="specs/sizes.toml") -> dict[str, float]:
     if not isinstance(table, dict):
         fail(None, "is not a table")
 
-    keys = _size_keys(spec)
+    keys = _size_keys(spec, table.get("keeper"))
+    if "keeper" in keys and "keeper" in table and table["keeper"] not in KEEPERS:
+        fail("keeper", f"{_show(table['keeper'])} is not one of {', '.join(KEEPERS)}")
     _known(fail, table, keys)
     for key in keys:
+        if key == "keeper":
+            continue
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             fail(key, f"{_show(value)} is not a number")
@@ -93,7 +99,7 @@ def sizes(name, path="specs/sizes.toml") -> dict[str, float]:
             fail(key, f"{value} is under the least length {LEAST_LENGTH} um")
         if key != "length" and value < LEAST_WIDTH:
             fail(key, f"{value} is under the least width {LEAST_WIDTH} um")
-    return {key: float(table[key]) for key in keys}
+    return {key: table[key] if key == "keeper" else float(table[key]) for key in keys}
 
 
 def read_toml(path):
@@ -190,11 +196,13 @@ def _cell(path, name, fields):
     return Cell(name, function, m, n, hold, reset, drive, tuple(inputs), tuple(outputs))
 
 
-def _size_keys(spec):
+def _size_keys(spec, keeper=None):
     if spec.function == "threshold" and spec.hold:
-        keys = ("set_n", "reset_p", "out_n", "out_p", "keep_n", "keep_p")
+        keys = ("keeper", "set_n", "reset_p", "out_n", "out_p", "keep_n", "keep_p")
         if spec.reset == "low":
             keys += ("reset_n", "reset_pr")
+        if keeper == "gated":
+            keys += ("gate_n",)
     elif spec.function == "threshold":
         keys = ("nor_n", "nor_p", "out_n", "out_p")
     elif spec.function == "buffer":

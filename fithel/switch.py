@@ -22,8 +22,9 @@ class Settled:
 
 
 def strong(device):
+    # only a keeper at the least width is weak; a keeper gate is as narrow but no keeper, and
     # widths come back from the CDL with three decimals, so compare them at that precision
-    return round(device.width, 3) > spec.LEAST_WIDTH
+    return schematic.role(device.name) != "keeper" or round(device.width, 3) > spec.LEAST_WIDTH
 
 
 def conducts(device, values):
@@ -180,6 +181,11 @@ def check(cell, path):
         raise spec.SpecError(f"{path}: subcircuit {name}, not {cell.name}")
     if pins != schematic.ports(cell):
         raise spec.SpecError(f"{path}: pins {' '.join(pins)}, not {' '.join(schematic.ports(cell))}")
+    for device in devices:
+        try:
+            schematic.role(device.name)
+        except spec.SpecError as error:
+            raise spec.SpecError(f"{path}: {error}") from None
     failures = evaluate(cell, devices)
     if failures:
         raise spec.SpecError("\n".join(f"{path}: {line}" for line in failures))

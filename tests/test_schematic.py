@@ -9,6 +9,7 @@ from fithel.spec import SpecError
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "specs" / "cells.toml"
 SIZES = ROOT / "specs" / "sizes.toml"
+PROBE = ROOT / "specs" / "sizes.probe.toml"
 
 
 def cell(name):
@@ -90,6 +91,46 @@ def test_inverter(tmp_path):
     assert len(devices) == 2
     assert stacks(devices, "sg13_lv_nmos", "Y", "VSS") == [("A",)]
     assert stacks(devices, "sg13_lv_pmos", "Y", "VDD") == [("A",)]
+
+
+def keeper(devices):
+    # MNK's terminals, and each keeper gate's name, terminals and width
+    found = {device.name: device for device in devices}
+    gates = [(device.name, device.drain, device.gate, device.source, device.model, device.width)
+             for device in devices if schematic.role(device.name) == "keeper gate"]
+    mnk = found["MNK"]
+    return (mnk.drain, mnk.gate, mnk.source), gates
+
+
+@pytest.mark.parametrize("name", ["TH23X1", "TH33X1"])
+def test_gated_keeper(tmp_path, name):
+    table = spec.sizes(name, path=PROBE)
+    assert table["keeper"] == "gated"
+    _, _, devices = read(tmp_path, name, table)
+    assert keeper(devices) == (("inner", "Q", "keep"), [
+        (f"MNG{index}", "keep", pin, "VSS", schematic.NMOS, 0.15)
+        for index, pin in enumerate(cell(name).data_inputs)])
+    # keep joins MNK to the keeper gates and nothing else
+    touching = {device.name for device in devices if "keep" in (device.drain, device.source)}
+    assert touching == {"MNK", "MNG0", "MNG1", "MNG2"}
+
+
+@pytest.mark.parametrize("name", ["TH22X1", "TH22RX1"])
+def test_plain_keeper(tmp_path, name):
+    assert sizes(name)["keeper"] == "plain"
+    _, _, devices = read(tmp_path, name)
+    assert keeper(devices) == (("inner", "Q", "VSS"), [])
+    assert "keep" not in {net for device in devices for net in (device.drain, device.gate, device.source)}
+
+
+def test_keeper_follows_the_sizes(tmp_path):
+    # the same cell gated by its size table alone, whatever its name
+    table = {**sizes("TH22X1"), "keeper": "gated", "gate_n": 0.15}
+    _, _, devices = read(tmp_path, "TH22X1", table)
+    assert keeper(devices) == (("inner", "Q", "keep"), [
+        ("MNG0", "keep", "A", "VSS", schematic.NMOS, 0.15),
+        ("MNG1", "keep", "B", "VSS", schematic.NMOS, 0.15)])
+    assert len(devices) == 10
 
 
 @pytest.mark.parametrize("name, changes", [

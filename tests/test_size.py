@@ -310,14 +310,15 @@ def test_report_reads_back(tmp_path):
     assert {row.point for row in found["TH23X1"]} == {Point(0.30, 1.00), Point(0.50, 1.00), Point(0.30, 1.25)}
 
 
-CHOSEN_ROW = "| 0.74 | 1.25 | chosen | 1.250 |"
+CHOSEN_ROW = "| 0.74 | 1.25 | plain | chosen | 1.250 |"
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (CHOSEN_ROW, "| 0.74 | 1.25 | chosen | fast |", "unparsed row"),
-    (CHOSEN_ROW, "| 0.70 | 1.25 | chosen | 1.250 |", "not on the grid"),
-    (CHOSEN_ROW, "| 0.74 | 1.25 | neighbour | 1.250 |", "not one chosen point"),
-    ("| 0.50 | 1.25 | neighbour |", "| 0.50 | 1.25 | chosen |", "not one chosen point"),
+    (CHOSEN_ROW, "| 0.74 | 1.25 | plain | chosen | fast |", "unparsed row"),
+    (CHOSEN_ROW, "| 0.70 | 1.25 | plain | chosen | 1.250 |", "not on the grid"),
+    (CHOSEN_ROW, "| 0.74 | 1.25 | plain | neighbour | 1.250 |", "not one chosen point"),
+    (CHOSEN_ROW, "| 0.74 | 1.25 | sealed | chosen | 1.250 |", "keeper 'sealed'"),
+    ("| 0.50 | 1.25 | plain | neighbour |", "| 0.50 | 1.25 | plain | chosen |", "not one chosen point"),
 ])
 def test_report_garbled_table_raises(tmp_path, old, new, message):
     path = write_report(tmp_path, lambda text: text.replace(old, new, 1))
@@ -327,7 +328,7 @@ def test_report_garbled_table_raises(tmp_path, old, new, message):
 
 
 def test_report_row_without_leading_bar_raises(tmp_path):
-    old = "| 0.50 | 1.25 | neighbour |"
+    old = "| 0.50 | 1.25 | plain | neighbour |"
     path = write_report(tmp_path, lambda text: text.replace(old, old[2:], 1))
     with pytest.raises(SizeError):
         size.read_report(path)
@@ -353,8 +354,9 @@ def table_rows(lines, gate):
 
 
 def row_label(line):
-    set_n, reset_p = line.split("|")[1:3]
-    return f"set_n {set_n.strip()}, reset_p {reset_p.strip()}"
+    set_n, reset_p, keeper = line.split("|")[1:4]
+    gated = ", gated keeper" if keeper.strip() == "gated" else ""
+    return f"set_n {set_n.strip()}, reset_p {reset_p.strip()}{gated}"
 
 
 def grid_key(point):
@@ -478,7 +480,7 @@ def test_compare_report_better_neighbour_fails(tmp_path):
     rows, rerun = reported_and_rerun(tmp_path)
     rerun[Point(0.96, 1.25)].toggle = 1.3e9
     problems = size.compare_report(rows, rerun)
-    assert any(problem.startswith("the rerun picks Point(set_n=0.96, reset_p=1.25)") for problem in problems)
+    assert "the rerun picks set_n 0.96, reset_p 1.25, the report set_n 0.74, reset_p 1.25" in problems
 
 
 # simulation
@@ -501,6 +503,309 @@ def test_benches_match_their_generator(tmp_path):
     assert [path.name for path in sorted(written)] == [path.name for path in committed]
     for path in committed:
         assert (tmp_path / path.name).read_text() == path.read_text(), path.name
+
+
+# gated keeper
+
+GATED = Point(0.50, 1.50, "gated")
+HOLD_SUPPLY = size.HOLD_CORNER.vdd
+
+
+def gated(charge=0.35, move=0.01, hold=0.01, toggle=1.0e9, point=GATED):
+    # a gated candidate that clears both fights, with one corner of charge sharing and one hold state
+    supply = CORNER[1]
+    return Candidate("TH23X1", point, {CORNER: (0.45 * supply, 0.30 * supply, supply)}, toggle, 1e-5,
+                     charges={CORNER: (charge * supply, move * supply, supply)},
+                     holds={(("A",), 1): (hold * HOLD_SUPPLY, HOLD_SUPPLY)})
+
+
+def test_gated_point_sizes_and_neighbours_keep_the_keeper():
+    sizes = GATED.sizes(cell("TH23X1"))
+    assert sizes["keeper"] == "gated" and sizes["gate_n"] == spec.LEAST_WIDTH
+    assert "gate_n" not in Point(0.50, 1.50).sizes(cell("TH23X1"))
+    assert Point(0.50, 1.50).sizes(cell("TH22X1"))["keeper"] == "plain"
+    assert {point.keeper for point in GATED.neighbours()} == {"gated"}
+
+
+@pytest.mark.parametrize("offset, admitted", [(1e-4, True), (-1e-4, False)])
+def test_charge_margin_limit(offset, admitted):
+    result = gated()
+    supply = CORNER[1]
+    result.charges = {CORNER: (MARGIN * supply + offset, 0.01, supply)}
+    assert result.admitted is admitted
+    assert result.refusal == (None if admitted else "charge sharing")
+
+
+@pytest.mark.parametrize("offset, admitted", [(-1e-4, True), (1e-4, False)])
+def test_charge_q_move_limit(offset, admitted):
+    result = gated()
+    supply = CORNER[1]
+    result.charges = {CORNER: (0.35 * supply, RAIL_BAND * supply + offset, supply)}
+    assert result.admitted is admitted
+
+
+@pytest.mark.parametrize("offset, admitted", [(-1e-4, True), (1e-4, False)])
+def test_hold_limit(offset, admitted):
+    result = gated()
+    result.holds[("B",), 0] = (size.HOLD_LIMIT * HOLD_SUPPLY + offset, HOLD_SUPPLY)
+    assert result.admitted is admitted
+    assert result.refusal == (None if admitted else "hold")
+
+
+@pytest.mark.parametrize("first, second", [(CORNER, OTHER_CORNER), (OTHER_CORNER, CORNER)])
+def test_charge_takes_the_least_corner(first, second):
+    shares = {CORNER: 0.15, OTHER_CORNER: 0.25}
+    result = gated()
+    result.charges = {key: (shares[key] * key[1], 0.0, key[1]) for key in (first, second)}
+    assert result.charge == (pytest.approx(0.15), CORNER)
+
+
+def test_gated_without_charge_sharing_or_hold_is_not_admitted():
+    assert gated().admitted
+    assert not dataclasses.replace(gated(), charges={}).admitted
+    assert not dataclasses.replace(gated(), holds={}).admitted
+
+
+def test_plain_is_judged_by_its_fights_alone():
+    plain = gated(charge=-0.5, move=1.0, hold=1.0, point=Point(0.50, 1.50))
+    assert plain.admitted
+    assert candidate().charges == {} and candidate().admitted
+
+
+# the plain keeper wins whenever it is admitted, whichever merit is higher and in either order
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("plain_toggle, gated_toggle", [(1.0e9, 1.5e9), (1.5e9, 1.0e9)])
+@pytest.mark.parametrize("plain_share, winner", [(0.25, "plain"), (MARGIN - 0.01, "gated")])
+def test_select_prefers_an_admitted_plain_keeper(order, plain_toggle, gated_toggle, plain_share, winner):
+    plain = candidate(0.74, 1.50, share=plain_share, toggle=plain_toggle, gate="TH23X1")
+    other = gated(toggle=gated_toggle, point=Point(0.74, 1.50, "gated"))
+    pick = size.select([plain, other][::order])
+    assert pick is (plain if winner == "plain" else other)
+
+
+def test_select_takes_the_gated_keeper_over_a_wide_plain_one():
+    wide, other = candidate(0.74, 2.00, gate="TH23X1"), gated()
+    assert size.select([wide, other]) is other
+    assert size.select([wide]) is None
+
+
+def test_holds_chosen_compares_keeper_and_gate(tmp_path):
+    (tmp_path / "cells.toml").write_text(size.CELLS.read_text())
+    chosen = {gate.name: Candidate(gate.name, GATED if gate.name == "TH23X1" else Point(0.74, 1.50))
+              for gate in size.gates()}
+    plain = {gate.name: [Candidate(gate.name, Point(0.74, 1.50))] for gate in size.gates()}
+    (tmp_path / "sizes.toml").write_text(size.sizes_text(chosen, plain))
+    (tmp_path / "sizes.probe.toml").write_text(size.probe_text(chosen))
+    path, probe = tmp_path / "sizes.toml", tmp_path / "sizes.probe.toml"
+    assert spec.sizes("TH23X1", path=probe)["gate_n"] == pytest.approx(spec.LEAST_WIDTH)
+    assert size.holds_chosen(cell("TH23X1"), GATED, probe)
+    assert not size.holds_chosen(cell("TH23X1"), Point(0.50, 1.50), probe)
+    assert not size.holds_chosen(cell("TH23X1"), Point(0.74, 1.50, "gated"), probe)
+    assert size.holds_chosen(cell("TH22X1"), Point(0.74, 1.50), path)
+    assert not size.holds_chosen(cell("TH22X1"), Point(0.74, 1.50, "gated"), path)
+
+
+def test_a_gated_choice_is_not_drawn(tmp_path):
+    # the library keeps the safest plain point and the probe file holds the gated choice alone
+    safe, risky = candidate(0.50, 1.50, share=0.05, gate="TH23X1"), candidate(0.50, 1.25, share=-0.1, gate="TH23X1")
+    choice = gated()
+    assert size.drawn(choice) is None and size.drawn(safe) is safe
+    for order in (1, -1):
+        assert size.written(choice, [choice, safe, risky][::order]) is safe
+    (tmp_path / "cells.toml").write_text(size.CELLS.read_text())
+    chosen = {gate.name: None for gate in size.gates()} | {"TH23X1": choice, "TH22X1": candidate()}
+    (tmp_path / "sizes.probe.toml").write_text(size.probe_text(chosen))
+    assert list(spec.read_toml(tmp_path / "sizes.probe.toml")) == ["TH23X1"]
+    assert size.holds_chosen(cell("TH23X1"), GATED, tmp_path / "sizes.probe.toml")
+
+
+# charge-sharing and hold walks
+
+@pytest.mark.parametrize("gate, walk", [("TH23X1", "A+ B+ B- C+ A-"), ("TH33X1", "A+ B+ C+ B- A-"),
+                                        ("TH22X1", "A+ B+ A-"), ("TH22RX1", "A+ B+ A-"),
+                                        ("TH34X1", "A+ B+ C+ B- C- D+ A-"), ("TH44X1", "A+ B+ C+ D+ B- C- A-")])
+def test_charge_events(gate, walk):
+    assert size.walk(size.charge_events(cell(gate))) == walk
+
+
+def test_charge_events_refuse_a_gate_that_does_not_hold():
+    with pytest.raises(SizeError, match="TH22X1: Q is 0 after A\\+ B\\+ A-"):
+        size.charge_events(dataclasses.replace(cell("TH22X1"), hold=False))
+
+
+@pytest.mark.parametrize("gate, count", [("TH22X1", 4), ("TH23X1", 6), ("TH33X1", 12), ("TH34X1", 20),
+                                         ("TH44X1", 28), ("TH22RX1", 4)])
+def test_hold_states_cover_every_vector_both_ways(gate, count):
+    states = size.hold_states(cell(gate))
+    assert len(states) == count
+    assert len({(high, q) for high, q, _ in states}) == count
+
+
+# charge-sharing and hold output
+
+def charge_block(point, threshold="5.5e-01", inner="1.2e-01", q_low=None):
+    return [f"Doing analysis at TEMP = {point[1]:f} and TNOM = 27.000000", f"point {point[0]:g} {point[1]:g}",
+            f"threshold           =  {threshold}",
+            f"inner_high          =  {inner} at=  1.017e-08",
+            f"q_low               =  {q_low or point[0] - 0.004} at=  1.021e-08"]
+
+
+def charge_output(blocks):
+    return "\n".join(line for block in blocks for line in block) + "\nngspice-45 done\n"
+
+
+def test_read_charges_margins():
+    blocks = [charge_block(point) for point in points()]
+    blocks[0] = charge_block(points()[0], inner="3.0e-01", q_low="1.0")
+    found = size.read_charges(charge_output(blocks))
+    assert set(found) == set(points())
+    assert found[points()[0]] == (pytest.approx(0.55 - 0.30), pytest.approx(points()[0][0] - 1.0))
+    assert found[points()[1]] == (pytest.approx(0.55 - 0.12), pytest.approx(0.004))
+
+
+def test_read_charges_missing_point_raises():
+    with pytest.raises(SizeError, match="no charge sharing printed"):
+        size.read_charges(charge_output([charge_block(point) for point in points()[1:]]))
+
+
+def test_read_charges_missing_measure_raises():
+    blocks = [charge_block(point) for point in points()]
+    del blocks[2][3]
+    with pytest.raises(SizeError, match="measure inner_high failed or was not printed"):
+        size.read_charges(charge_output(blocks))
+
+
+def test_read_charges_point_printed_twice_raises():
+    blocks = [charge_block(point) for point in points()] + [charge_block(points()[0])]
+    with pytest.raises(SizeError, match="printed twice"):
+        size.read_charges(charge_output(blocks))
+
+
+def test_read_charges_measure_printed_twice_raises():
+    blocks = [charge_block(point) for point in points()]
+    blocks[1].append(blocks[1][3])
+    with pytest.raises(SizeError, match="printed twice"):
+        size.read_charges(charge_output(blocks))
+
+
+@pytest.mark.parametrize("value", ["1e999", "nan", "0.1.2", "failed"])
+def test_read_charges_non_finite_or_garbled_raises(value):
+    blocks = [charge_block(point) for point in points()]
+    blocks[3] = charge_block(points()[3], inner=value)
+    with pytest.raises(SizeError):
+        size.read_charges(charge_output(blocks))
+
+
+def test_read_charges_garbled_point_line_raises():
+    output = charge_output([charge_block(point) for point in points()]).replace("point 1.08 -40", "point 1.08")
+    with pytest.raises(SizeError, match="unparsed line"):
+        size.read_charges(output)
+
+
+def hold_output(cell, moves):
+    lines = []
+    for index, (_, q, _) in enumerate(size.hold_states(cell)):
+        value = HOLD_SUPPLY - moves.get(index, 0.001) if q else moves.get(index, 0.001)
+        lines.append(f"hold{index}               =  {value:.6e} at=  1.07e-08")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_holds_moves_from_each_rail():
+    gate = cell("TH23X1")
+    found = size.read_holds(hold_output(gate, {0: 0.05, 1: 0.02}), gate)
+    (first, q_first, _), (second, q_second, _) = size.hold_states(gate)[:2]
+    assert (q_first, q_second) == (1, 0)
+    assert found[first, 1] == (pytest.approx(0.05), HOLD_SUPPLY)
+    assert found[second, 0] == (pytest.approx(0.02), HOLD_SUPPLY)
+    assert len(found) == 6
+
+
+def test_read_holds_missing_state_raises():
+    gate = cell("TH23X1")
+    output = "\n".join(hold_output(gate, {}).splitlines()[:-1])
+    with pytest.raises(SizeError, match="measure hold5 failed or was not printed"):
+        size.read_holds(output, gate)
+
+
+@pytest.mark.parametrize("value", ["1e999", "nan", "1.0.8"])
+def test_read_holds_non_finite_or_garbled_raises(value):
+    gate = cell("TH23X1")
+    output = hold_output(gate, {}).replace("hold2               =  1.079000e+00", f"hold2 = {value}")
+    assert f"hold2 = {value}" in output
+    with pytest.raises(SizeError):
+        size.read_holds(output, gate)
+
+
+def test_read_holds_state_printed_twice_raises():
+    gate = cell("TH23X1")
+    output = hold_output(gate, {}) + "hold0 = 1.0\n"
+    with pytest.raises(SizeError, match="printed twice"):
+        size.read_holds(output, gate)
+
+
+# report of a gated keeper
+
+def swept_gated():
+    # TH23X1 has no plain candidate admitted, so its gated grid was swept and chosen
+    plain = [candidate(point.set_n, point.reset_p, share=-0.1, gate="TH23X1") for point in size.grid()]
+    keeper = [gated(toggle=1.0e9 + 1e7 * index, point=point) for index, point in enumerate(size.grid("gated"))]
+    pick = keeper[9]
+    return {"TH23X1": plain + keeper}, {"TH23X1": size.select(plain + keeper)}, pick
+
+
+def test_report_of_an_undrawn_gated_choice(tmp_path):
+    # the chosen table holds the safest plain point, which the check reruns, and the text names the gated one
+    results, chosen, pick = swept_gated()
+    chosen["TH23X1"] = pick
+    path = tmp_path / "sizes.report.md"
+    text = size.report(results, chosen, [], 10, 60.0, 5.0)
+    path.write_text(text)
+    row = next(row for row in size.read_report(path)["TH23X1"] if row.role == "chosen")
+    assert row.point.keeper == "plain" and not row.admitted
+    assert "The library does not draw a gated keeper yet" in text
+    assert f"The chosen gated point is set_n {pick.point.set_n:.2f} um" in text
+
+
+def test_report_gated_keeper_reads_back(tmp_path, monkeypatch):
+    # once the library draws the gated keeper, its point is the chosen table
+    monkeypatch.setattr(size, "DRAWN_KEEPERS", spec.KEEPERS)
+    results, chosen, pick = swept_gated()
+    path = tmp_path / "sizes.report.md"
+    chosen["TH23X1"] = pick
+    text = size.report(results, chosen, [], 10, 60.0, 5.0)
+    path.write_text(text)
+    rows = size.read_report(path)["TH23X1"]
+    assert {row.point for row in rows} == {pick.point, *pick.point.neighbours()}
+    row = next(row for row in rows if row.role == "chosen")
+    assert row.point == pick.point and row.admitted
+    assert row.charge == pytest.approx(0.35, abs=5e-4)
+    assert row.charge_move == pytest.approx(0.01, abs=5e-5)
+    assert row.hold == pytest.approx(0.01, abs=5e-5)
+    assert "Keeper: gated, since none of the 12 plain candidates" in text
+    assert "The charge-sharing walk is A+ B+ B- C+ A-." in text
+    swept = [line for line in text.splitlines() if line.startswith(("| plain |", "| gated |"))]
+    assert len(swept) == 48
+
+
+def test_compare_report_reruns_the_gated_margins(tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "DRAWN_KEEPERS", spec.KEEPERS)
+    results, chosen, pick = swept_gated()
+    chosen["TH23X1"] = size.select(results["TH23X1"])
+    path = tmp_path / "sizes.report.md"
+    path.write_text(size.report(results, chosen, [], 10, 60.0, 5.0))
+    rows = size.read_report(path)["TH23X1"]
+    made = {made.point: made for made in results["TH23X1"]}
+    rerun = {row.point: dataclasses.replace(made[row.point], charges=dict(made[row.point].charges),
+                                            holds=dict(made[row.point].holds)) for row in rows}
+    assert size.compare_report(rows, rerun) == []
+    chosen_point = next(row.point for row in rows if row.role == "chosen")
+    supply = CORNER[1]
+    rerun[chosen_point].charges[CORNER] = ((0.35 + MARGIN_TOLERANCE + 2e-4) * supply, 0.01 * supply, supply)
+    rerun[chosen_point].holds[("A",), 1] = ((0.01 + MARGIN_TOLERANCE + 2e-4) * HOLD_SUPPLY, HOLD_SUPPLY)
+    problems = size.compare_report(rows, rerun)
+    assert [problem.split(": ")[1].split(" ")[0] for problem in problems] == ["charge", "hold"]
+    rerun[chosen_point].charges, rerun[chosen_point].holds = {}, {}
+    assert any("charge margin - % VDD" in problem for problem in size.compare_report(rows, rerun))
 
 
 # kit views

@@ -4,11 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from fithel.spec import SpecError, cell, load, sizes
+from fithel.spec import SpecError, cell, load, read_toml, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "specs" / "cells.toml"
 SIZES = ROOT / "specs" / "sizes.toml"
+# the sizer's gated choices, which make probe builds
+PROBE = ROOT / "specs" / "sizes.probe.toml"
 
 # truth tables: inputs, present output, next output
 TABLES = {
@@ -187,15 +189,39 @@ def test_bad_cell(tmp_path, old, new, field, problem):
         ("TH22X1", "set_n", "", "set_n", "missing"),
         ("TH22X1", "set_n", "set_n = 0.0", "set_n", "0.0 is not positive"),
         ("TH22RX1", "reset_n", 'reset_n = "wide"', "reset_n", '"wide" is not a number'),
+        ("TH22X1", "keeper", 'keeper = "gate"', "keeper", '"gate" is not one of plain, gated'),
+        ("TH22X1", "keeper", "keeper = 1", "keeper", "1 is not one of plain, gated"),
+        ("TH22X1", "keeper", "", "keeper", "missing"),
+        ("TH22X1", "keeper", 'keeper = "plain"\ngate_n = 0.15', "gate_n", "unknown field"),
+        ("TH12X1", "nor_n", 'nor_n = 0.50\nkeeper = "plain"', "keeper", "unknown field"),
     ],
 )
-def test_bad_sizes(tmp_path, name, old, new, field, problem):
+def test_bad_sizes(tmp_path, name, old, new, field, problem, source=SIZES):
     # the sizer writes the widths, so the line is found by its key
     (tmp_path / "cells.toml").write_text(CELLS.read_text())
-    section = SIZES.read_text().split(f"[{name}]\n", 1)[1]
+    section = source.read_text().split(f"[{name}]\n", 1)[1]
     line = next(line for line in section.splitlines() if line.split(" = ")[0] == old)
-    path = edit(SIZES, tmp_path, name, line + "\n", new + "\n" if new else "")
+    path = edit(source, tmp_path, name, line + "\n", new + "\n" if new else "")
     assert fails(sizes, name, path) == f"{path}: {name}: field '{field}': {problem}"
+
+
+@pytest.mark.parametrize("old, new, field, problem", [
+    ("gate_n", "", "gate_n", "missing"),
+    ("keeper", 'keeper = "plain"', "gate_n", "unknown field"),
+    ("gate_n", "gate_n = 0.10", "gate_n", "0.1 is under the least width 0.15 um"),
+])
+def test_bad_gated_sizes(tmp_path, old, new, field, problem):
+    test_bad_sizes(tmp_path, "TH23X1", old, new, field, problem, PROBE)
+
+
+def test_hold_gates_have_keepers():
+    for name, spec in load(CELLS).items():
+        if spec.hold:
+            table = sizes(name, SIZES)
+            assert table["keeper"] in ("plain", "gated"), name
+            assert ("gate_n" in table) == (table["keeper"] == "gated"), name
+    for name in read_toml(PROBE):
+        assert sizes(name, PROBE)["keeper"] == "gated", name
 
 
 def test_missing_size_table(tmp_path):

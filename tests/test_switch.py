@@ -16,9 +16,19 @@ def cell(name):
     return spec.cell(name, path=ROOT / "specs" / "cells.toml")
 
 
+def sizes(name):
+    return spec.sizes(name, path=ROOT / "specs" / "sizes.toml")
+
+
+def chosen(name):
+    # the sizer's choice, from the probe's table where the library does not draw it yet
+    probe = ROOT / "specs" / "sizes.probe.toml"
+    return spec.sizes(name, path=probe) if name in spec.read_toml(probe) else sizes(name)
+
+
 def generate(folder, name):
     path = folder / f"{name}.cdl"
-    path.write_text(schematic.cdl(cell(name), spec.sizes(name, path=ROOT / "specs" / "sizes.toml")))
+    path.write_text(schematic.cdl(cell(name), sizes(name)))
     return path
 
 
@@ -37,9 +47,9 @@ def test_generated_cells_match(tmp_path, name):
 
 
 def pair(down_width, up_width):
-    # both devices on, their gates tied to the rails
-    return [Device("MN", "Y", "VDD", "VSS", NMOS, down_width, 0.13),
-            Device("MP", "Y", "VSS", "VDD", PMOS, up_width, 0.13)]
+    # both devices on, their gates tied to the rails; keepers, so that their strength goes by width
+    return [Device("MNK", "Y", "VDD", "VSS", NMOS, down_width, 0.13),
+            Device("MPK", "Y", "VSS", "VDD", PMOS, up_width, 0.13)]
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["n first", "p first"])
@@ -57,11 +67,106 @@ def test_strengths(order, down, up, value, shorted):
 
 def test_unknown_gate_against_a_strong_path():
     # a strong pull-down on, a pull-up whose gate G nothing drives
-    devices = [Device("MN", "Y", "VDD", "VSS", NMOS, 0.50, 0.13),
-               Device("MP", "Y", "G", "VDD", PMOS, 0.50, 0.13)]
+    devices = [Device("MNO", "Y", "VDD", "VSS", NMOS, 0.50, 0.13),
+               Device("MPO", "Y", "G", "VDD", PMOS, 0.50, 0.13)]
     settled = switch.settle(devices, switch.RAILS, {"Y": 0})
     assert (settled.values["Y"], settled.shorted) == (None, set())
     assert settled.floating == {"G"}
+
+
+def described(cell, device):
+    # the role of a device from its terminals alone
+    if cell.function == "inverter":
+        return "inverter"
+    if device.gate == spec.RESET_PIN:
+        return "reset inverter"
+    if device.gate == "rn":
+        return "reset foot" if device.kind == "n" else "reset pull-up"
+    if device.gate == cell.outputs[0]:
+        return "keeper"
+    if device.gate == "inner":
+        return "output"
+    if device.drain == "keep":
+        return "keeper gate"
+    if not cell.hold:
+        return "nor"
+    return "set" if device.kind == "n" else "reset"
+
+
+def test_roles():
+    seen = set()
+    for name, found in spec.load(ROOT / "specs" / "cells.toml").items():
+        table = {} if found.function in ("tap", "fill") else chosen(name)
+        # BUFX2 and TIE have no schematic yet, so they have no device names to check
+        try:
+            devices = schematic.devices(found, table)
+        except SpecError as error:
+            assert "no schematic" in str(error)
+            continue
+        for device in devices:
+            assert schematic.role(device.name) == described(found, device), (name, device.name)
+            seen.add(schematic.role(device.name))
+    assert seen == set(schematic.ROLES.values()) | set(schematic.STACKS.values())
+
+
+@pytest.mark.parametrize("name", ["MX3", "MNS", "MNK0", "MNG", "MN1", "mnk", "MNKX"])
+def test_unknown_device_name(name):
+    with pytest.raises(SpecError, match=re.escape(f"{name}: no device of that name")):
+        schematic.role(name)
+
+
+def test_unknown_device_name_in_a_netlist(tmp_path):
+    path = tmp_path / "TH22X1.cdl"
+    path.write_text((CASES / "TH22X1_strong_keeper.cdl").read_text().replace("MNK inner", "MX3 inner"))
+    with pytest.raises(SpecError, match="MX3: no device of that name"):
+        switch.check(cell("TH22X1"), path)
+
+
+@pytest.mark.parametrize("name, width, expected", [
+    ("MNK", 0.15, False),
+    ("MPK", 0.15, False),
+    ("MNK", 0.151, True),
+    ("MPK", 0.50, True),
+    ("MNG0", 0.15, True),
+    ("MNRN", 0.15, True),
+    ("MPRN", 0.15, True),
+])
+def test_strength_by_role(name, width, expected):
+    model, rail = (NMOS, "VSS") if name.startswith("MN") else (PMOS, "VDD")
+    assert switch.strong(Device(name, "Y", "G", rail, model, width, 0.13)) is expected
+
+
+@pytest.mark.parametrize("name", ["TH22X1", "TH23X1", "TH33X1"])
+@pytest.mark.parametrize("keeper", ["plain", "gated"])
+def test_both_keepers_match(name, keeper):
+    table = {**sizes(name), "keeper": keeper}
+    table.pop("gate_n", None)
+    if keeper == "gated":
+        table["gate_n"] = 0.15
+    devices = schematic.devices(cell(name), table)
+    assert any(schematic.role(device.name) == "keeper gate" for device in devices) == (keeper == "gated")
+    assert switch.evaluate(cell(name), devices) == []
+
+
+def test_keeper_gate_on_q_is_missed():
+    # a miss: with MNG0 on Q the keeper holds inner low whenever Q is 1, as a plain keeper does,
+    # and so fights the reset stack when every input is 0; the strong stack wins that fight at
+    # switch level, so only a simulation of the reset shows the margin lost
+    assert switch.check(cell("TH23X1"), CASES / "TH23X1_keeper_gate_on_Q.cdl") == 16
+
+
+@pytest.mark.parametrize("name, case, lines", [
+    ("TH23X1", "TH23X1_no_keeper_gates.cdl", [
+        "A=0 B=0 C=1, Q was 1: Q unknown, expected 1; inner unknown",
+        "A=0 B=1 C=0, Q was 1: Q unknown, expected 1; inner unknown",
+        "A=1 B=0 C=0, Q was 1: Q unknown, expected 1; inner unknown"]),
+    ("TH33X1", "TH33X1_no_keeper_gate_A.cdl", [
+        "A=1 B=0 C=0, Q was 1: Q unknown, expected 1; inner unknown"]),
+], ids=["TH23X1 no gates", "TH33X1 no gate on A"])
+def test_open_keeper_gate(name, case, lines):
+    # inner shares its charge with the undriven keep node and goes unknown; an unknown Q leaves
+    # MPK a possible path from VDD, so inner is not reported as floating
+    assert failures(name, case) == lines
 
 
 def test_stacks_overpower_the_keeper(tmp_path):
