@@ -3,7 +3,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := TH23X1 TH22RX1 TH33X1 TH22X1 TH12X1 INVX1 TAP FILL1
 LOGIC := INVX1 TH22X1 TH23X1 TH33X1 TH12X1 TH22RX1
-PROBE := TH34X1 TH44X1
+# the sizer's choices that the library does not draw yet, built from specs/sizes.probe.toml
+PROBE := TH23X1 TH33X1 TH34X1 TH44X1
 BRUTE := INVX1 TH12X1 TH22X1
 CORNERS := tt ss
 # cells also run at fs, 1.08 V, -40 C; those of FS_MISSES lose the reset there, and their verdicts
@@ -69,7 +70,7 @@ block: testbench
 # is a listed miss in signoff/pending, so the target reports the build's status and goes on
 probe: $(VENV)/installed
 	mkdir -p build/probe
-	$(PY) -m fithel.build $(PROBE) --build build/probe > build/probe/report.txt 2>&1; \
+	$(PY) -m fithel.build $(PROBE) --sizes specs/sizes.probe.toml --build build/probe > build/probe/report.txt 2>&1; \
 	  echo "probe: build exit $$?" >> build/probe/report.txt
 	cat build/probe/report.txt
 

@@ -21,11 +21,11 @@ ERRORS = (spec.SpecError, template_module.TemplateError, place.PlaceError, route
           geometry.GeometryError, search.SearchError, draw.DrawError, lef.LefError, OSError)
 
 
-def build(name, root, build_dir, report):
+def build(name, root, build_dir, report, sizes=None):
     template = template_module.load(root / "template" / "fithel11t.toml")
     cell = spec.cell(name, path=root / "specs" / "cells.toml")
     views = build_dir / "cells" / name
-    cdl = schematic.write(name, root, views)
+    cdl = schematic.write(name, root, views, sizes)
     gds = build_dir / "gds" / f"{name}.gds"
     if cell.function == "tap":
         draw.tap_cell(name, template, gds)
@@ -38,7 +38,8 @@ def build(name, root, build_dir, report):
         report(f"{name}: schematic: matches the reference model in every state")
         _, ports, devices = schematic.read_cdl(cdl)
         budgets = root / "specs" / "budgets.toml"
-        layout = search.search(name, devices, ports, template, report, limit=search.route_limit(name, budgets))
+        layout = search.search(name, devices, ports, template, report, limit=search.route_limit(name, budgets),
+                               budget=search.budget(name, budgets))
         (views / f"{name}.solves").write_text("\n".join(layout.lines) + "\n")
         search.check_budget(name, layout.total, budgets)
         placement, routing = layout.placement, layout.routing
@@ -79,10 +80,10 @@ def say(line):
     print(line, flush=True)
 
 
-def build_cell(name, build_dir):
+def build_cell(name, build_dir, sizes=None):
     start = time.monotonic()
     try:
-        build(name, ROOT, build_dir, say)
+        build(name, ROOT, build_dir, say, sizes)
     except ERRORS as error:
         # leave no half-built cell behind
         remove_cell(name, build_dir)
@@ -91,15 +92,15 @@ def build_cell(name, build_dir):
     return None
 
 
-def build_cells(names, build_dir, jobs):
+def build_cells(names, build_dir, jobs, sizes=None):
     if jobs == 1:
         for name in names:
-            yield build_cell(name, build_dir)
+            yield build_cell(name, build_dir, sizes)
         return
     # spawn the workers, never fork them: numpy's BLAS threads already run here and a fork copies their locks
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(jobs, mp_context=context) as pool:
-        futures = [pool.submit(build_cell, name, build_dir) for name in names]
+        futures = [pool.submit(build_cell, name, build_dir, sizes) for name in names]
         for name, future in zip(names, futures):
             try:
                 yield future.result()
@@ -129,6 +130,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--jobs", type=job_count, default=os.cpu_count() or 1)
+    # make probe builds the sizer's choices that the library does not draw yet from their own table
+    parser.add_argument("--sizes", type=Path, default=ROOT / "specs" / "sizes.toml")
     args = parser.parse_args(argv)
     build_dir = Path(args.build)
     # build a name given twice once, as two workers would write the same files
@@ -143,7 +146,7 @@ def main(argv=None):
         print(f"fithel: {error}", file=sys.stderr)
         return 1
     failed = False
-    for error in build_cells(names, build_dir, min(args.jobs, len(names))):
+    for error in build_cells(names, build_dir, min(args.jobs, len(names)), args.sizes.resolve()):
         if error is not None:
             print(f"fithel: {error}", file=sys.stderr, flush=True)
             failed = True

@@ -106,11 +106,13 @@ def least_columns(fingers):
     return len(fingers) - pairs
 
 
-def solve(model, limit):
+def solve(model, limit, cores=False):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = limit
+    # a sum of Booleans is bounded best by unsatisfiable cores, as a weighted MaxSAT
+    solver.parameters.optimize_with_core = cores
     status = solver.solve(model)
     return solver, solver.status_name(status)
 
@@ -236,11 +238,21 @@ class Placer:
             touching = [f for f in self.fingers if net in (f.drain, f.source, f.gate)]
             if len(touching) < 2:
                 continue
-            low = model.new_int_var(0, columns - 1, f"low_{net}")
-            high = model.new_int_var(0, columns - 1, f"high_{net}")
-            model.add_min_equality(low, [column[f.name] for f in touching])
-            model.add_max_equality(high, [column[f.name] for f in touching])
-            spans.append(high - low)
+            # the span as the gaps between columns that have the net on both sides: each gap is
+            # a Boolean, which bounds the sum far better than a minimum and a maximum of columns
+            left = [model.new_bool_var(f"left_{net}_{c}") for c in range(columns)]
+            right = [model.new_bool_var(f"right_{net}_{c}") for c in range(columns)]
+            for c in range(columns):
+                for f in touching:
+                    model.add_implication(at[f.name][c], left[c])
+                    model.add_implication(at[f.name][c], right[c])
+                if c:
+                    model.add_implication(left[c - 1], left[c])
+                    model.add_implication(right[c], right[c - 1])
+            gaps = [model.new_bool_var(f"gap_{net}_{c}") for c in range(columns - 1)]
+            for c in range(columns - 1):
+                model.add_bool_or([~left[c], ~right[c + 1], gaps[c]])
+            spans.append(sum(gaps))
         # a net that a column's P and N fingers share sits on the same side of both, so that
         # the Metal1 joining them does not wall off the other nets of the cell
         crossed = [model.new_bool_var(f"crossed_{c}") for c in range(columns)]
@@ -290,7 +302,7 @@ class Placer:
         for columns in self.column_counts:
             own = [cut.slots for cut in cuts if cut.columns == columns]
             model, _, (at, flip, x, span, packing) = self.model(columns, sites, own)
-            solver, status = solve(model, self.limit)
+            solver, status = solve(model, self.limit, cores=True)
             self.solves.append(Solve("place: span", sites, columns, status, solver.deterministic_time))
             if status == "INFEASIBLE":
                 continue
@@ -301,7 +313,7 @@ class Placer:
             model.minimize(packing)
             for variable in [*x, *flip.values(), *(v for row in at.values() for v in row)]:
                 model.add_hint(variable, solver.value(variable))
-            solver, status = solve(model, self.limit)
+            solver, status = solve(model, self.limit, cores=True)
             self.solves.append(Solve("place: packing", sites, columns, status, solver.deterministic_time))
             if status != "OPTIMAL":
                 raise PlaceError(f"{self.name}: place: packing solve at {columns} columns ended {status}, not OPTIMAL")

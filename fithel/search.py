@@ -53,7 +53,7 @@ def order_text(order):
 
 
 def search(name, devices, ports, template, report=print, classes=CLASSES, wider=WIDER,
-           limit=route.DETERMINISTIC_LIMIT):
+           limit=route.DETERMINISTIC_LIMIT, budget=None):
     placer = place.Placer(name, devices, ports, template)
     lines = []
     seen = 0
@@ -72,13 +72,21 @@ def search(name, devices, ports, template, report=print, classes=CLASSES, wider=
         for stage, status, time in solves:
             lines.append(f"{name}: route: {stage}, {where}: {status} in {time:.3f} deterministic s")
 
+    def spend():
+        # stop once the solves pass the budget, since the build fails the cell then anyway
+        if budget is not None and total > budget:
+            raise SearchError(f"{name}: search: {total:.3f} deterministic s of solves, over the budget of "
+                              f"{budget:g}, least placeable {least} sites; the last solve: {lines[-1]}")
+
     least = placer.least_width()
     log_placer()
+    spend()
     for sites in range(least, least + wider + 1):
         cuts = []
         for _ in range(classes):
             placement = placer.place(sites, cuts)
             log_placer()
+            spend()
             if placement is None:
                 lines.append(f"{name}: no order left in {sites} sites")
                 break
@@ -92,6 +100,7 @@ def search(name, devices, ports, template, report=print, classes=CLASSES, wider=
                 log_router(where, error.solves)
                 total += error.deterministic_time
                 lines.append(f"{name}: route, {where}: {error.status} in {error.deterministic_time:.3f} deterministic s")
+                spend()
                 # only a proof that the order can't be routed may cut it; a limit reached proves nothing
                 if error.status != "INFEASIBLE":
                     raise SearchError(f"{name}: search: the route of order {order_text(placement.order)} in {where} "

@@ -136,3 +136,39 @@ def test_unpaired_columns():
     for p, n in zip(placement.rows["p"], placement.rows["n"]):
         if p and n:
             assert p.device.gate == n.device.gate
+
+
+def span_of(placer, at, solver, columns):
+    # the summed column span of every net that two fingers or more touch, read from the solution
+    total = 0
+    for net in {n for f in placer.fingers for n in (f.drain, f.source, f.gate)} - set(geometry.RAILS):
+        touching = [f for f in placer.fingers if net in (f.drain, f.source, f.gate)]
+        if len(touching) < 2:
+            continue
+        found = [c for f in touching for c in range(columns) if solver.value(at[f.name][c])]
+        total += max(found) - min(found)
+    return total
+
+
+@pytest.mark.parametrize("name, sites", [("TH22X1", 6), ("TH22RX1", 10)])
+def test_span_objective_is_the_summed_span(name, sites):
+    from fithel import place as place_module
+    placer = Placer(*generated(name), TEMPLATE)
+    columns = placer.column_counts[0]
+    model, _, (at, _, _, span, _) = placer.model(columns, sites)
+    solver, status = place_module.solve(model, placer.limit, cores=True)
+    assert status == "OPTIMAL"
+    assert round(solver.objective_value) == span_of(placer, at, solver, columns) > 0
+
+
+def test_gated_th23_span_settles():
+    # design review K1: the span solve of the gated TH23X1 at 10 columns ended FEASIBLE with a minimum and a
+    # maximum of columns a net; with a Boolean a gap and unsatisfiable cores it proves its optimum
+    cell = spec.cell("TH23X1")
+    sizes = {**spec.sizes("TH23X1"), "keeper": "gated", "gate_n": spec.LEAST_WIDTH, "set_n": 0.50, "reset_p": 1.50}
+    placer = Placer("TH23X1", schematic.devices(cell, sizes), schematic.ports(cell), TEMPLATE)
+    assert placer.least_width() == 15
+    placement = placer.place(15)
+    span = next(solve for solve in placer.solves if solve.stage == "place: span")
+    assert (placement.columns, span.columns, span.status) == (10, 10, "OPTIMAL")
+    assert span.deterministic_time < placer.limit

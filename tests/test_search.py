@@ -167,3 +167,20 @@ def test_route_limit(tmp_path, text, limit):
 def test_route_limit_refused(tmp_path, text, message):
     with pytest.raises(SearchError, match=message):
         search.route_limit("TH22X1", budgets(tmp_path, text))
+
+
+@pytest.mark.parametrize("budget, routed", [(3.1, True), (2.95, False)])
+def test_search_stops_past_its_budget(monkeypatch, budget, routed):
+    # two refusals of 1.5 deterministic s each and the placer's few hundredths pass a budget of 2.95 but not
+    # one of 3.1, which the search checks after every solve but the last route
+    router = Router(2)
+    monkeypatch.setattr(route, "route", router)
+    if routed:
+        search.search(*generated("TH22X1"), TEMPLATE, print, budget=budget)
+        assert len(router.orders) == 3
+        return
+    with pytest.raises(SearchError, match=r"TH22X1: search: 3\.\d+ deterministic s of solves, over the budget of "
+                                          r"2\.95, least placeable 6 sites; the last solve: TH22X1: route, 4 "
+                                          r"columns, 6 sites: INFEASIBLE"):
+        search.search(*generated("TH22X1"), TEMPLATE, print, budget=budget)
+    assert len(router.orders) == 2
