@@ -362,27 +362,31 @@ def _library(process):
     return f".lib {MODELS} mos_{process}"
 
 
-def fight_deck(cell, process):
-    nodes = ["v(vm)", "v(xreset.inner)"] + [f"v(xset{index}.inner)" for index in range(len(set_states(cell)))]
+def corner_deck(title, process, bench, body):
+    # one ngspice run a process, looping over the supplies and temperatures of the admission
     return "\n".join([
-        f"* {cell.name} fights at {process}",
+        title,
         _library(process),
         ".include cell.spice",
-        f".include {BENCH / f'{cell.name}.fight.sp'}",
+        f".include {bench}",
         ".control",
         f"foreach temperature {' '.join(f'{value:g}' for value in TEMPERATURES)}",
         "  option temp=$temperature",
         f"  foreach supply {' '.join(f'{value:g}' for value in SUPPLIES)}",
         "    alter vdd dc=$supply",
-        "    op",
-        "    echo point $supply $temperature",
-        f"    print {' '.join(nodes)}",
+        *[f"    {line}" for line in body],
         "  end",
         "end",
         "quit",
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def fight_deck(cell, process):
+    nodes = ["v(vm)", "v(xreset.inner)"] + [f"v(xset{index}.inner)" for index in range(len(set_states(cell)))]
+    return corner_deck(f"* {cell.name} fights at {process}", process, BENCH / f"{cell.name}.fight.sp",
+                       ["op", "echo point $supply $temperature", f"print {' '.join(nodes)}"])
 
 
 def _float(text, line):
@@ -440,27 +444,12 @@ def charge_deck(cell, process):
     # the judged event is the last one; its window runs from its start to the end of its step
     count = len(charge_events(cell))
     start, end = count * EVENT_STEP, (count + 1) * EVENT_STEP
-    return "\n".join([
-        f"* {cell.name} charge sharing at {process}",
-        _library(process),
-        ".include cell.spice",
-        f".include {BENCH / f'{cell.name}.charge.sp'}",
-        ".control",
-        f"foreach temperature {' '.join(f'{value:g}' for value in TEMPERATURES)}",
-        "  option temp=$temperature",
-        f"  foreach supply {' '.join(f'{value:g}' for value in SUPPLIES)}",
-        "    alter vdd dc=$supply",
-        f"    tran {EVENT_STEP / 400:.4e} {end:.4e} 0 {CHARGE_STEP:.4e}",
-        "    echo point $supply $temperature",
-        f"    meas tran threshold find v(vm) at={start:.4e}",
-        f"    meas tran inner_high max v(xcell.inner) from={start:.4e} to={end:.4e}",
-        f"    meas tran q_low min v(q) from={start:.4e} to={end:.4e}",
-        "  end",
-        "end",
-        "quit",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return corner_deck(f"* {cell.name} charge sharing at {process}", process, BENCH / f"{cell.name}.charge.sp", [
+        f"tran {EVENT_STEP / 400:.4e} {end:.4e} 0 {CHARGE_STEP:.4e}",
+        "echo point $supply $temperature",
+        f"meas tran threshold find v(vm) at={start:.4e}",
+        f"meas tran inner_high max v(xcell.inner) from={start:.4e} to={end:.4e}",
+        f"meas tran q_low min v(q) from={start:.4e} to={end:.4e}"])
 
 
 def read_charges(output):
