@@ -5,7 +5,7 @@ Each row is a finding from a review of the plan: L1 to L5 from the first review 
 S1 to S3 from the second review of the plan and the specification, and the later findings of the design
 review of the architecture, each group under the section of its name: O1 to O5 (ordinary operation),
 B1 to B6 (budgets), M1 to M3 (measurements of the first cells), R1 to R4 (review of the changes),
-C2 (characterisation) and P1 (gate pads).
+C2 (characterisation), P1 (gate pads) and K1 and K2 (gated keeper).
 B6 is a budget finding that stands under the review of the changes. A row gives the failing case, its
 severity, the fix in the design and the test or run that covers it. Where the part is not built yet,
 the row says so and the same case stands in ``signoff/pending``.
@@ -344,3 +344,25 @@ the row says so and the same case stands in ``signoff/pending``.
        ``::test_pad_keeps_half_gat_b_to_the_cell_side``; ``tests/test_draw.py::test_shifted_pad_is_drawn_and_read_back``;
        ``tests/test_check.py::test_gate_pad_read_back``; ``signoff run`` passes ``drc`` and ``lvs`` on
        every rebuilt cell.
+   * - K1
+     - The gated cell is wider than the folded one and the placer did not settle it: the gated TH23X1
+       has 10 NMOS against 5 PMOS and needs at least 15 sites, and its span solve at 10 columns ended
+       FEASIBLE at 20 and at 200 deterministic s, which fails the build.
+     - high
+     - The span solve counts a net's span as the gaps between columns that have the net on both sides,
+       one Boolean a gap, and the span and packing solves bound their objectives by unsatisfiable
+       cores. The gated cells are built by ``make probe`` from ``specs/sizes.probe.toml``; the library
+       draws the plain keeper until the build routes a gated cell within its budget.
+     - ``tests/test_place.py::test_gated_th23_span_settles`` (the gated TH23X1 at 10 columns and 15
+       sites, span OPTIMAL within the placer's limit) and ``::test_span_objective_is_the_summed_span``;
+       a build of every library cell with the new placer gave the same GDS, CDL and LEF bytes as
+       before. Pending: ``part:gated-layout``, since no gated cell routed in ``make probe``.
+   * - K2
+     - The plan still folded TH44X1's reset stack, while the gated keeper keeps a four-high stack in one
+       finger a device.
+     - medium
+     - The sizer gates every gate that has no admitted plain candidate of one finger a device, TH44X1
+       among them, and chooses only points of one finger a device.
+     - ``specs/sizes.report.md``: TH44X1 gated at 0.96/1.25 um, both in one finger; ``make probe``
+       builds it (``cell:TH44X1`` in ``signoff/pending`` gives its figures);
+       ``tests/test_size.py::test_select_takes_the_gated_keeper_over_a_wide_plain_one``.

@@ -15,7 +15,7 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 | `make charz` | extracts the logic cells with `signoff extract`, characterises them at tt and ss into the Liberty files in `build/lib/`, and writes their Verilog models with the delays from the tt Liberty |
 | `make charz-benches` | writes the characterisation benches into `bench/charz/` |
 | `make brute` | enumerates every placement of INVX1, TH12X1 and TH22X1 and compares the least width with the placer's |
-| `make size` | sweeps the stack widths of every gate with a hold state and writes `specs/sizes.toml`, its report `specs/sizes.report.md` and the benches in `bench/size/` |
+| `make size` | sweeps the stack widths and keepers of every gate with a hold state and writes `specs/sizes.toml`, `specs/sizes.probe.toml`, the report `specs/sizes.report.md` and the benches in `bench/size/` |
 | `make size-check` | reruns the chosen widths of each gate and their neighbours on the grid and compares them with the report; writes a verdict |
 | `make testbench` | writes the block's netlist with `demo/gen.py` and runs its four-phase testbench in Icarus on the cells' Verilog models |
 | `make block` | places and routes the block in OpenROAD, merges and fills its GDS and runs the kit's density rules on it |
@@ -23,7 +23,7 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 | `make verdicts` | fails when a verdict of the checker, the pin-access report, the brute force, the sizer check or the sequences in `build/verdicts/` is a fail or is missing |
 | `make views` | copies the views just built over the committed CDL, LEF, Verilog, pin-access reports, Liberty files and characterisation report |
 | `make template` | derives `template/fithel11t.toml` again from the kit's rule values |
-| `make probe` | builds TH34X1 and TH44X1 outside the library into `build/probe/` and reports their widths and solves |
+| `make probe` | builds the sizer's choices that the library does not draw yet (the gated TH23X1, TH33X1, TH34X1 and TH44X1 of `specs/sizes.probe.toml`) into `build/probe/` and reports their widths and solves |
 
 Both `make` and `make test` work on a fresh machine that has the tools below; `.ci/run` is what CI runs.
 
@@ -58,9 +58,15 @@ Each logic cell passes through these steps, and any step that fails stops the ce
 the step and the reason.
 
 1. The schematic is written from the specification and sizes. Set networks are factored where
-   the specification has fewer than N of N (TH23X1 is A(B + C) + BC).
+   the specification has fewer than N of N (TH23X1 is A(B + C) + BC). The keeper is plain or gated,
+   as its size table says (see Sizer).
 2. A switch-level evaluator (`fithel/switch.py`) compares the netlist with the reference model of
-   `fithel/spec.py` for every input vector and every present state of Q.
+   `fithel/spec.py` for every input vector and every present state of Q. It takes each device's
+   role from its name in the schematic (`schematic.role`): a keeper at the least width is weak, and
+   every other device, the 0.15 um keeper gates and TH22RX1's reset inverter among them, is strong.
+   A keeper gate whose gate is wired to Q instead of its data input passes the evaluator, since it
+   then acts as a plain keeper, which the strong stacks always overpower at switch level; only the
+   sizer's simulation shows the lost margin (`tests/cases/switch/TH23X1_keeper_gate_on_Q.cdl`).
 3. Devices taller than their diffusion band are folded into equal fingers. The placer finds the
    least width in whole sites, over column counts from the least up to two more, with columns
    that hold a P finger alone or an N finger alone.
@@ -72,12 +78,20 @@ the step and the reason.
 5. The cell is drawn and its LEF is written. The Verilog model comes later from the
    characterisation, since its delays are read from the Liberty.
 
+The placer's span solve counts a net's span as the gaps between columns that have the net on both
+sides, one Boolean a gap, and it and the packing solve bound their objectives by unsatisfiable cores
+(`optimize_with_core`). With a minimum and a maximum of column indices a net, the span solve of the
+gated TH23X1 at 10 columns ended FEASIBLE at 20 deterministic s (design review K1); it now proves its
+optimum in 8.8, in `tests/test_place.py::test_gated_th23_span_settles`. A build of every library cell
+with this placer gave the same GDS, CDL and LEF bytes as the build before it, and TH23X1's solves
+came to 216.2 deterministic s against 227.7.
+
 Every solve runs on one worker with a fixed seed and a limit in deterministic seconds, and only
 OPTIMAL passes. A routing solve's limit is 120 deterministic seconds unless the `[route]` table of
 `specs/budgets.toml` gives the cell its own. `build/cells/CELL/CELL.solves` lists each solve with
 its status and deterministic time, and the build fails a cell whose total passes its budget in
-`specs/budgets.toml`. Cells are built one a process across the cores (`--jobs`), with the same bytes
-as a serial build.
+`specs/budgets.toml`; the search stops as soon as its solves pass the budget. Cells are built one a
+process across the cores (`--jobs`), with the same bytes as a serial build.
 
 The build prints a line as each cell ends a stage, and a line for each order that the search cuts:
 
@@ -188,14 +202,41 @@ width of 0.30, 0.50, 0.74 and 0.96 um a device with every reset width of 1.00, 1
 
 Toggle rate and power are at tt, 1.20 V, 25 C, with inputs of 96.6 ps slew (20 % to 80 %, as the
 kit's Liberty) and a 23.4 fF load. The chosen point is the admitted one with the highest toggle rate
-over power whose devices each fit one finger of their diffusion band; `signoff/pending` lists the
-gates with none (`figure:keeper-margin`), which keep their safest one-finger widths. Each candidate
-runs in the run folder of one worker, one ngspice thread a run, and the sweep is bounded by its
-grid and its bisection count.
+over power whose devices each fit one finger of their diffusion band. Each candidate runs in the run
+folder of one worker, one ngspice thread a run, and the sweep is bounded by its grid and its
+bisection count.
 
-`specs/sizes.toml` is generated by `make size` and says so. Its report, `specs/sizes.report.md`,
-gives the chosen point of each gate and its neighbours, the margin at every corner, the run count
-and CPU time, the cross-checks, and TH22X1, TH12X1 and TH13X1 beside kit cells on the same bench;
+Every gate is swept with the plain keeper first. A gate with no plain candidate admitted is swept
+again with the gated keeper, whose NMOS reaches VSS through one 0.15 um NMOS a data input, in
+parallel, so that it lets go of the inner node when every input is 0. A gated candidate has no reset
+fight, and two more benches admit it:
+
+| bench | corners | event | limit |
+|---|---|---|---|
+| `bench/size/GATE.charge.sp` | the 20 of the fight bench | from NULL, Q set to 1 with the reset stack's inner nodes left at VDD, then the first data input falls while the last stays at 1 (A+ B+ B- C+ A- on TH23X1) | the inner node stays 10 % of VDD below the threshold and Q within 10 % of VDD |
+| `bench/size/GATE.hold.sp` | ss, 1.08 V, 125 C | every hold state, with Q = 1 and Q = 0, set through the inputs and held 100 us | Q moves less than 10 % of VDD from its rail |
+
+The library draws only the plain keeper today, since the build's search routes no gated cell within
+its budget (`part:gated-layout` in `signoff/pending`). Where the chosen point is gated,
+`specs/sizes.toml` holds the safest plain one-finger point, the gate stays a listed miss
+(`figure:keeper-margin`), and `specs/sizes.probe.toml` holds the gated point for `make probe`:
+
+| gate | keeper drawn, set_n/reset_p (um), worst margin | gated choice, set_n/reset_p (um) | merit (GHz/mW) | worst margin, charge margin, hold move (% VDD) |
+|---|---|---|---|---|
+| TH22X1 | plain, 0.74/1.50, 23.7 % | - | 81.4 (plain) | - |
+| TH22RX1 | plain, 0.96/1.50, 23.7 % | - | 73.3 (plain) | - |
+| TH23X1 | plain, 0.50/1.50, -12.2 % | 0.50/1.50 | 101.7 | 32.6, 35.8, 0.04 |
+| TH33X1 | plain, 0.74/1.50, -12.2 % | 0.96/1.25 | 93.8 | 37.6, 44.3, 0.05 |
+| TH34X1 | plain, 0.50/1.50, -29.9 % | 0.50/1.50 | 86.2 | 15.1, 29.1, 0.06 |
+| TH44X1 | plain, 0.74/1.50, -29.9 % | 0.96/1.25 | 81.2 | 32.9, 44.2, 0.03 |
+
+The figures are those of the `make size` run committed with the report, 4404 ngspice runs in 28.0
+CPU-minutes.
+
+`specs/sizes.toml` and `specs/sizes.probe.toml` are generated by `make size` and say so. The report,
+`specs/sizes.report.md`, gives the point of each gate that `specs/sizes.toml` holds and its
+neighbours, the margin at every corner, every candidate swept with both keepers, the run count and
+CPU time, the cross-checks, and TH22X1, TH12X1 and TH13X1 beside kit cells on the same bench;
 its figures are those of the `make size` run committed with it. In `make test`, `make size-check` reruns each chosen point
 and its neighbours, fails on a report whose table lacks a grid neighbour of the chosen point or holds
 any other point, compares toggle rate and power within 1 % and the worst margin within 0.2 % of
