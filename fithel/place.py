@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import sys
 from dataclasses import dataclass, field
 
@@ -104,6 +105,27 @@ def least_columns(fingers):
     for net in {f.gate for f in fingers}:
         pairs += min(sum(f.gate == net and f.kind == kind for f in fingers) for kind in "pn")
     return len(fingers) - pairs
+
+
+def alternation(model, first, second, label):
+    # refuse a, b, a, b and b, a, b, a along a list of literals a position, which is the same as
+    # refusing them in cyclic order; each scan keeps three states: a seen, then b, then a again
+    for one, other, name in ((first, second, "ab"), (second, first, "ba")):
+        seen = after = again = None
+        for index, (a, b) in enumerate(zip(one, other)):
+            if again is not None:
+                model.add_bool_or([~again, ~b])
+            state = [model.new_bool_var(f"{word}_{name}_{label}_{index}") for word in ("seen", "after", "again")]
+            model.add_implication(a, state[0])
+            if seen is not None:
+                model.add_implication(seen, state[0])
+                model.add_bool_or([~seen, ~b, state[1]])
+            if after is not None:
+                model.add_implication(after, state[1])
+                model.add_bool_or([~after, ~a, state[2]])
+            if again is not None:
+                model.add_implication(again, state[2])
+            seen, after, again = state
 
 
 def solve(model, limit, cores=False):
@@ -228,6 +250,8 @@ class Placer:
             model.minimize(width)
             return model, width, None
 
+        self.boundary(model, columns, at, flip)
+
         # at a set width: least summed span of the nets; then the most shared diffusion, since
         # every break adds contact strips that the Metal1 routes must pass, the fewest crossed
         # columns, one spare grid step in as many gaps as fit, and packed to the left
@@ -274,6 +298,59 @@ class Placer:
         model.minimize(span)
         return model, width, (at, flip, x, span,
                               sum(need) * 1000000 + sum(crossed) * 100000 - sum(spare) * 1000 + sum(x))
+
+    def boundary(self, model, columns, at, flip):
+        # a contact strip of a signal net reaches from its row's rail side to the gate tracks, with no
+        # Metal1 track left past it, so the strips lie on the border of one plane: P strips left to
+        # right along the top, N strips right to left along the bottom. Two nets whose strips
+        # alternate a, b, a, b around that border cross on any single layer, so the router can't
+        # join them, and such a placement is ruled out here rather than proved unroutable there
+        sides = {}
+        for kind, members in self.rows.items():
+            for f in members:
+                for c in range(columns):
+                    unflipped = model.new_bool_var(f"unflipped_{f.name}_{c}")
+                    flipped = model.new_bool_var(f"flipped_{f.name}_{c}")
+                    model.add_bool_and([at[f.name][c], ~flip[f.name]]).only_enforce_if(unflipped)
+                    model.add_bool_and([at[f.name][c], flip[f.name]]).only_enforce_if(flipped)
+                    model.add_bool_or([~at[f.name][c], flip[f.name], unflipped])
+                    model.add_bool_or([~at[f.name][c], ~flip[f.name], flipped])
+                    # the net on each side of the finger: an unflipped finger has its source on the left
+                    sides[f.name, c] = {"left": {f.source: unflipped, f.drain: flipped},
+                                        "right": {f.drain: unflipped, f.source: flipped}}
+        nets = sorted({n for f in self.fingers for n in (f.drain, f.source)} - set(RAILS))
+        border = {n: [] for n in nets}
+        for kind in ("p", "n"):
+            members = self.rows[kind]
+            positions = []
+            for g in range(columns + 1):
+                # a gap holds the end of the finger on its left, then the end of the one on its right
+                positions.append([(g - 1, "right"), (g, "left")])
+            if kind == "n":
+                positions = [list(reversed(pair)) for pair in reversed(positions)]
+            for c, side in (end for pair in positions for end in pair if 0 <= end[0] < columns):
+                for n in nets:
+                    literals = [sides[f.name, c][side][n] for f in members if n in sides[f.name, c][side]]
+                    border[n].append(self.strip(model, kind, c, side, n, literals, sides, columns))
+        candidates = [n for n in nets if sum(1 for f in self.fingers for t in (f.drain, f.source) if t == n) >= 2]
+        for a, b in itertools.combinations(candidates, 2):
+            alternation(model, border[a], border[b], f"{a}_{b}")
+
+    def strip(self, model, kind, c, side, net, literals, sides, columns):
+        # a strip of the net at this end, unless the neighbour shares an uncontacted diffusion
+        touch = model.new_bool_var(f"touch_{kind}_{c}_{side}_{net}")
+        model.add(touch == sum(literals))
+        if needs_contact(net, self.counts, self.ports):
+            return touch
+        other = c + 1 if side == "right" else c - 1
+        facing = "left" if side == "right" else "right"
+        shared = [sides[f.name, other][facing][net] for f in self.rows[kind]
+                  if 0 <= other < columns and net in sides[f.name, other][facing]]
+        if not shared:
+            return touch
+        strip = model.new_bool_var(f"strip_{kind}_{c}_{side}_{net}")
+        model.add_bool_or([~touch, *shared, strip])
+        return strip
 
     def weight(self, finger):
         # a column's code: its P class and its N class, zero where the slot is empty

@@ -1,10 +1,13 @@
 import copy
+import dataclasses
 from pathlib import Path
 
 import pytest
 
-from fithel import geometry, schematic, spec, template
-from fithel.place import Placer, PlaceError, fold, least_columns, place
+from ortools.sat.python import cp_model
+
+from fithel import geometry, route, schematic, spec, template
+from fithel.place import Placer, PlaceError, alternation, fold, least_columns, place, solve
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = template.load()
@@ -54,7 +57,13 @@ def test_limit_too_small_to_prove():
 
 
 def test_same_inputs_same_placement():
-    assert place(*generated("TH22X1"), TEMPLATE) == place(*generated("TH22X1"), TEMPLATE)
+    # CP-SAT's deterministic time was seen to differ in its last bit between solves of one model, so the
+    # times are compared as the reports print them, to the millisecond
+    def printed(placement):
+        times = [round(solve.deterministic_time, 3) for solve in placement.solves]
+        return (dataclasses.replace(placement, deterministic_time=round(placement.deterministic_time, 3), solves=[]),
+                [dataclasses.replace(solve, deterministic_time=time) for solve, time in zip(placement.solves, times)])
+    assert printed(place(*generated("TH22X1"), TEMPLATE)) == printed(place(*generated("TH22X1"), TEMPLATE))
 
 
 def test_bands_from_template():
@@ -110,8 +119,10 @@ def test_two_cuts_give_two_other_orders():
         assert tuple(reversed(layout)) not in layouts or layout == tuple(reversed(layout))
 
 
-def test_classes_of_the_c_element():
-    # four columns of fixed P and N pairs give 4! orders, half of them mirror images
+def test_classes_of_the_c_element(monkeypatch):
+    # four columns of fixed P and N pairs give 4! orders, half of them mirror images; the border rule,
+    # which removes some of them, is left out here and tested on its own below
+    monkeypatch.setattr(Placer, "boundary", lambda *arguments: None)
     name, devices, ports = generated("TH22X1")
     placer = Placer(name, devices, ports, TEMPLATE)
     placer.column_counts = [4]
@@ -172,3 +183,85 @@ def test_gated_th23_span_settles():
     span = next(solve for solve in placer.solves if solve.stage == "place: span")
     assert (placement.columns, span.columns, span.status) == (10, 10, "OPTIMAL")
     assert span.deterministic_time < placer.limit
+
+
+def border(placement):
+    # the signal nets of the strips, P left to right and then N right to left, read from the drawn shapes
+    shapes = geometry.build(placement, TEMPLATE)
+    top = sorted((s.x, s.net) for s in shapes.strips if s.row == "p")
+    bottom = sorted(((s.x, s.net) for s in shapes.strips if s.row == "n"), reverse=True)
+    return [net for _, net in top + bottom if net not in geometry.RAILS], shapes
+
+
+def alternates(nets):
+    for a in set(nets):
+        for b in set(nets) - {a}:
+            runs = [n for n in nets if n in (a, b)]
+            runs = [n for i, n in enumerate(runs) if i == 0 or n != runs[i - 1]]
+            if len(runs) >= 4:
+                return True
+    return False
+
+
+@pytest.mark.parametrize("sequence, allowed", [
+    ("abab", False), ("baba", False), ("abba", True), ("aabb", True), ("baab", True), ("aba", True),
+    ("bab", True), ("ab", True), ("aabbaab", False), ("abbaab", False), ("bbaab", True), ("abbba", True)])
+def test_alternation(sequence, allowed):
+    model = cp_model.CpModel()
+    first = [int(letter == "a") for letter in sequence]
+    second = [int(letter == "b") for letter in sequence]
+    alternation(model, [model.new_constant(value) for value in first],
+                [model.new_constant(value) for value in second], "test")
+    _, status = solve(model, 10)
+    assert status == ("OPTIMAL" if allowed else "INFEASIBLE")
+
+
+def test_border_keeps_no_alternating_order(monkeypatch):
+    # every class of the four-column TH22X1 in 8 sites that the border rule removes alternates and can't be
+    # routed, and every class it keeps does not alternate; 8 sites hold 10 classes, of which the rule keeps 4
+    name, devices, ports = generated("TH22X1")
+
+    def classes(placer):
+        placer.column_counts = [4]
+        cuts, found = [], {}
+        while (placement := placer.place(8, cuts)) is not None:
+            cuts.append(placement.order)
+            found[placement.order] = placement
+        return found
+
+    kept = classes(Placer(name, devices, ports, TEMPLATE))
+    with monkeypatch.context() as patch:
+        patch.setattr(Placer, "boundary", lambda *arguments: None)
+        every = classes(Placer(name, devices, ports, TEMPLATE))
+    removed = [placement for order, placement in every.items() if order not in kept]
+    assert (len(kept), len(every)) == (4, 10) and set(kept) < set(every)
+    for placement in kept.values():
+        assert not alternates(border(placement)[0])
+    for placement in removed:
+        nets, shapes = border(placement)
+        assert alternates(nets)
+        with pytest.raises(route.RouteError) as error:
+            route.route(name, placement, shapes, TEMPLATE, limit=60)
+        assert error.value.status == "INFEASIBLE"
+
+
+def test_border_removes_the_orders_of_th23_that_did_not_route():
+    # the three orders of TH23X1 in 11 sites that the router proved INFEASIBLE before the rule
+    name, devices, ports = generated("TH23X1")
+    orders = [
+        {"MNK": 5, "MNO": 6, "MNS0": 4, "MNS1": 1, "MNS2": 0, "MNS3": 3, "MNS4": 2,
+         "MPK": 5, "MPO": 6, "MPR0": 4, "MPR1": 3, "MPR2": 2},
+        {"MNK": 5, "MNO": 6, "MNS0": 4, "MNS1": 0, "MNS2": 1, "MNS3": 3, "MNS4": 2,
+         "MPK": 5, "MPO": 6, "MPR0": 4, "MPR1": 3, "MPR2": 2},
+        {"MNK": 5, "MNO": 6, "MNS0": 4, "MNS1": 3, "MNS2": 0, "MNS3": 2, "MNS4": 1,
+         "MPK": 5, "MPO": 6, "MPR0": 4, "MPR1": 2, "MPR2": 1}]
+    placer = Placer(name, devices, ports, TEMPLATE)
+    for order in orders:
+        model, _, (at, _, _, _, _) = placer.model(7, 11)
+        for finger, column in order.items():
+            model.add(at[finger][column] == 1)
+        _, status = solve(model, placer.limit)
+        assert status == "INFEASIBLE"
+    placement = placer.place(11)
+    assert dict(placement.order.slots) not in orders
+    assert not alternates(border(placement)[0])

@@ -86,6 +86,17 @@ optimum in 8.8, in `tests/test_place.py::test_gated_th23_span_settles`. A build 
 with this placer gave the same GDS, CDL and LEF bytes as the build before it, and TH23X1's solves
 came to 216.2 deterministic s against 227.7.
 
+The span solve also refuses an order that no single-layer route can join. A contact strip of a
+signal net reaches from its row's edge to the gate tracks, and no Metal1 track passes between a strip
+and the rail beside it, so the strips lie on the border of the cell's Metal1 plane: P strips from left
+to right along the top, then N strips from right to left along the bottom. Two nets whose strips
+alternate a, b, a, b around that border must cross, and the placer rules the order out (a strip of a
+net that two series devices share without a contact does not count). The three orders of TH23X1 in
+11 sites that the router had proved INFEASIBLE, in 79.9 deterministic s, are such orders, and the
+placer now gives the fourth first; a build of every library cell gave the same GDS and LEF bytes as
+before, with TH23X1's solves at 128.0 deterministic s (`tests/test_place.py`, which also routes every
+four-column TH22X1 order that the rule removes in 8 sites and sees the router prove each INFEASIBLE).
+
 Every solve runs on one worker with a fixed seed and a limit in deterministic seconds, and only
 OPTIMAL passes. A routing solve's limit is 120 deterministic seconds unless the `[route]` table of
 `specs/budgets.toml` gives the cell its own. `build/cells/CELL/CELL.solves` lists each solve with
