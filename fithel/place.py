@@ -318,21 +318,16 @@ class Placer:
                     # the net on each side of the finger: an unflipped finger has its source on the left
                     sides[f.name, c] = {"left": {f.source: unflipped, f.drain: flipped},
                                         "right": {f.drain: unflipped, f.source: flipped}}
-        nets = sorted({n for f in self.fingers for n in (f.drain, f.source)} - set(RAILS))
+        diffusions = [n for f in self.fingers for n in (f.drain, f.source)]
+        nets = sorted(set(diffusions) - set(RAILS))
         border = {n: [] for n in nets}
-        for kind in ("p", "n"):
-            members = self.rows[kind]
-            positions = []
-            for g in range(columns + 1):
-                # a gap holds the end of the finger on its left, then the end of the one on its right
-                positions.append([(g - 1, "right"), (g, "left")])
-            if kind == "n":
-                positions = [list(reversed(pair)) for pair in reversed(positions)]
-            for c, side in (end for pair in positions for end in pair if 0 <= end[0] < columns):
+        ends = [(c, side) for c in range(columns) for side in ("left", "right")]
+        for kind, order in (("p", ends), ("n", ends[::-1])):
+            for c, side in order:
                 for n in nets:
-                    literals = [sides[f.name, c][side][n] for f in members if n in sides[f.name, c][side]]
+                    literals = [sides[f.name, c][side][n] for f in self.rows[kind] if n in sides[f.name, c][side]]
                     border[n].append(self.strip(model, kind, c, side, n, literals, sides, columns))
-        candidates = [n for n in nets if sum(1 for f in self.fingers for t in (f.drain, f.source) if t == n) >= 2]
+        candidates = [n for n in nets if diffusions.count(n) >= 2]
         for a, b in itertools.combinations(candidates, 2):
             alternation(model, border[a], border[b], f"{a}_{b}")
 
