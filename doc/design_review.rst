@@ -181,11 +181,12 @@ the row says so and the same case stands in ``signoff/pending``.
        past it fails), cuts and widens on a stand-in router, fails the search on an UNKNOWN, FEASIBLE or
        MODEL_INVALID route without cutting (``::test_only_infeasible_cuts``) and the build of TH22X1
        at a routing limit of 0.001 deterministic s (``::test_small_limit_fails_the_build``), and checks
-       that every library cell has a budget. TH33X1 routes in 7 sites and TH23X1 in 11, with the pad offsets of
-       P1, each within its budget. The router
-       keeps a Boolean flow a sink: one integer flow a net was built and measured weaker, and did
-       not prove TH22X1's net Q alone within 60 deterministic s, where the Boolean flows take 0.5 s.
-       Pending: ``part:route-flow``, ``figure:build-budget``, ``cell:TH34X1`` and ``cell:TH44X1``.
+       that every library cell has a budget. TH33X1 routes in 7 sites and TH23X1 in 11, with the pad
+       offsets of P1, each within its budget; with the placer's border rule (K1) the build of every cell
+       took 8.9 core-minutes of its 12 in the CI run of that change. The router keeps a Boolean flow a
+       sink: one integer flow a net was built and measured weaker, and did not prove TH22X1's net Q
+       alone within 60 deterministic s, where the Boolean flows take 0.5 s. Pending:
+       ``part:route-flow``, ``cell:TH34X1`` and ``cell:TH44X1``.
    * - B2
      - CI passes 60 minutes: a 4-input walk is 15 steps after its DATA and NULL cycle, and 0.21 s of
        model load a process and 0.012 s a step give 25 to 44 minutes of sequences on 8 cores; a
@@ -356,7 +357,10 @@ the row says so and the same case stands in ``signoff/pending``.
      - ``tests/test_place.py::test_gated_th23_span_settles`` (the gated TH23X1 at 10 columns and 15
        sites, span OPTIMAL within the placer's limit) and ``::test_span_objective_is_the_summed_span``;
        a build of every library cell with the new placer gave the same GDS, CDL and LEF bytes as
-       before. Pending: ``part:gated-layout``, since no gated cell routed in ``make probe``.
+       before. The span solve also rules out an order whose contact strips alternate two nets around
+       the cell's border, which no single-layer route joins (``::test_alternation``,
+       ``::test_border_keeps_no_alternating_order``). Pending: ``part:gated-layout``, since no gated
+       cell routed in ``make probe``.
    * - K2
      - The plan still folded TH44X1's reset stack, while the gated keeper keeps a four-high stack in one
        finger a device.

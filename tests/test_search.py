@@ -169,10 +169,10 @@ def test_route_limit_refused(tmp_path, text, message):
         search.route_limit("TH22X1", budgets(tmp_path, text))
 
 
-@pytest.mark.parametrize("budget, routed", [(3.1, True), (2.95, False)])
+@pytest.mark.parametrize("budget, routed", [(3.5, True), (2.95, False)])
 def test_search_stops_past_its_budget(monkeypatch, budget, routed):
-    # two refusals of 1.5 deterministic s each and the placer's few hundredths pass a budget of 2.95 but not
-    # one of 3.1, which the search checks after every solve but the last route
+    # two refusals of 1.5 deterministic s each and the placer's tenth or two pass a budget of 2.95 but not
+    # one of 3.5, which the search checks after every solve but the last route
     router = Router(2)
     monkeypatch.setattr(route, "route", router)
     if routed:

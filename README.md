@@ -139,11 +139,12 @@ With shifted pads every cell reaches the least width that the placer proves:
 | TH12X1 | 5 | 5 | 0 | 7.7 | 15 |
 | TH22X1 | 6 | 6 | 0 | 5.5 | 12 |
 | TH33X1 | 7 | 7 | 0 | 6.2 | 120 |
-| TH23X1 | 11 | 11 | 3 | 216.2 | 400 |
+| TH23X1 | 11 | 11 | 0 | 128.0 | 400 |
 | TH22RX1 | 10 | 10 | 0 | 46.3 | 100 |
 
-The figures are those of the build in the CI run of the change that gave the placer its Boolean
-gaps (11.2 core-minutes in 532 s wall); `build/cells/CELL/CELL.solves` lists every solve.
+The figures are those of the build in the CI run of the change that gave the placer its border rule
+(8.9 core-minutes in 377.5 s wall on 8 cores, against 11.2 in 532 s for the same cells before it);
+`build/cells/CELL/CELL.solves` lists every solve.
 
 The router keeps one Boolean flow from a net's root terminal to each other terminal. The
 architecture's single integer flow a net was built and measured slower to prove, so it stands in
