@@ -11,11 +11,12 @@ CORNERS := tt ss
 # are listed misses in signoff/pending rather than gates
 FS_CELLS := TH22X1
 FS_MISSES := TH23X1 TH33X1
-VERDICTS := $(foreach cell,$(LOGIC),check.$(cell) pins.$(cell) $(foreach corner,$(CORNERS),sequences.$(cell).$(corner))) \
+VERDICTS := $(foreach cell,$(LOGIC),check.$(cell) pins.$(cell) logic.$(cell) \
+  $(foreach corner,$(CORNERS),sequences.$(cell).$(corner) walks.$(cell).$(corner))) \
   $(foreach cell,$(FS_CELLS),sequences.$(cell).fs) $(foreach cell,$(BRUTE),brute.$(cell)) size
 
 .PHONY: all library charz charz-benches views template test pytest signoff checks check pins brute size size-check \
-  testbench block sequences verdicts probe clean
+  testbench block sequences walks logic verdicts probe clean
 
 all: library
 	$(MAKE) --no-print-directory charz
@@ -100,6 +101,15 @@ sequences:
 	for corner in $(CORNERS); do $(PY) -m fithel.sequences $(LOGIC) --corner $$corner --build build || exit 1; done
 	$(PY) -m fithel.sequences $(FS_CELLS) $(FS_MISSES) --corner fs --build build
 
+# every walk of up to six events from NULL, forked as a tree from each parent's end state, on the
+# extracted cells at tt and ss
+walks: $(VENV)/installed
+	-$(PY) -m fithel.walks $(LOGIC) $(foreach corner,$(CORNERS),--corner $(corner)) --build build
+
+# the same walks on the Verilog models in Icarus
+logic: $(VENV)/installed
+	-$(PY) -m fithel.logic $(LOGIC) --build build
+
 verdicts:
 	$(PY) -m fithel.verdicts --folder build/verdicts $(VERDICTS)
 
@@ -107,17 +117,17 @@ signoff:
 	signoff run signoff/fithel.toml
 
 test: $(VENV)/installed
-	@stage() { name=$$1; shift; start=$$(date +%s); "$$@"; status=$$?; \
-	  echo "stage $$name: $$(( $$(date +%s) - start )) s"; return $$status; }; \
+	@stage() { $(PY) -m fithel.stage "$$@"; }; \
 	stage build $(MAKE) --no-print-directory library checks && \
 	stage charz $(MAKE) --no-print-directory charz && \
 	stage brute $(MAKE) --no-print-directory brute && \
 	stage size $(MAKE) --no-print-directory size-check && \
 	stage block $(MAKE) --no-print-directory block && \
-	stage sequences $(MAKE) --no-print-directory sequences && \
+	stage sequences $(MAKE) --no-print-directory sequences walks logic && \
 	stage tests $(MAKE) --no-print-directory pytest && \
 	stage signoff signoff run signoff/fithel.toml && \
-	stage verdicts $(MAKE) --no-print-directory verdicts
+	stage verdicts $(MAKE) --no-print-directory verdicts && \
+	echo "build folder: $$(du -sm build | cut -f1) MB"
 
 clean:
 	rm -rf build

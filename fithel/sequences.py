@@ -267,7 +267,11 @@ def sequence(name: str, corner_name: str, build: Path,
     text = deck(cell, build / "extracted" / f"{name}.spice", corner, plan)
     (folder / WAVEFORM).unlink(missing_ok=True)
     run(text, folder)
-    return judge(folder / WAVEFORM, cell.outputs[0], plan, corner.vdd)
+    verdict = judge(folder / WAVEFORM, cell.outputs[0], plan, corner.vdd)
+    # keep the waveform of a failing run only
+    if verdict.passed:
+        (folder / WAVEFORM).unlink()
+    return verdict
 
 
 def main(argv=None):

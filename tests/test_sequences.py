@@ -184,7 +184,8 @@ def test_extracted_cells_pass(tmp_path, netlists):
         lines = verdict_lines(build, name)
         assert lines[0] == "pass", "\n".join(lines)
         assert len(lines) == 1 + steps
-        assert (build / "sequences" / f"{name}.tt" / "wave.txt").exists()
+        # a passing run keeps no waveform
+        assert not (build / "sequences" / f"{name}.tt" / "wave.txt").exists()
 
 
 def test_th22_without_keeper_fails(tmp_path, netlists):
@@ -208,6 +209,7 @@ def test_th22_without_keeper_fails(tmp_path, netlists):
     assert result.returncode == 0, result.stderr
     lines = verdict_lines(build, "TH22X1")
     assert lines[0] == "fail"
+    assert (build / "sequences" / "TH22X1.tt" / "wave.txt").exists()
     failed = [line.split()[:4] for line in lines[1:] if " fail " in line]
     # the keeper now pulls the inner node high whatever Q is, so Q=1 is lost once the set stack opens
     assert ["event", "A", "down", "hold"] in failed
@@ -262,7 +264,11 @@ def on_current(tmp_path, corner):
 def test_inverter_fall_time(tmp_path, netlists):
     corner = CORNERS["tt"]
     build = build_with(tmp_path / "build", netlists, "INVX1")
-    verdict = sequences.sequence("INVX1", "tt", build)
+    cell = spec.cell("INVX1", path=ROOT / "specs" / "cells.toml")
+    plan = sequences.steps(cell)
+    wave = build / "run" / "wave.txt"
+    run(sequences.deck(cell, build / "extracted" / "INVX1.spice", corner, plan), wave.parent)
+    verdict = judge(wave, "Y", plan, corner.vdd)
     assert verdict.passed
     [index] = [index for index, result in enumerate(verdict.results)
                if result.step.kind == "event" and result.step.level == 1]
@@ -282,8 +288,7 @@ def test_inverter_fall_time(tmp_path, netlists):
     assert 0.7 < delay / estimate < 1.4, f"fall {delay * 1e12:.1f} ps, estimate {estimate * 1e12:.1f} ps"
 
     # the edge is a fall: Y is high just before the crossing and low just after
-    times, values = sequences.read_waveform(build / "sequences" / "INVX1.tt" / "wave.txt", "Y",
-                                            5 * STEP)
+    times, values = sequences.read_waveform(wave, "Y", 5 * STEP)
     moment = index * STEP + crossing
     before = sequences.value_at(times, values, moment - 20e-12)
     after = sequences.value_at(times, values, moment + 20e-12)

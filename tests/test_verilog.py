@@ -47,7 +47,7 @@ def test_ports_and_no_supplies():
     text = verilog.render(CELLS["TH22RX1"])
     assert "module TH22RX1 (A, B, R, Q);" in text
     assert text.startswith("`timescale 1ns/1ps\n")
-    assert "primitive TH22RX1_table (Q, A, B, R);" in text
+    assert "primitive TH22RX1_table (next, A, B, R, state);" in text
     for word in ("VDD", "VSS", "specify", "initial"):
         assert word not in text
 
@@ -96,7 +96,7 @@ def test_rows_settle_every_binary_case(name):
 
 def test_reset_dominates_unknown_data():
     rows = table_rows(verilog.render(CELLS["TH22RX1"]))
-    assert ["??1", "?", "0"] in rows
+    assert ["??1?", "0"] in rows
 
 
 def test_render_is_deterministic():
@@ -109,13 +109,13 @@ def test_render_is_deterministic():
 
 
 def test_reset_that_holds_fails(tmp_path):
-    path = model(tmp_path, "TH22RX1", "? ? 1 : ? : 0 ;", "? ? 1 : ? : - ;")
+    path = model(tmp_path, "TH22RX1", "? ? 1 ?     : 0 ;", "? ? 1 0     : 0 ;\n       ? ? 1 1     : 1 ;")
     problems = verilog.check(CELLS["TH22RX1"], path, tmp_path / "verilog")
     assert any("R=1 from Q=1: Q=1, model gives 0" in line for line in problems), problems
 
 
 def test_rise_on_one_input_fails(tmp_path):
-    path = model(tmp_path, "TH22X1", "? 0 : 0 : 0 ;", "1 0 : 0 : 1 ;")
+    path = model(tmp_path, "TH22X1", "? 0 0     : 0 ;", "1 0 0     : 1 ;")
     problems = verilog.check(CELLS["TH22X1"], path, tmp_path / "verilog")
     assert problems == ["case 2: A=1 B=0 from Q=0: Q=1, model gives 0"]
 
@@ -126,13 +126,13 @@ def test_static_row_changed_fails(tmp_path):
 
 
 def test_known_start_fails(tmp_path):
-    path = model(tmp_path, "TH22X1", "  input A, B;\n\n  table", "  input A, B;\n  initial Q = 0;\n\n  table")
+    path = model(tmp_path, "TH22X1", "  reg state;", "  reg state = 0;")
     problems = verilog.check(CELLS["TH22X1"], path, tmp_path / "verilog")
-    assert problems == ["start: Q is 0 x before a vector sets it, not x x"]
+    assert problems == ["start: Q is 0 0 before a vector sets it, not x x"]
 
 
 def test_hold_from_unknown_state_fails(tmp_path):
-    path = model(tmp_path, "TH22X1", "0 ? : 0 : 0 ;", "0 ? : ? : 0 ;")
+    path = model(tmp_path, "TH22X1", "0 ? 0     : 0 ;", "0 ? ?     : 0 ;")
     problems = verilog.check(CELLS["TH22X1"], path, tmp_path / "verilog")
     assert "start: Q is x 0 before a vector sets it, not x x" in problems
 

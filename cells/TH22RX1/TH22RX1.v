@@ -1,27 +1,32 @@
 `timescale 1ns/1ps
 
-primitive TH22RX1_table (Q, A, B, R);
-  output Q;
-  reg Q;
-  input A, B, R;
+primitive TH22RX1_table (next, A, B, R, state);
+  output next;
+  input A, B, R, state;
 
   table
-    // A B R : Q : Q+
-       0 0 ? : ? : 0 ;
-       0 ? ? : 0 : 0 ;
-       1 1 0 : ? : 1 ;
-       1 ? 0 : 1 : 1 ;
-       ? 0 ? : 0 : 0 ;
-       ? 1 0 : 1 : 1 ;
-       ? ? 1 : ? : 0 ;
+    // A B R state : next
+       0 0 ? ?     : 0 ;
+       0 ? ? 0     : 0 ;
+       1 1 0 ?     : 1 ;
+       1 ? 0 1     : 1 ;
+       ? 0 ? 0     : 0 ;
+       ? 1 0 1     : 1 ;
+       ? ? 1 ?     : 0 ;
   endtable
 endprimitive
 
 module TH22RX1 (A, B, R, Q);
   input A, B, R;
   output Q;
+  wire next;
+  reg state;
 
-  TH22RX1_table model (Q, A, B, R);
+  // take the next state only once every input of this time step has arrived: the table sees inputs
+  // that switch together one at a time, in an order of the simulator's own
+  TH22RX1_table model (next, A, B, R, state);
+  always @(next) #0 state = next;
+  buf drive (Q, state);
 
   specify
     (A => Q) = (0.2159, 0.2455);

@@ -1,30 +1,35 @@
 `timescale 1ns/1ps
 
-primitive TH23X1_table (Q, A, B, C);
-  output Q;
-  reg Q;
-  input A, B, C;
+primitive TH23X1_table (next, A, B, C, state);
+  output next;
+  input A, B, C, state;
 
   table
-    // A B C : Q : Q+
-       0 0 0 : ? : 0 ;
-       0 0 ? : 0 : 0 ;
-       0 ? 0 : 0 : 0 ;
-       1 1 ? : ? : 1 ;
-       1 ? 1 : ? : 1 ;
-       1 ? ? : 1 : 1 ;
-       ? 0 0 : 0 : 0 ;
-       ? 1 1 : ? : 1 ;
-       ? 1 ? : 1 : 1 ;
-       ? ? 1 : 1 : 1 ;
+    // A B C state : next
+       0 0 0 ?     : 0 ;
+       0 0 ? 0     : 0 ;
+       0 ? 0 0     : 0 ;
+       1 1 ? ?     : 1 ;
+       1 ? 1 ?     : 1 ;
+       1 ? ? 1     : 1 ;
+       ? 0 0 0     : 0 ;
+       ? 1 1 ?     : 1 ;
+       ? 1 ? 1     : 1 ;
+       ? ? 1 1     : 1 ;
   endtable
 endprimitive
 
 module TH23X1 (A, B, C, Q);
   input A, B, C;
   output Q;
+  wire next;
+  reg state;
 
-  TH23X1_table model (Q, A, B, C);
+  // take the next state only once every input of this time step has arrived: the table sees inputs
+  // that switch together one at a time, in an order of the simulator's own
+  TH23X1_table model (next, A, B, C, state);
+  always @(next) #0 state = next;
+  buf drive (Q, state);
 
   specify
     (A => Q) = (0.2553, 0.3890);

@@ -20,6 +20,10 @@ TIMEOUT = 60
 RESULT = re.compile(r"^result (\d+) ([01xz-]) ([01xz])$")
 START = re.compile(r"^start ([01xz])$")
 ERROR_LINE = re.compile(r"error|fatal|abort", re.IGNORECASE)
+# a cell that holds keeps its output in a register, and the table gives the next value from the
+# inputs and that register
+STATE = "state"
+NEXT = "next"
 
 
 class VerilogError(Exception):
@@ -83,17 +87,18 @@ def render(cell, delays=None) -> str:
     _logic(cell)
     output = cell.outputs[0]
     paths = None if delays is None else _specify(cell, delays)
-    columns = list(cell.inputs) + ([output] if cell.hold else [])
+    state = [STATE] if cell.hold else []
+    columns = list(cell.inputs) + state
     lines = []
     for pattern, value in rows(cell):
         symbols = [symbol.ljust(len(column)) for symbol, column in zip(pattern, columns)]
-        if cell.hold:
-            symbols[-1:] = [":", symbols[-1]]
         lines.append(" ".join(symbols + [":", str(value)]))
-    header = " ".join(cell.inputs) + (f" : {output} : {output}+" if cell.hold else f" : {output}")
+    table_output = NEXT if cell.hold else output
+    header = " ".join(columns) + f" : {table_output}"
     return TEMPLATES.get_template("cell.v.j2").render(
         name=cell.name, primitive=f"{cell.name}_table", instance="model", output=output,
-        inputs=list(cell.inputs), sequential=cell.hold, header=header, rows=lines, paths=paths)
+        table_output=table_output, state=state, inputs=list(cell.inputs), sequential=cell.hold,
+        header=header, rows=lines, paths=paths)
 
 
 def write_cell(cell, path, delays=None):

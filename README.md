@@ -10,7 +10,7 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages into `.venv` by pip, builds every cell into `build/`, characterises the logic cells (`make charz`) and runs `make checks` |
-| `make test` | builds every cell from source, runs the checks, characterises the cells, runs the brute force, the sizer check, the block, the sequences on the extracted cells, the tests, the whole sign-off and the verdicts |
+| `make test` | builds every cell from source, runs the checks, characterises the cells, runs the brute force, the sizer check, the block, the sequences and walks, the tests, the whole sign-off and the verdicts, and prints each stage's wall time and core-minutes beside its line of the budget |
 | `make checks` | runs the independent checker and the pin-access report on every logic cell; each writes a verdict and the target goes on |
 | `make charz` | extracts the logic cells with `signoff extract`, characterises them at tt and ss into the Liberty files in `build/lib/`, and writes their Verilog models with the delays from the tt Liberty |
 | `make charz-benches` | writes the characterisation benches into `bench/charz/` |
@@ -20,7 +20,9 @@ places and routes it on a row of its own, `Fithel11T` (4.62 um, eleven Metal1 tr
 | `make testbench` | writes the block's netlist with `demo/gen.py` and runs its four-phase testbench in Icarus on the cells' Verilog models |
 | `make block` | places and routes the block in OpenROAD, merges and fills its GDS and runs the kit's density rules on it |
 | `make sequences` | extracts the logic cells with `signoff extract` and runs their input sequences at tt and ss, and those of TH22X1, TH23X1 and TH33X1 at fs, 1.08 V, -40 C, where only TH22X1's verdict is gated |
-| `make verdicts` | fails when a verdict of the checker, the pin-access report, the brute force, the sizer check or the sequences in `build/verdicts/` is a fail or is missing |
+| `make walks` | runs every walk of each logic cell on its extracted netlist at tt and ss, forked as a tree (see Verification) |
+| `make logic` | runs every walk of each logic cell on its Verilog model in Icarus through cocotb |
+| `make verdicts` | fails when a verdict of the checker, the pin-access report, the brute force, the sizer check, the sequences, the walks or the logic walks in `build/verdicts/` is a fail or is missing |
 | `make views` | copies the views just built over the committed CDL, LEF, Verilog, pin-access reports, Liberty files and characterisation report |
 | `make template` | derives `template/fithel11t.toml` again from the kit's rule values |
 | `make probe` | builds the sizer's choices that the library does not draw yet (the gated TH23X1, TH33X1, TH34X1 and TH44X1 of `specs/sizes.probe.toml`) into `build/probe/` and reports their widths and solves |
@@ -35,6 +37,7 @@ Both `make` and `make test` work on a fresh machine that has the tools below; `.
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule values, technology LEF, layer properties, models, DRC and LVS decks |
 | `signoff` | the project's sign-off; only a last line `SIGNOFF PASS` is signed off |
 | KLayout, Magic, Netgen, ngspice | called by `signoff` for DRC, LVS, extraction and simulation, and by the project's own benches |
+| Icarus Verilog | the Verilog models: the block's testbench and the logic walks, which it runs through cocotb |
 
 ## Cells
 
@@ -194,7 +197,12 @@ a hold state as a `statetable` on the internal node `IQ` with `state_function : 
 and TH12X1 with a `function`. TAP and FILL1 carry their area only.
 
 The Verilog models take their `specify` delays from the tt Liberty at 96.6 ps and 23.4 fF, a point
-of the grid. The stage runs the benches of both corners in a pool of one ngspice process a core, each
+of the grid. A gate with a hold state keeps Q in a register, and a table of its inputs and that
+register gives the next value; the register takes it one `#0` later, once every input of the time
+step has arrived. A table that held Q itself would take inputs that switch together one at a time, in
+the simulator's order: the library's earlier models did, and from A = 0, B = 1, Q = 0 they gave
+TH22X1 a Q of 1 on A rising with B falling, where the reference model holds 0
+(`tests/test_logic.py`). The stage runs the benches of both corners in a pool of one ngspice process a core, each
 on one thread, and prints its wall time and core-minutes beside the architecture's 20; in the run
 that made the committed Liberty it took 14.0 core-minutes in 106 s wall on 8 cores.
 
@@ -335,7 +343,7 @@ The figures are those of `make block` in the CI run of the change that gave the 
 |---|---|
 | `specs/` | cell specifications, the sizer's widths and their report, and solve budgets |
 | `template/` | `derive.py` and the row template it writes |
-| `fithel/` | one module per stage: spec, size, schematic, switch, place, route, search, draw, views, build, charz, check, pins, brute, sequences |
+| `fithel/` | one module per stage: spec, size, schematic, switch, place, route, search, draw, views, build, charz, check, pins, brute, sequences, walks, logic, and the stage timer |
 | `bench/` | the project's ngspice init, the sizer's benches, which `make size` writes, and the characterisation benches, which `make charz-benches` writes |
 | `cells/CELL/` | committed CDL, LEF, Verilog model and pin-access report of each cell |
 | `demo/` | the block's generator, testbench and place-and-route flow |
