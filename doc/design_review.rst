@@ -59,8 +59,9 @@ the row says so and the same case stands in ``signoff/pending``.
      - Every project ngspice run reads ``bench/spiceinit``, which sets ``num_threads=1``, in a run
        folder of its own; prefixes of the 6-event walks are judged, not rerun; ``make test`` prints
        the time of each stage.
-     - ``tests/test_sequences.py`` runs through ``fithel/spice.py``. The full walks are pending
-       (``part:sequences``).
+     - ``tests/test_sequences.py`` and ``tests/test_walks.py`` run through ``fithel/spice.py``;
+       ``fithel/walks.py`` runs each event once, forked from its parent's node voltages, with up to 64
+       steps a process (``make walks``).
    * - L5
      - A contact centre lies 0.255 um from a gate and from the cell side, more than the 0.24 um
        half-site, so on a half-site grid INVX1 takes 4 sites.
@@ -80,7 +81,10 @@ the row says so and the same case stands in ``signoff/pending``.
        list raises A, then B, then C after the DATA and NULL cycle, so that the inner node shares its
        charge with the stack nodes left low. ``tests/test_sequences.py::test_th33_schematic_holds_through_charge_sharing``
        runs the same case on the TH33X1 schematic at the sizer's widths at tt and ss, and Q stays within
-       the 20 % band. The full walks are pending (``part:sequences``, ``case:sequence-pulse``).
+       the 20 % band. ``fithel/walks.py`` applies the same rule to every step of every walk of up to
+       six events and every together step, at tt and ss (``make walks``, verdicts ``walks.CELL.tt``
+       and ``walks.CELL.ss``); ``tests/test_walks.py`` holds a pulse just over 20 % and an end just
+       over 10 % off the rail to a fail.
    * - S2
      - With GatPoly and Cont on one 0.12 um grid, no contact fits between gates 0.60 um apart: the
        nearest grid points lie 0.24 um from a gate, under 0.255 um, so the placer's proved width
@@ -197,9 +201,9 @@ the row says so and the same case stands in ``signoff/pending``.
      - ``fithel/build.py`` builds one cell a process across the cores and prints the build's wall time
        and core-minutes beside its budget of 12;
        ``tests/test_build.py::test_parallel_build_matches_serial`` checks that three processes write
-       the same views and report as one, and the form of that line. ``make test`` prints the wall time
-       of each stage. Core-minutes of the other stages, and the budget table, are not printed yet.
-       The walks are pending (``part:sequences``).
+       the same views and report as one, and the form of that line. ``fithel/stage.py`` prints every
+       stage's wall time and core-minutes beside its line of ``specs/stages.toml``
+       (``tests/test_stage.py``).
    * - B3
      - BUFX2 (1.48 um NMOS, 2.24 um PMOS) and the 2.4 um reset PMOS of TH44X1 and TH34X1 are wider
        than the bands, 0.98 um NMOS and 1.58 um PMOS: they run past the NWell edge and leave no
@@ -223,9 +227,10 @@ the row says so and the same case stands in ``signoff/pending``.
        for each of four faults.
      - medium
      - Runs keep their verdict lines, and waveforms only of failing walks; CI prints the build size.
-     - ``fithel/sequences.py`` writes one verdict file a cell and corner, a line a step, and keeps the
-       waveform of every run, passing or failing. Pending: ``part:sequences``. The build size is not
-       printed yet.
+     - ``fithel/sequences.py`` and ``fithel/walks.py`` write one verdict file a cell and corner, a line
+       a step, and keep a waveform only where a step fails
+       (``tests/test_walks.py::test_extracted_th22_passes_and_keeps_no_waveform``,
+       ``tests/test_sequences.py``); ``make test`` ends with the build folder's size.
    * - B6
      - The budget assumed 8 cores, but a machine of the project may have 2: the 57-minute table of R1
        is about 450 core-minutes, and the sequences alone, about 180 core-minutes for the two 4-input
@@ -236,9 +241,10 @@ the row says so and the same case stands in ``signoff/pending``.
        corner for a 4-input cell instead of 61,440); a test compares forked and whole walks on a
        fixed sample.
      - ``fithel/build.py`` prints the build's core-minutes beside its budget of 12, and
-       ``tests/test_build.py::test_parallel_build_matches_serial`` checks the form of that line.
-       Core-minutes of the other stages are not printed yet. Pending: ``part:sequences``, with the
-       forked walks and their test.
+       ``tests/test_build.py::test_parallel_build_matches_serial`` checks the form of that line, and
+       ``fithel/stage.py`` prints every stage's core-minutes. ``fithel/walks.py`` forks the walks as a
+       tree and runs a fixed sample of five walks a cell and corner whole from NULL as well, requiring
+       the same verdicts and Q within 1 % of VDD at every step's end (``tests/test_walks.py``).
    * - M1
      - At fs, 1.08 V, -40 C the inner node of the provisional TH22X1 stalls at 0.44 V against the
        output threshold, Q stays at 1.07 V and 97 of 200 random steps fail; at tt the margin is only

@@ -110,7 +110,7 @@ def _reason(log, fallback, last=False):
 
 
 def simulate(cell: spec.Cell, model: Path, folder: Path, steps: list[Step]) -> list[str]:
-    model = model.resolve()
+    model, folder = model.resolve(), folder.resolve()
     if not model.is_file():
         raise LogicError(f"{model}: no Verilog model")
     for program in ("iverilog", "vvp"):

@@ -17,8 +17,7 @@ async def walks(dut):
     levels = [None] * len(pins)
     with open(plan["seen"], "w") as seen:
         for step in plan["steps"]:
-            # a together move's inputs change in one time step, and icarus takes them into the table one at a time
-            # in pin order
+            # a together move's inputs all change in one time step
             for number, level in enumerate(step):
                 if level != levels[number]:
                     pins[number].value = int(level)

@@ -98,3 +98,10 @@ def test_table_that_never_settles_times_out(tmp_path, monkeypatch):
     assert status == 1
     assert lines[2] == "cannot run: vvp ran past 5 s"
     assert not subprocess.run(["pgrep", "-f", str(tmp_path)], capture_output=True).stdout
+
+
+def test_relative_build_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    status = logic.main(["TH22X1", "--build", "build", "--models", str(ROOT / "cells")])
+    assert status == 0
+    assert (tmp_path / "build" / "verdicts" / "logic.TH22X1.txt").read_text().startswith("pass\n")
