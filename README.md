@@ -311,6 +311,71 @@ Two faults are planted by `signoff run` from `tests/faults/`: the router's spaci
 grid nodes on one track 0.24 um apart is dropped, and INVX1 must then fail `drc`; INVX1's pin A is
 drawn 0.06 um off its Metal2 tracks, and `fithel/pins.py` must then report one access point.
 
+## Verification
+
+The reference model of `fithel/spec.py` judges every logic cell in three runs, each of which writes a
+verdict into `build/verdicts/`:
+
+| run | module | model | corners | verdict |
+|---|---|---|---|---|
+| sequences | `fithel/sequences.py` | netlist of `signoff extract` | tt, ss; fs for TH22X1, TH23X1 and TH33X1 | `sequences.CELL.CORNER` |
+| walks | `fithel/walks.py` | netlist of `signoff extract` | tt, ss | `walks.CELL.CORNER` |
+| logic walks | `fithel/logic.py` | `cells/CELL/CELL.v` in Icarus, through cocotb | - | `logic.CELL` |
+
+A walk starts from NULL (every input at 0, Q settled) and runs one DATA and NULL cycle. Then come six
+events, each flipping one input, R included, and every shorter walk is a prefix of one of these. From
+each state that the single flips reach, every input vector that differs in two inputs or more is also
+taken as one step, with its inputs switching together. A state that six events do not reach is
+reached first along its shortest path (TH44X1 needs seven). The sequences run a fixed list of longer
+event chains a cell, written for charge sharing in the stacks.
+
+Each step lasts 2 ns, with 50 ps input ramps, a 5 fF load and a step of at most 10 ps. Q must end the
+step within 10 % of VDD of the reference model's rail, stay within 20 % of VDD of its rail through a
+held step, and cross 50 % once in a changing step.
+
+The walks form a tree, and each step is simulated once in ngspice, from the state its parent step
+ended in: `.ic` sets Q and every node inside the extracted cell to the voltages that ngspice printed
+at the end of the parent's run. Up to 64 steps of one depth run in one ngspice process as independent
+copies of the cell, so the kit's models load once, and the processes run one a core, each on one
+thread. A fixed sample of five walks a cell and corner, four full walks spread over the tree by the
+golden ratio and the last together step, also runs whole from NULL in one transient. Every step's
+verdict must then agree, and Q must end every step within 1 % of VDD of the forked run; the verdict
+gives the greatest difference of Q and of the nodes inside the cell. A step keeps its verdict line,
+and its waveform only when it fails, as do the sequences.
+
+The logic walks run each leaf's whole path on the Verilog model from all inputs at 0, then every
+input back to 0, which returns each gate of the library to its NULL value; Q is read 2 ns after every
+move, and an x or z is a mismatch. All walks of a cell share one simulator run, which fails past
+120 s.
+
+The CI run of this change gave these figures. A step's cost is the wall time of its ngspice process,
+one a core on 8 cores, divided by the steps that the process ran; the fork figure is the greatest
+difference of the inner nodes between the forked and the whole runs over both corners, and Q differed
+by 0.000 % of VDD in every sample.
+
+| cell | walks | steps a corner | ngspice runs a corner | ms a step, tt | ms a step, ss | fork, inner nodes (% of VDD) | logic walks | logic steps |
+|---|---|---|---|---|---|---|---|---|
+| INVX1 | 1 | 9 | 9 | 291.0 | 338.5 | 0.000 | 1 | 10 |
+| TH12X1 | 64 | 135 | 11 | 85.5 | 101.5 | 0.020 | 68 | 800 |
+| TH22X1 | 64 | 137 | 11 | 111.2 | 139.5 | 0.049 | 70 | 820 |
+| TH22RX1 | 729 | 1137 | 26 | 150.2 | 136.6 | 0.023 | 769 | 9100 |
+| TH23X1 | 729 | 1143 | 28 | 139.0 | 152.2 | 0.029 | 773 | 10686 |
+| TH33X1 | 729 | 1155 | 28 | 121.4 | 130.1 | 0.026 | 785 | 10866 |
+
+Every walk and logic walk passed. The walks took 131.7 s wall and 9.2 core-minutes for 3716 steps a
+corner, and the sequences stage, with the fixed event lists at tt, ss and fs and the logic walks,
+146 s and 9.46 core-minutes against its line of 30. INVX1 runs one step a depth, so its cost is
+mostly the load of the kit's models. The other cells' 85.5 to 152.2 ms a step is several times the
+0.012 to 0.04 s a step of the architecture's Verification section; at about 0.14 s a step, the
+5,460 steps a corner of each 4-input cell would add about 51 core-minutes at tt and ss, an estimate
+that `signoff/pending` carries as `figure:step-cost`.
+
+`make test` runs each stage through `fithel/stage.py`, which prints its wall time and its
+core-minutes, the CPU time of all its processes, beside its line of `specs/stages.toml`, the budget
+table of the architecture's Verification section; a stage over its line says so and is a listed miss.
+The brute force and the verdicts have no line of their own. `make test` ends with the build folder's
+size.
+
 ## Block
 
 The first block is the register stage, completion tree and carry chain of a 4-bit dual-rail NCL
