@@ -50,7 +50,7 @@ brute: $(VENV)/installed
 
 # sweep the stack widths and write specs/sizes.toml, its report and the benches
 size: $(VENV)/installed
-	$(PY) -m fithel.size sweep
+	$(PY) -m fithel.size sweep $(if $(JOBS),--jobs $(JOBS))
 
 # rerun the chosen widths and their neighbours against the report
 size-check: $(VENV)/installed

@@ -376,3 +376,77 @@ the row says so and the same case stands in ``signoff/pending``.
      - ``specs/sizes.report.md``: TH44X1 gated at 0.96/1.25 um, both in one finger; ``make probe``
        builds it (``cell:TH44X1`` in ``signoff/pending`` gives its figures);
        ``tests/test_size.py::test_select_takes_the_gated_keeper_over_a_wide_plain_one``.
+   * - D1
+     - In a copy, swapping the rise and fall input capacitance, swapping the rise and fall tables of an
+       arc, or flipping the sign of a leakage value left the characterisation and Liberty tests
+       passing; ``signoff`` judges capacitance only within 1.35x and energy only as the rise plus fall
+       sum.
+     - high
+     - Tests of ``charz.assemble`` on synthetic points for INVX1 and TH22RX1, with unequal values for
+       every edge, state and point, assert where each value lands.
+     - ``tests/test_charz.py::test_assemble_places_each_capacitance``, ``::test_assemble_places_each_table``,
+       ``::test_assemble_places_each_input_energy``, ``::test_assemble_places_each_leakage_state``,
+       ``::test_inverter_capacitance_by_hand``, ``::test_inverter_tables_by_hand``; the three swaps are
+       planted as ``tests/faults/charz_capacitance_swap.patch``, ``charz_table_swap.patch`` and
+       ``charz_leakage_sign.patch``, and ``tests/test_faults.py::test_charz_fault_fails_its_test``
+       requires each to fail its named test in a copy and the clean copy to pass it.
+   * - D2
+     - A missing leakage state or an unparsed line of ngspice output failed without the cell, corner
+       or state, and the settled-Q check of ``simulate`` had no test.
+     - medium
+     - Every error of the characterisation's readers names the cell, corner, bench and state or point.
+     - ``tests/test_charz.py::test_missing_leakage_state_fails``, ``::test_unparsed_leakage_line_fails``,
+       ``::test_leakage_state_out_of_range_fails``, ``::test_settled_output_band`` and
+       ``::test_settled_leakage_band`` (a level just inside and just past 2 % of VDD).
+   * - D3
+     - No figure checked a cell's rise and fall energy apart, so a swapped energy split would ship.
+     - high
+     - INVX1's rise energy at the sharpest slew and least load lies between C V^2 of the capacitance
+       that VDD charges on the rising edge, read by hand from the extracted netlist and the kit's
+       zero-bias junction and overlap figures, and three times that; its fall energy lies below half
+       of it. The PMOS channel charge that VDD gives as A falls is outside the hand figure, so a
+       halved rise energy is not caught; a doubled one and a swapped edge are.
+     - ``tests/test_charz.py::test_inverter_energy_apart_by_hand`` on the Liberty of the run, and
+       ``::test_rising_capacitance_fails_on_a_garbled_line``.
+   * - D4
+     - ``make size`` on a fresh checkout exited 1, since the sweep cross-checked against a Liberty
+       characterised from the sizes it was choosing.
+     - high
+     - The sweep cross-checks on the schematic alone; ``python -m fithel.size liberty`` writes the
+       report's line against the tt Liberty after characterisation, and ``size check``, which CI runs
+       after ``make charz``, recomputes it and fails where it differs from the committed line.
+     - ``tests/test_size.py::test_sweep_cross_checks_read_no_liberty``,
+       ``::test_sweep_writes_the_report_without_the_liberty_line``, ``::test_liberty_check_band``,
+       ``::test_check_fails_without_the_liberty``, ``::test_check_fails_without_the_recorded_line``;
+       ``make size`` on a fresh clone.
+   * - D5
+     - ``import fithel.charz`` and the Liberty reader loaded klayout and the build, for one helper and
+       the template environment.
+     - low
+     - ``core_minutes`` lives in ``fithel/usage.py`` and the jinja2 environment in
+       ``fithel/views/text.py``.
+     - ``tests/test_imports.py`` imports each module in a process that refuses klayout and the build.
+   * - D6
+     - TH22RX1's R-falling side state and TH23X1's falling side states were swept in every bench of
+       their pin, several times a corner.
+     - low
+     - A bench takes the next side state of each edge, and once one edge has run out, the benches
+       after carry the other edge alone.
+     - ``tests/test_charz.py::test_each_side_state_is_swept_once`` (every logic cell and pin) and
+       ``::test_side_states_of_unequal_count``.
+   * - D7
+     - The characterisation, the sizer and the sequences each had a reader of ngspice output of its
+       own, with different rules for a missing, doubled or garbled value.
+     - medium
+     - ``fithel/spice.py`` reads sections, measures and printed values for all three; a missing,
+       doubled, garbled or non-finite value fails with its name.
+     - ``tests/test_spice.py``; the readers' own tests in ``tests/test_charz.py``, ``tests/test_size.py``,
+       ``tests/test_sequences.py`` and ``tests/test_walks.py``.
+   * - D8
+     - Stale text: the README's characterisation core-minutes named no run of the committed Liberty,
+       ``part:route-flow`` was pending although the architecture now describes the Boolean flows, and
+       the tool check of ``.ci/run`` missed OpenROAD, OpenSTA, Yosys, Icarus and ``patch``.
+     - low
+     - The README names the run, ``part:route-flow`` is gone from ``signoff/pending``, and ``.ci/run``
+       checks every tool of the README's table after its installs.
+     - ``.ci/run`` on a clean clone.

@@ -1,7 +1,6 @@
 import argparse
 import multiprocessing
 import os
-import resource
 import shutil
 import sys
 import time
@@ -11,6 +10,7 @@ from pathlib import Path
 
 from fithel import draw, geometry, place, route, schematic, search, spec, switch
 from fithel import template as template_module
+from fithel.usage import core_minutes
 from fithel.views import lef
 from template import derive
 
@@ -107,14 +107,6 @@ def build_cells(names, build_dir, jobs, sizes=None):
             except BrokenProcessPool:
                 remove_cell(name, build_dir)
                 yield f"{name}: the process building the cell ended abruptly"
-
-
-def core_minutes():
-    seconds = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        seconds += usage.ru_utime + usage.ru_stime
-    return seconds / 60
 
 
 def job_count(text):

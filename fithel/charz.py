@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import sys
@@ -10,8 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fithel import sequences, spec
-from fithel.build import core_minutes
-from fithel.spice import CORNERS, MODELS, SpiceError, run
+from fithel.spice import CORNERS, MODELS, OutputError, SpiceError, measures, printed, run, sections
+from fithel.usage import core_minutes
 from fithel.views import liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,8 +39,8 @@ SETTLED = 0.02
 # the point at which pin capacitance is read, and at which the Verilog delays are read
 POINT = (1, 1)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MEASURE = re.compile(rf"^(\w+)\s+=\s+({NUMBER})(?:\s+(?:targ|from)=\s*({NUMBER})\s+(?:trig|to)=\s*({NUMBER}))?\s*$")
 POINT_LINE = re.compile(r"^point (\S+) (\S+)$")
+STATE_LINE = re.compile(r"^state (\d+)$")
 
 
 class CharzError(Exception):
@@ -185,18 +184,18 @@ def benches(cell):
         rises, falls = side_states(cell, pin, 1), side_states(cell, pin, 0)
         if not rises or not falls:
             raise CharzError(f"{cell.name}: {pin} moves {cell.outputs[0]} on one edge only")
+        # each side state is swept once: a bench takes the next rising and the next falling side state,
+        # and once one edge runs out of them, the benches after carry the other edge alone
         for number in range(max(len(rises), len(falls))):
-            rise, fall = rises[min(number, len(rises) - 1)], falls[min(number, len(falls) - 1)]
-            events = []
-            state = _walk(cell, null(cell), rise, events)
-            state = _toggle(cell, state, pin, 1, events, True)
-            start = list(fall.values)
-            start[cell.inputs.index(pin)] = 1
-            reached = State(tuple(start), _next(cell, tuple(start), fall.q))
-            state = _walk(cell, state, reached, events)
-            _toggle(cell, state, pin, 0, events, True)
+            events, sides = [], [None, None]
+            state = null(cell)
+            for level, states in ((1, rises), (0, falls)):
+                if number < len(states):
+                    state = _walk(cell, state, states[number], events)
+                    state = _toggle(cell, state, pin, level, events, True)
+                    sides[1 - level] = states[number].text(cell, pin)
             found.append(Bench(cell.name, f"{cell.name}.{pin}.{number + 1}", "arc", pin, tuple(events),
-                               (rise.text(cell, pin), fall.text(cell, pin))))
+                               tuple(sides)))
         quiet = quiet_state(cell, pin)
         if quiet is not None:
             # toggle twice and keep the second pair: the first leaves a floating stack node at another
@@ -247,31 +246,30 @@ def leakage_deck(cell, bench):
     return "\n".join(lines) + "\n"
 
 
-def read_leakage(cell, bench, text):
+def _where(cell, corner, bench):
+    return f"{cell.name} {corner.name} {bench.name}"
+
+
+def read_leakage(cell, bench, corner, text):
     names = [f"v({cell.outputs[0].lower()})", "vdd#branch"] + [f"v{pin.lower()}#branch" for pin in cell.inputs]
-    states, current = {}, None
-    for line in text.splitlines():
-        line = line.strip()
-        heading = re.match(r"^state (\d+)$", line)
-        if heading:
-            current = int(heading.group(1))
-            if current in states or not 1 <= current <= len(bench.states):
-                raise CharzError(f"unexpected state line: {line!r}")
-            states[current] = {}
-            continue
-        name = line.split("=", 1)[0].strip() if "=" in line else None
-        if current is None or name not in names:
-            continue
-        found = re.match(rf"^\S+ = ({NUMBER})$", line)
-        if not found:
-            raise CharzError(f"unparsed operating point line: {line!r}")
-        if name in states[current]:
-            raise CharzError(f"{name} printed twice in state {current}")
-        states[current][name] = float(found.group(1))
+    where = _where(cell, corner, bench)
+    try:
+        found = sections(text, STATE_LINE)
+    except OutputError as error:
+        raise CharzError(f"{where}: {error}") from None
+    numbers = {}
+    for (number,), section in found.items():
+        if int(number) in numbers or not 1 <= int(number) <= len(bench.states):
+            raise CharzError(f"{where}: unexpected state line: 'state {number}'")
+        numbers[int(number)] = section
+    states = {}
     for number, state in enumerate(bench.states, start=1):
-        missing = [name for name in names if name not in states.get(number, {})]
-        if missing:
-            raise CharzError(f"{missing[0]} missing in state {state.text(cell)}")
+        if number not in numbers:
+            raise CharzError(f"{where}: state {state.text(cell)}: no operating point")
+        try:
+            states[number] = printed(numbers[number], names)
+        except OutputError as error:
+            raise CharzError(f"{where}: state {state.text(cell)}: {error}") from None
     return states
 
 
@@ -379,55 +377,43 @@ def measure_names(cell, bench):
     return names
 
 
-def read_output(cell, bench, text):
+def read_output(cell, bench, corner, text):
     slews = {_slew_text(value): index for index, value in enumerate(liberty.SLEWS)}
     loads = {_load_text(value): index for index, value in enumerate(liberty.LOADS)}
     wanted = expected_points(bench)
-    names = set(measure_names(cell, bench))
-    points, current = {}, None
-    for line in text.splitlines():
-        line = line.strip()
-        heading = POINT_LINE.match(line)
-        if heading:
-            slew = slews.get(heading.group(1))
-            load = None if bench.kind != "arc" else loads.get(heading.group(2))
-            if slew is None or (bench.kind == "arc" and load is None):
-                raise CharzError(f"unknown point: {line!r}")
-            current = (slew, load)
-            if current in points:
-                raise CharzError(f"point {line[6:]} printed twice")
-            points[current] = {}
-            continue
-        name = line.split("=", 1)[0].strip() if "=" in line else None
-        if current is None or name not in names:
-            continue
-        found = MEASURE.match(line)
-        if not found:
-            raise CharzError(f"unparsed measure line: {line!r}")
-        value = float(found.group(2))
-        if not math.isfinite(value):
-            raise CharzError(f"measure {name} is not finite: {line!r}")
-        if name in points[current]:
-            raise CharzError(f"measure {name} printed twice at one point")
-        window = None
-        if found.group(3) is not None and name.startswith(("charge", "input")):
-            window = float(found.group(4)) - float(found.group(3))
-        points[current][name] = (value, window)
+    names = measure_names(cell, bench)
+    where = _where(cell, corner, bench)
+    try:
+        found = sections(text, POINT_LINE)
+    except OutputError as error:
+        raise CharzError(f"{where}: {error}") from None
+    points = {}
+    for (slew_text, load_text), section in found.items():
+        slew = slews.get(slew_text)
+        if bench.kind == "arc":
+            load = loads.get(load_text)
+            known = slew is not None and load is not None
+        else:
+            load = None
+            known = slew is not None and load_text == _load_text(QUIET_LOAD)
+        if not known:
+            raise CharzError(f"{where}: unknown point: 'point {slew_text} {load_text}'")
+        point = (slew, load)
+        try:
+            values = measures(section, names)
+        except OutputError as error:
+            raise CharzError(f"{where}: point {_describe(point)}: {error}") from None
+        for name, measure in values.items():
+            if name.startswith("charge") and measure.window is None:
+                raise CharzError(f"{where}: point {_describe(point)}: measure {name} has no from and to")
+        points[point] = values
     for point in wanted:
         if point not in points:
-            raise CharzError(f"no results at point {_describe(point)}")
-        missing = sorted(names - set(points[point]), key=_order)
-        if missing:
-            raise CharzError(f"measure {missing[0]} missing at point {_describe(point)}")
+            raise CharzError(f"{where}: no results at point {_describe(point)}")
     extra = sorted(set(points) - set(wanted), key=str)
     if extra:
-        raise CharzError(f"unexpected point {_describe(extra[0])}")
+        raise CharzError(f"{where}: unexpected point {_describe(extra[0])}")
     return points
-
-
-def _order(name):
-    kind, _, number = name.rpartition("_")
-    return int(number), kind
 
 
 def _describe(point):
@@ -443,22 +429,23 @@ def simulate(cell, bench, corner, netlist, folder):
     (folder / "cell.sp").write_text(f".include {Path(netlist).resolve()}\n")
     text = run(deck(cell, bench), folder)
     output = cell.outputs[0]
+    where = _where(cell, corner, bench)
     if bench.kind == "leakage":
-        states = read_leakage(cell, bench, text)
+        states = read_leakage(cell, bench, corner, text)
         for number, state in enumerate(bench.states, start=1):
             level = states[number][f"v({output.lower()})"]
             if abs(level - state.q * corner.vdd) > SETTLED * corner.vdd:
-                raise CharzError(f"{output} settles at {level:.3f} V in state {state.text(cell)}")
+                raise CharzError(f"{where}: {output} settles at {level:.3f} V in state {state.text(cell)}")
         return states
-    points = read_output(cell, bench, text)
+    points = read_output(cell, bench, corner, text)
     for point, values in points.items():
         for number, event in enumerate(bench.events, start=1):
             if not event.measured:
                 continue
-            level = values[f"level_{number}"][0]
+            level = values[f"level_{number}"].value
             rail = event.after * corner.vdd
             if abs(level - rail) > SETTLED * corner.vdd:
-                raise CharzError(f"{output} ends at {level:.3f} V after event {number} at point "
+                raise CharzError(f"{where}: {output} ends at {level:.3f} V after event {number} at point "
                                  f"{_describe(point)}, not within {SETTLED * 100:g} % of {rail:.2f} V")
     return points
 
@@ -501,9 +488,9 @@ def _state_after(cell, bench, number):
 
 
 def _energy(cell, bench, number, values, corner, leakage, load):
-    charge, window = values[f"charge_{number}"]
+    charge = values[f"charge_{number}"]
     event = bench.events[number - 1]
-    energy = -charge * corner.vdd - leakage[_state_after(cell, bench, number)] * window
+    energy = -charge.value * corner.vdd - leakage[_state_after(cell, bench, number)] * charge.window
     if event.after > event.before:
         energy -= load * corner.vdd ** 2
     return energy
@@ -528,11 +515,11 @@ def assemble(cell, area, corner, results):
                     continue
                 side = bench.sides[0 if event.level else 1]
                 output = "rise" if event.after else "fall"
-                capacitance[event.level].append(abs(points[POINT][f"input_{number}"][0]) / corner.vdd)
+                capacitance[event.level].append(abs(points[POINT][f"input_{number}"].value) / corner.vdd)
                 for (slew, load), values in points.items():
                     energy = _energy(cell, bench, number, values, corner, leakage, liberty.LOADS[load])
                     edges[output].setdefault((slew, load), []).append(
-                        Measured(side, values[f"delay_{number}"][0], values[f"slew_{number}"][0], energy))
+                        Measured(side, values[f"delay_{number}"].value, values[f"slew_{number}"].value, energy))
         tables = {}
         for output, by_point in edges.items():
             chosen = {point: slowest(candidates) for point, candidates in by_point.items()}
@@ -587,8 +574,10 @@ def check_ports(cell, netlist):
 def _job(cell, bench, corner, netlist, folder):
     try:
         return simulate(cell, bench, corner, netlist, folder), None
-    except (CharzError, SpiceError, OSError) as error:
-        return None, f"{cell.name} {corner.name} {bench.name}: {error}"
+    except CharzError as error:
+        return None, str(error)
+    except (SpiceError, OSError) as error:
+        return None, f"{_where(cell, corner, bench)}: {error}"
 
 
 def characterise(cells, corners, build, jobs):
@@ -623,12 +612,14 @@ def report(sides_by_corner, cells, libraries):
              "Generated by `fithel/charz.py` (`make charz`) with the Liberty files beside it; do not edit.", "",
              "Each table of an arc keeps, at every point of the grid, the slowest of the side states that move the "
              "output on that edge. The side states that set each table are listed with the delay and slew at "
-             "96.6 ps and 23.4 fF, the point at which the Verilog delays are read.", ""]
-    for name, corner in (("tt", "tt, 1.20 V, 25 C"), ("ss", "ss, 1.08 V, 125 C")):
+             f"{liberty.SLEWS[POINT[0]] * 1e12:g} ps and {liberty.LOADS[POINT[1]] * 1e15:g} fF, the point at which "
+             "the Verilog delays are read.", ""]
+    for name in LIBRARIES:
         if name not in sides_by_corner:
             continue
-        lines += [f"## {corner}", "", "| cell | input | output edge | side states | delay (ps) | slew (ps) |",
-                  "|---|---|---|---|---|---|"]
+        corner = CORNERS[name]
+        lines += [f"## {name}, {corner.vdd:.2f} V, {corner.temperature:g} C", "",
+                  "| cell | input | output edge | side states | delay (ps) | slew (ps) |", "|---|---|---|---|---|---|"]
         for cell in cells:
             library_cell = libraries[name][cell.name]
             for arc in library_cell.arcs:

@@ -1,10 +1,9 @@
 import argparse
-import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fithel import spec
+from fithel import spec, spice
 from fithel.spice import CORNERS, SpiceError, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,10 +41,6 @@ EVENTS = {
 
 
 class SequenceError(Exception):
-    pass
-
-
-class WaveformError(Exception):
     pass
 
 
@@ -145,14 +140,7 @@ def deck(cell: spec.Cell, netlist: Path, corner, plan: list[Step]) -> str:
         raise SequenceError(f"{netlist}: ports {' '.join(names)}, the spec needs {' '.join(wanted)}")
     output = cell.outputs[0].lower()
     stop = len(plan) * STEP
-    lines = [
-        f"* {cell.name} sequence, corner {corner.name}",
-        corner.models,
-        f".include {netlist.resolve()}",
-        f".temp {corner.temperature:g}",
-        f"vdd vdd 0 {corner.vdd:.3f}",
-        "vss vss 0 0",
-    ]
+    lines = corner.head(f"{cell.name} sequence", netlist)
     for pin in cell.inputs:
         points = ["0 0"]
         for index, step in enumerate(plan):
@@ -177,39 +165,9 @@ def deck(cell: spec.Cell, netlist: Path, corner, plan: list[Step]) -> str:
 
 
 def read_waveform(path: Path, output: str, stop: float) -> tuple[list[float], list[float]]:
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise WaveformError(f"{path}: cannot read: {error}") from None
-    lines = text.splitlines()
-    header = ["time", f"v({output.lower()})"]
-    if not lines or lines[0].split() != header:
-        raise WaveformError(f"{path}: line 1: header is not {' '.join(header)}")
-    times, values = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        try:
-            if len(words) != 2:
-                raise ValueError
-            time, value = float(words[0]), float(words[1])
-        except ValueError:
-            raise WaveformError(f"{path}: line {number}: unparsed: {line.strip()!r}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise WaveformError(f"{path}: line {number}: not finite: {line.strip()!r}")
-        if times and time <= times[-1]:
-            raise WaveformError(f"{path}: line {number}: time {time:g} s does not advance")
-        # a coarse waveform could step over a short pulse
-        if times and time - times[-1] > 2 * MAX_STEP:
-            raise WaveformError(f"{path}: line {number}: gap of {(time - times[-1]) * 1e12:.0f} ps")
-        times.append(time)
-        values.append(value)
-    if not times or times[0] != 0:
-        raise WaveformError(f"{path}: does not start at 0 s")
-    if times[-1] < stop * (1 - 1e-9):
-        raise WaveformError(f"{path}: ends at {times[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
-    return times, values
+    # a coarse waveform could step over a short pulse
+    times, columns = spice.columns(path, [f"v({output.lower()})"], stop, 2 * MAX_STEP)
+    return times, columns[0]
 
 
 def value_at(times, values, moment):
@@ -249,7 +207,7 @@ def judge_step(step: Step, start: float, times, values, vdd: float) -> Result:
 def judge(path: Path, output: str, plan: list[Step], vdd: float) -> Verdict:
     try:
         times, values = read_waveform(path, output, len(plan) * STEP)
-    except WaveformError as error:
+    except spice.OutputError as error:
         return Verdict(False, [f"waveform {error}"])
     results = [judge_step(step, index * STEP, times, values, vdd) for index, step in enumerate(plan)]
     return Verdict(all(result.passed for result in results), [result.line() for result in results], results)

@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fithel import schematic, spec
+from fithel import schematic, spec, spice
 from fithel import template as template_module
 from fithel.spice import CORNERS, MODELS, SpiceError, run
 from fithel.views import liberty
@@ -90,8 +90,8 @@ HOLD_TIME = 100e-6
 HOLD_STEP = 1e-6
 HOLD_LIMIT = 0.10
 
-MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
-PRINTED = re.compile(r"^v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)$")
+# the echo that opens each supply and temperature of a corner deck's output
+POINT = re.compile(r"^point\b(.*)$")
 
 
 class SizeError(Exception):
@@ -389,28 +389,23 @@ def fight_deck(cell, process):
                        ["op", "echo point $supply $temperature", f"print {' '.join(nodes)}"])
 
 
-def _float(text, line):
-    try:
-        return float(text)
-    except ValueError:
-        raise SizeError(f"unparsed line {line.strip()!r}") from None
-
-
 def read_points(output, what):
     # the output of a deck that loops over supplies and temperatures, split at the echo of each point
-    blocks, point = {}, None
-    for line in output.splitlines():
-        words = line.split()
-        if words[:1] == ["point"]:
-            try:
-                point = (float(words[1]), float(words[2]))
-            except (IndexError, ValueError):
-                raise SizeError(f"unparsed line {line.strip()!r}") from None
-            if point in blocks:
-                raise SizeError(f"point {point} printed twice")
-            blocks[point] = []
-        elif point is not None:
-            blocks[point].append(line)
+    try:
+        found = spice.sections(output, POINT)
+    except spice.OutputError as error:
+        raise SizeError(str(error)) from None
+    blocks = {}
+    for (rest,), text in found.items():
+        try:
+            point = tuple(spice.number(word, "point") for word in rest.split())
+        except spice.OutputError:
+            point = ()
+        if len(point) != 2:
+            raise SizeError(f"unparsed line {'point' + rest!r}")
+        if point in blocks:
+            raise SizeError(f"point {point} printed twice")
+        blocks[point] = text
     expected = {(supply, temperature) for supply in SUPPLIES for temperature in TEMPERATURES}
     if set(blocks) != expected:
         missing = sorted(expected - set(blocks))
@@ -419,24 +414,15 @@ def read_points(output, what):
 
 
 def read_fights(output, cell):
-    wanted = ["vm", "xreset.inner"] + [f"xset{index}.inner" for index in range(len(set_states(cell)))]
+    wanted = ["v(vm)", "v(xreset.inner)"] + [f"v(xset{index}.inner)" for index in range(len(set_states(cell)))]
     found = {}
-    for point, lines in read_points(output, "fight").items():
-        values = {}
-        for line in lines:
-            match = PRINTED.match(line.strip())
-            if not match:
-                continue
-            value = _float(match.group(2), line)
-            if not math.isfinite(value):
-                raise SizeError(f"point {point}: {line.strip()!r} is not finite")
-            if match.group(1).lower() in values:
-                raise SizeError(f"point {point}: {match.group(1)} printed twice")
-            values[match.group(1).lower()] = value
-        if sorted(values) != sorted(wanted):
-            raise SizeError(f"point {point}: printed {' '.join(sorted(values)) or 'nothing'}")
-        threshold = values["vm"]
-        found[point] = (values["xreset.inner"] - threshold, threshold - max(values[name] for name in wanted[2:]))
+    for point, text in read_points(output, "fight").items():
+        try:
+            values = spice.printed(text, wanted)
+        except spice.OutputError as error:
+            raise SizeError(f"point {point}: {error}") from None
+        threshold = values["v(vm)"]
+        found[point] = (values["v(xreset.inner)"] - threshold, threshold - max(values[name] for name in wanted[2:]))
     return found
 
 
@@ -455,9 +441,9 @@ def charge_deck(cell, process):
 def read_charges(output):
     # by supply and temperature, the inner node's margin below the threshold and Q's move from VDD
     found = {}
-    for point, lines in read_points(output, "charge sharing").items():
+    for point, text in read_points(output, "charge sharing").items():
         try:
-            values = read_measures("\n".join(lines), CHARGES)
+            values = read_measures(text, CHARGES)
         except SizeError as error:
             raise SizeError(f"point {point}: {error}") from None
         found[point] = (values["threshold"] - values["inner_high"], point[0] - values["q_low"])
@@ -492,7 +478,10 @@ def hold_deck(cell):
 def read_holds(output, cell):
     # by hold state, Q's move from its rail over the hold
     states = hold_states(cell)
-    values = read_measures(output, [f"hold{index}" for index in range(len(states))])
+    try:
+        values = read_measures(output, [f"hold{index}" for index in range(len(states))])
+    except SizeError as error:
+        raise SizeError(f"{cell.name}: {error}") from None
     supply = HOLD_CORNER.vdd
     return {(high, q): (supply - values[f"hold{index}"] if q else values[f"hold{index}"], supply)
             for index, (high, q, _) in enumerate(states)}
@@ -530,20 +519,10 @@ def toggle_deck(cell, frequency, load=LOAD, supply=TYPICAL_SUPPLY, delays=False)
 
 
 def read_measures(output, names):
-    found = {}
-    for line in output.splitlines():
-        match = MEASURE.match(line.strip())
-        if match and match.group(1) in names:
-            value = _float(match.group(2), line)
-            if not math.isfinite(value):
-                raise SizeError(f"measure {match.group(1)} is not finite")
-            if match.group(1) in found:
-                raise SizeError(f"measure {match.group(1)} printed twice")
-            found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SizeError(f"measure {missing[0]} failed or was not printed")
-    return found
+    try:
+        return {name: found.value for name, found in spice.measures(output, names).items()}
+    except spice.OutputError as error:
+        raise SizeError(str(error)) from None
 
 
 def toggles(measures, supply=TYPICAL_SUPPLY):
@@ -778,7 +757,8 @@ def report(results, chosen, comparison, runs, cpu, wall, cells=CELLS):
     lines = [
         "# Sizer sweep",
         "",
-        "Generated by `fithel/size.py` (`make size`) with `specs/sizes.toml`; do not edit.",
+        "Generated by `fithel/size.py` with `specs/sizes.toml`: `make size` writes all but the line against the "
+        "tt Liberty under Cross-checks, which `python -m fithel.size liberty` writes; do not edit.",
         "",
         f"Each threshold gate with a hold state is simulated on its schematic with the kit's models for every "
         f"set-stack width in {', '.join(f'{value:.2f}' for value in SET_WIDTHS)} um and every reset-stack width "
@@ -1011,7 +991,10 @@ def compare_deck(name, ports, hold, netlist):
 
 
 def compare_one(label, name, ports, hold, netlist, area, folder):
-    measures = read_measures(run(compare_deck(name, ports, hold, netlist), folder), ["rise", "fall", "charge"])
+    try:
+        measures = read_measures(run(compare_deck(name, ports, hold, netlist), folder), ["rise", "fall", "charge"])
+    except SizeError as error:
+        raise SizeError(f"{label}: {error}") from None
     energy = -measures["charge"] * TYPICAL_SUPPLY / (CYCLES - 1)
     for key in ("rise", "fall"):
         if measures[key] <= 0:
@@ -1103,6 +1086,8 @@ def liberty_stage(tables):
 def liberty_cross(candidate, path):
     # the sizer's toggle rate, on the schematic, against 1 / (2 x stage delay) of the extracted cell's
     # Liberty (figure toggle)
+    if candidate.toggle is None:
+        return False, f"cross-check {candidate.gate}: no toggle rate to compare with the Liberty"
     try:
         tables = liberty.read(path)[candidate.gate]
     except liberty.LibertyError as error:
@@ -1125,14 +1110,103 @@ def liberty_cross(candidate, path):
 
 
 def cross_checks(cell, candidate, folder):
+    # on the schematic alone, since the Liberty is characterised from the sizes that the sweep chooses
+    if candidate.toggle is None or candidate.predicted is None:
+        return False, [f"cross-check {candidate.gate}: no toggle rate or delays to cross-check"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(schematic.spice(cell, candidate.point.sizes(cell)))
-    heavy = read_measures(run(toggle_deck(cell, REFERENCE, 2 * LOAD), folder), ["charge"])
+    try:
+        heavy = read_measures(run(toggle_deck(cell, REFERENCE, 2 * LOAD), folder), ["charge"])
+    except SizeError as error:
+        raise SizeError(f"cross-check {candidate.gate}: {error}") from None
     power = -heavy["charge"] * TYPICAL_SUPPLY / ((CYCLES - 1) / REFERENCE)
-    results = [toggle_cross(candidate), power_cross(candidate, power),
-               liberty_cross(candidate, Path(folder).parent.parent / "lib" / f"{TYPICAL_LIBRARY}.lib")]
+    results = [toggle_cross(candidate), power_cross(candidate, power)]
     return all(verdict for verdict, _ in results), [line for _, line in results]
+
+
+def library_path(build):
+    return Path(build) / "lib" / f"{TYPICAL_LIBRARY}.lib"
+
+
+CROSS_HEAD = "## Cross-checks"
+LIBERTY_LINE = re.compile(rf"^- cross-check {CROSS_GATE}: toggle (?P<toggle>[0-9.]+) GHz against "
+                          r"1 / \(2 x [0-9.]+ ps\) = (?P<rate>[0-9.]+) GHz from \w+ cell_(rise|fall) of the tt "
+                          r"Liberty, [-+0-9.]+ %, band (?P<band>[0-9]+) %: (?P<verdict>pass|fail)$")
+
+
+def cross_section(lines):
+    return ["", CROSS_HEAD, "",
+            f"Each line below is at {CROSS_GATE}'s chosen point. The sweep writes those on the schematic. The line "
+            f"against the tt Liberty comes after characterisation, since that Liberty is made from the sizes that "
+            f"the sweep chooses: `python -m fithel.size liberty` writes it from the toggle rate of {CROSS_GATE}'s "
+            f"chosen row and `build/lib/{TYPICAL_LIBRARY}.lib`. `make size-check` recomputes it from its rerun and "
+            f"the Liberty of its own build, and fails where either rate differs from this line's by more than "
+            f"{FREQUENCY_TOLERANCE * 100:g} % or the band or verdict differs.",
+            ""] + [f"- {line}" for line in lines]
+
+
+def liberty_line(lines, path):
+    # the index and match of the report's one line against the tt Liberty, or None where it has none
+    found = [index for index, line in enumerate(lines) if line.startswith("- cross-check") and "Liberty" in line]
+    if len(found) > 1:
+        raise SizeError(f"{path}: {len(found)} lines against the tt Liberty")
+    if not found:
+        return None, None
+    match = LIBERTY_LINE.match(lines[found[0]])
+    if not match:
+        raise SizeError(f"{path}:{found[0] + 1}: unparsed line {lines[found[0]]!r}")
+    return found[0], match
+
+
+def liberty_check(candidate, report_path, library):
+    # the Liberty cross-check of the rerun, against the line that the report holds
+    verdict, line = liberty_cross(candidate, library)
+    rerun = LIBERTY_LINE.match(f"- {line}")
+    if rerun is None:
+        return False, [line]
+    try:
+        text = Path(report_path).read_text()
+    except OSError as error:
+        return False, [line, f"cross-check {CROSS_GATE}: {report_path}: cannot read: {error.strerror}"]
+    try:
+        _, committed = liberty_line(text.splitlines(), report_path)
+    except SizeError as error:
+        return False, [line, f"cross-check {CROSS_GATE}: {error}"]
+    if committed is None:
+        return False, [line, f"cross-check {CROSS_GATE}: {report_path} has no line against the tt Liberty"]
+    problems = [f"{name} {float(rerun[key]):.3f} GHz, the report says {committed[key]}"
+                for key, name in (("toggle", "toggle"), ("rate", "Liberty rate"))
+                if not _close(float(rerun[key]), float(committed[key]), FREQUENCY_TOLERANCE)]
+    problems += [f"{name} {rerun[key]}, the report says {committed[key]}"
+                 for key, name in (("band", "band"), ("verdict", "verdict")) if rerun[key] != committed[key]]
+    return verdict and not problems, [line] + [f"  {problem}" for problem in problems]
+
+
+def record_liberty(report_path, library):
+    # write the report's line against the tt Liberty from the toggle rate of the chosen row
+    reported = read_report(report_path)
+    if CROSS_GATE not in reported:
+        raise SizeError(f"{report_path}: no candidate table for {CROSS_GATE}")
+    row = next(row for row in reported[CROSS_GATE] if row.role == "chosen")
+    verdict, line = liberty_cross(Candidate(CROSS_GATE, row.point, toggle=row.toggle), library)
+    if not LIBERTY_LINE.match(f"- {line}"):
+        raise SizeError(line)
+    lines = Path(report_path).read_text().splitlines()
+    index, _ = liberty_line(lines, report_path)
+    if index is None:
+        if CROSS_HEAD not in lines:
+            raise SizeError(f"{report_path}: no {CROSS_HEAD!r} section")
+        head = lines.index(CROSS_HEAD)
+        end = next((number for number in range(head + 1, len(lines)) if lines[number].startswith("## ")),
+                   len(lines))
+        while not lines[end - 1].strip():
+            end -= 1
+        lines.insert(end, f"- {line}")
+    else:
+        lines[index] = f"- {line}"
+    Path(report_path).write_text("\n".join(lines) + "\n")
+    return verdict, line
 
 
 REPORTED = re.compile(r"^\| ([0-9.]+) \| ([0-9.]+) \| (\w+) \| (chosen|neighbour) \| ([-0-9.]+) \| ([-0-9.]+) "
@@ -1299,8 +1373,9 @@ def check(jobs, build, cells=CELLS, report_path=REPORT, sizes_path=SIZES):
     cell = library[CROSS_GATE]
     chosen = next(row.point for row in reported[CROSS_GATE] if row.role == "chosen")
     ok, cross = cross_checks(cell, rerun[CROSS_GATE][chosen], Path(build) / "size" / "cross")
-    passed &= ok
-    lines += cross
+    recorded, against = liberty_check(rerun[CROSS_GATE][chosen], report_path, library_path(build))
+    passed &= ok and recorded
+    lines += cross + against
     cpu = sum(candidate.cpu for group in rerun.values() for candidate in group.values())
     runs = sum(candidate.runs for group in rerun.values() for candidate in group.values())
     lines.append(f"size check: {runs} runs, {cpu / 60:.1f} core-minutes against 6, {time.time() - start:.0f} s wall")
@@ -1309,7 +1384,7 @@ def check(jobs, build, cells=CELLS, report_path=REPORT, sizes_path=SIZES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fithel.size")
-    parser.add_argument("action", choices=("sweep", "check", "benches"))
+    parser.add_argument("action", choices=("sweep", "check", "liberty", "benches"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--build", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
@@ -1319,6 +1394,11 @@ def main(argv=None):
             for path in write_benches():
                 print(path.relative_to(ROOT))
             return 0
+        if args.action == "liberty":
+            verdict, line = record_liberty(REPORT, library_path(build))
+            print(line)
+            print(f"wrote the line into {REPORT}")
+            return 0 if verdict else 1
         if args.action == "check":
             verdicts = build / "verdicts"
             verdicts.mkdir(parents=True, exist_ok=True)
@@ -1352,7 +1432,7 @@ def main(argv=None):
         passed, cross = cross_checks(spec.cell(CROSS_GATE, path=CELLS), chosen[CROSS_GATE],
                                      build / "size" / "cross") if chosen.get(CROSS_GATE) else \
             (False, [f"cross-check: {CROSS_GATE} has no admitted point, so the cross-checks did not run"])
-        rows += ["", "## Cross-checks", ""] + [f"- {line}" for line in cross]
+        rows += cross_section(cross)
         REPORT.write_text(report(results, chosen, rows, runs, cpu, wall))
         SIZES.write_text(sizes_text(chosen, results))
         PROBE_SIZES.write_text(probe_text(chosen))
@@ -1366,6 +1446,7 @@ def main(argv=None):
                 print(f"{name}: {pick.point.keeper} keeper, set_n {pick.point.set_n:.2f} um, "
                       f"reset_p {pick.point.reset_p:.2f} um")
         print("\n".join(cross))
+        print("the line against the tt Liberty is left for python -m fithel.size liberty, after make charz")
         print(f"size: {runs} runs, {cpu / 60:.1f} CPU-minutes, {wall:.0f} s wall")
         return 0 if passed else 1
     except (SizeError, SpiceError, spec.SpecError) as error:

@@ -1,9 +1,6 @@
 import argparse
 import itertools
-import math
 import os
-import re
-import resource
 import shutil
 import sys
 import time
@@ -11,9 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fithel import sequences, spec
-from fithel.sequences import LOAD, MAX_STEP, RAMP, STEP, SequenceError, WaveformError, judge_step
+from fithel import sequences, spec, spice
+from fithel.sequences import LOAD, MAX_STEP, RAMP, STEP, SequenceError, judge_step
 from fithel.spice import CORNERS, SpiceError, run
+from fithel.usage import core_minutes
 
 ROOT = Path(__file__).resolve().parent.parent
 DEPTH = 6
@@ -208,14 +206,7 @@ def batch_deck(cell, netlist, corner, ports, inside, batch, states):
     if sorted(ports) != sorted(wanted):
         raise WalkError(f"{netlist}: ports {' '.join(ports)}, the spec needs {' '.join(wanted)}")
     output = cell.outputs[0].lower()
-    lines = [
-        f"* {cell.name} walk steps, corner {corner.name}",
-        corner.models,
-        f".include {Path(netlist).resolve()}",
-        f".temp {corner.temperature:g}",
-        f"vdd vdd 0 {corner.vdd:.3f}",
-        "vss vss 0 0",
-    ]
+    lines = corner.head(f"{cell.name} walk steps", netlist)
     conditions = []
     for copy, (node, before) in enumerate(batch):
         for pin, old, new in zip(cell.inputs, before, node.values):
@@ -249,67 +240,16 @@ def batch_deck(cell, netlist, corner, ports, inside, batch, states):
 
 
 def read_columns(path, names, stop):
-    # the time and one column of Q a copy, as ngspice's wrdata writes them
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise WaveformError(f"{path}: cannot read: {error}") from None
-    lines = text.splitlines()
-    header = ["time", *names]
-    if not lines or lines[0].split() != header:
-        raise WaveformError(f"{path}: line 1: header is not time and the {len(names)} outputs")
-    times, columns = [], [[] for _ in names]
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        try:
-            if len(words) != len(header):
-                raise ValueError
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise WaveformError(f"{path}: line {number}: unparsed: {line.strip()[:80]!r}") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise WaveformError(f"{path}: line {number}: not finite")
-        if times and numbers[0] <= times[-1]:
-            raise WaveformError(f"{path}: line {number}: time {numbers[0]:g} s does not advance")
-        # a coarse waveform could step over a short pulse
-        if times and numbers[0] - times[-1] > 2 * MAX_STEP:
-            raise WaveformError(f"{path}: line {number}: gap of {(numbers[0] - times[-1]) * 1e12:.0f} ps")
-        times.append(numbers[0])
-        for column, value in zip(columns, numbers[1:]):
-            column.append(value)
-    if not times or times[0] != 0:
-        raise WaveformError(f"{path}: does not start at 0 s")
-    if times[-1] < stop * (1 - 1e-9):
-        raise WaveformError(f"{path}: ends at {times[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
-    return times, columns
-
-
-PRINTED = re.compile(r"^(v\([^)]*\))\[last\] = (\S+)$")
+    # the time and one column of Q a copy; a coarse waveform could step over a short pulse
+    return spice.columns(path, names, stop, 2 * MAX_STEP)
 
 
 def read_states(output, vectors):
     # the end value of every state vector, printed once each by ngspice
-    found = {}
-    for line in output.splitlines():
-        match = PRINTED.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise WalkError(f"end state: {name}: unparsed value {text!r}") from None
-        if not math.isfinite(value):
-            raise WalkError(f"end state: {name}: not finite")
-        if name in found:
-            raise WalkError(f"end state: {name} printed twice")
-        found[name] = value
-    missing = [vector for vector in vectors if vector not in found]
-    if missing:
-        raise WalkError(f"end state: {len(missing)} of {len(vectors)} values missing, the first {missing[0]}")
-    return found
+    try:
+        return spice.printed(output, vectors)
+    except spice.OutputError as error:
+        raise WalkError(f"end state: {error}") from None
 
 
 @dataclass
@@ -410,14 +350,7 @@ def sample(tree):
 def whole_deck(cell, netlist, corner, ports, inside, path):
     output = cell.outputs[0].lower()
     stop = len(path) * STEP
-    lines = [
-        f"* {cell.name} walk run whole, corner {corner.name}",
-        corner.models,
-        f".include {Path(netlist).resolve()}",
-        f".temp {corner.temperature:g}",
-        f"vdd vdd 0 {corner.vdd:.3f}",
-        "vss vss 0 0",
-    ]
+    lines = corner.head(f"{cell.name} walk run whole", netlist)
     for pin in cell.inputs:
         points = ["0 0"]
         for index, node in enumerate(path):
@@ -483,11 +416,6 @@ def fork_sample(tree, record, cell, corner, netlist, folder):
     return passed, worst, inner, lines
 
 
-def core_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
-
-
 def check(name, corner_name, build, pool, cells=ROOT / "specs" / "cells.toml"):
     corner = CORNERS[corner_name]
     cell = spec.cell(name, path=cells)
@@ -535,7 +463,7 @@ def main(argv=None):
                 record, lines = job.result()
                 passed = record.passed
                 figure = f"{len(record.outcomes)} steps, {1000 * record.cost:.1f} ms a step"
-            except (spec.SpecError, WalkError, WaveformError, SequenceError, SpiceError, OSError) as error:
+            except (spec.SpecError, WalkError, spice.OutputError, SequenceError, SpiceError, OSError) as error:
                 passed, lines, figure = False, [f"cannot run: {error}"], "cannot run"
                 print(f"fithel: walks {name} {corner}: {error}", file=sys.stderr)
             status |= not passed

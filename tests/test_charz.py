@@ -1,9 +1,11 @@
+import random
+import re
 from pathlib import Path
 
 import pytest
 
 from fithel import charz, spec
-from fithel.spice import CORNERS, SpiceError
+from fithel.spice import CORNERS, Measure, SpiceError
 from fithel.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,32 +111,62 @@ def output(item, skip=None, replace=None):
     return "\n".join(lines) + "\n"
 
 
+def read(item, text, corner="tt"):
+    return charz.read_output(CELLS[item.cell], item, CORNERS[corner], text)
+
+
 def test_reads_every_point():
     item = bench("TH22X1", "TH22X1.A.1")
-    points = charz.read_output(CELLS[item.cell], item, output(item))
+    points = read(item, output(item))
     assert len(points) == 49
-    value, window = points[(6, 6)]["charge_2"]
-    assert value == 1e-10 and window == pytest.approx(1e-9)
+    charge = points[(6, 6)]["charge_2"]
+    assert charge.value == 1e-10 and charge.window == pytest.approx(1e-9)
 
 
 def test_failed_measure_fails():
     item = bench("TH22X1", "TH22X1.A.1")
-    with pytest.raises(charz.CharzError, match="measure delay_4 missing at point 96.6 ps, 23.4 fF"):
-        charz.read_output(CELLS[item.cell], item, output(item, skip=(1, 1, "delay_4")))
+    with pytest.raises(charz.CharzError, match="^TH22X1 tt TH22X1.A.1: point 96.6 ps, 23.4 fF: .*missing.*delay_4"):
+        read(item, output(item, skip=(1, 1, "delay_4")))
 
 
 def test_garbage_measure_fails():
     item = bench("TH22X1", "TH22X1.A.1")
     garbage = (2, 3, "slew_2", "slew_2              =  failed")
-    with pytest.raises(charz.CharzError, match="unparsed measure line"):
-        charz.read_output(CELLS[item.cell], item, output(item, replace=garbage))
+    with pytest.raises(charz.CharzError, match="^TH22X1 tt TH22X1.A.1: point 174 ps, 64.8 fF: .*slew_2.*'failed'"):
+        read(item, output(item, replace=garbage))
 
 
 def test_missing_point_fails():
     item = bench("TH22X1", "TH22X1.A.1")
     text = output(item).replace("point 2507.4p 300f", "point 2507.4p 3000f")
-    with pytest.raises(charz.CharzError, match="unknown point"):
-        charz.read_output(CELLS[item.cell], item, text)
+    with pytest.raises(charz.CharzError, match="^TH22X1 tt TH22X1.A.1: unknown point: 'point 2507.4p 3000f'$"):
+        read(item, text)
+    with pytest.raises(charz.CharzError, match="^TH22X1 tt TH22X1.A.1: no results at point 2507.4 ps, 300 fF$"):
+        read(item, output(item).split("point 2507.4p 300f")[0])
+
+
+def test_point_printed_twice_fails():
+    item = bench("TH22X1", "TH22X1.A.1")
+    text = output(item)
+    last = text[text.index("point 2507.4p 300f"):]
+    with pytest.raises(charz.CharzError, match="^TH22X1 tt TH22X1.A.1: .*point 2507.4p 300f.* printed twice"):
+        read(item, text + last)
+
+
+def test_quiet_point_at_another_load_fails():
+    item = bench("TH22X1", "TH22X1.A.quiet")
+    assert len(read(item, output(item))) == 7
+    text = output(item).replace("point 96.6p 1f", "point 96.6p 23.4f")
+    with pytest.raises(charz.CharzError, match="^TH22X1 tt TH22X1.A.quiet: unknown point: 'point 96.6p 23.4f'$"):
+        read(item, text)
+
+
+def test_charge_without_its_window_fails():
+    item = bench("INVX1", "INVX1.A.1")
+    bare = (0, 0, "charge_1", "charge_1            =  -1.000000e-14")
+    with pytest.raises(charz.CharzError, match="^INVX1 tt INVX1.A.1: point 18.6 ps, 1 fF: "
+                                               "measure charge_1 has no from and to$"):
+        read(item, output(item, replace=bare))
 
 
 def test_stage_fails_with_cell_corner_and_arc(tmp_path, monkeypatch):
@@ -143,7 +175,9 @@ def test_stage_fails_with_cell_corner_and_arc(tmp_path, monkeypatch):
     monkeypatch.setattr(charz, "run", lambda deck, folder: "point 18.6p 1f\ndelay_2 = garbage\n")
     results, failures = charz.characterise([CELLS["TH22X1"]], ["ss"], tmp_path, 2)
     assert results == {}
-    assert "TH22X1 ss TH22X1.A.1: unparsed measure line: 'delay_2 = garbage'" in failures
+    found = [failure for failure in failures if failure.startswith("TH22X1 ss TH22X1.A.1: point 18.6 ps, 1 fF: ")]
+    assert len(found) == 1 and "delay_2" in found[0] and "'garbage'" in found[0], failures
+    assert "TH22X1 ss TH22X1.leakage: state A=0 B=0 Q=0: no operating point" in failures
 
 
 def test_ngspice_error_fails_the_stage(tmp_path, monkeypatch):
@@ -190,7 +224,7 @@ def test_energy_removes_the_load_on_a_rising_output_only():
     fall = next(number for number, event in enumerate(item.events, 1) if event.measured and not event.after)
     corner = CORNERS["tt"]
     leakage = {state: 1e-9 for state in charz.settled_states(cell)}
-    values = {f"charge_{rise}": (-20e-15, 2e-9), f"charge_{fall}": (-5e-15, 2e-9)}
+    values = {f"charge_{rise}": Measure(-20e-15, 1e-9, 3e-9), f"charge_{fall}": Measure(-5e-15, 1e-9, 3e-9)}
     load = 10e-15
     assert charz._energy(cell, item, rise, values, corner, leakage, load) == \
         pytest.approx(20e-15 * 1.2 - 2e-18 - load * 1.44)
@@ -218,3 +252,430 @@ def test_cells_keep_the_specification_order(tmp_path, monkeypatch):
     for order in (["TH22X1", "INVX1", "TAP"], ["TAP", "INVX1", "TH22X1"]):
         assert charz.main([*order, "--build", str(tmp_path)]) == 1
     assert seen == [["INVX1", "TH22X1"], ["INVX1", "TH22X1"]]
+
+
+# where each measurement lands
+
+def replay(cell, item):
+    # the state after each event, by the specification's model
+    values = dict.fromkeys(cell.inputs, 0)
+    q = cell.next_q(values, 0)
+    found = []
+    for event in item.events:
+        values[event.pin] = event.level
+        q = cell.next_q(values, q)
+        found.append((tuple(values.values()), q))
+    return found
+
+
+def when(cell, values, q):
+    output = cell.outputs[0]
+    terms = [pin if value else f"!{pin}" for pin, value in zip(cell.inputs, values)]
+    return "&".join(terms + [output if q else f"!{output}"])
+
+
+def leakage_names(cell):
+    return [f"v({cell.outputs[0].lower()})", "vdd#branch"] + [f"v{pin.lower()}#branch" for pin in cell.inputs]
+
+
+def synthetic(name, corner, seed=1):
+    # unequal values for every state, edge and point, with the supply delivering the charge
+    cell, rng = CELLS[name], random.Random(seed)
+    results = {}
+    for item in charz.benches(cell):
+        if item.kind == "leakage":
+            results[item] = {number: {**{name: rng.uniform(-5e-12, 5e-12) for name in leakage_names(cell)},
+                                      "vdd#branch": -rng.uniform(10e-12, 100e-12),
+                                      f"v({cell.outputs[0].lower()})": state.q * corner.vdd}
+                             for number, state in enumerate(item.states, start=1)}
+            continue
+        points = {}
+        for point in charz.expected_points(item):
+            values = {}
+            for number, event in enumerate(item.events, start=1):
+                if not event.measured:
+                    continue
+                start = rng.uniform(1e-9, 5e-9)
+                values[f"charge_{number}"] = Measure(-rng.uniform(1e-15, 20e-15), start, start + rng.uniform(1e-9, 2e-9))
+                values[f"input_{number}"] = Measure(rng.choice((1, -1)) * rng.uniform(1e-15, 4e-15))
+                values[f"level_{number}"] = Measure(event.after * corner.vdd)
+                if item.kind == "arc":
+                    values[f"delay_{number}"] = Measure(rng.uniform(50e-12, 500e-12))
+                    values[f"slew_{number}"] = Measure(rng.uniform(20e-12, 400e-12))
+            points[point] = values
+        results[item] = points
+    return results
+
+
+def leakage_of(cell, results, corner):
+    # supply current and the current of each input held at VDD, as power delivered into the cell
+    item = next(item for item in results if item.kind == "leakage")
+    found = {}
+    for number, state in enumerate(item.states, start=1):
+        values = results[item][number]
+        power = -values["vdd#branch"] * corner.vdd
+        for pin, level in zip(cell.inputs, state.values):
+            if level:
+                power -= values[f"v{pin.lower()}#branch"] * corner.vdd
+        found[(state.values, state.q)] = power
+    return found
+
+
+def expected(name, corner, results):
+    # by pin: each output edge's tables, the sides that set them, and the input's capacitances and energies
+    cell = CELLS[name]
+    leakage = leakage_of(cell, results, corner)
+    found = {}
+    for pin in cell.inputs:
+        edges = {"rise": {}, "fall": {}}
+        capacitance = {"rise": [], "fall": []}
+        quiet = {"rise": None, "fall": None}
+        for item, points in results.items():
+            if item.pin != pin:
+                continue
+            after = replay(cell, item)
+            for number, event in enumerate(item.events, start=1):
+                if not event.measured:
+                    continue
+                input_edge = "rise" if event.level else "fall"
+                rose = after[number - 1][1] > (after[number - 2][1] if number > 1 else cell.next_q(
+                    dict.fromkeys(cell.inputs, 0), 0))
+                held = leakage[after[number - 1]]
+
+                def energy(values, load):
+                    charge = values[f"charge_{number}"]
+                    return (-charge.value * corner.vdd - held * charge.window
+                            - (load * corner.vdd ** 2 if rose else 0))
+
+                if item.kind == "quiet":
+                    quiet[input_edge] = [energy(points[(slew, None)], 0) for slew in range(len(liberty.SLEWS))]
+                    continue
+                capacitance[input_edge].append(abs(points[charz.POINT][f"input_{number}"].value) / corner.vdd)
+                side = item.sides[0 if event.level else 1]
+                output = "rise" if after[number - 1][1] else "fall"
+                for (slew, load), values in points.items():
+                    candidate = (values[f"delay_{number}"].value, values[f"slew_{number}"].value,
+                                 energy(values, liberty.LOADS[load]), side)
+                    best = edges[output].get((slew, load))
+                    if best is None or candidate[0] > best[0]:
+                        edges[output][(slew, load)] = candidate
+        tables = {output: {kind: [[by_point[(slew, load)][index] for load in range(len(liberty.LOADS))]
+                                  for slew in range(len(liberty.SLEWS))]
+                           for index, kind in enumerate(("delay", "slew", "energy"))}
+                  for output, by_point in edges.items()}
+        sides = {output: sorted({value[3] for value in by_point.values()}) for output, by_point in edges.items()}
+        found[pin] = {"tables": tables, "sides": sides, "capacitance": {edge: max(values) for edge, values in
+                                                                        capacitance.items()}, "quiet": quiet}
+    return found, leakage
+
+
+def assembled(name, corner_name="tt"):
+    corner = CORNERS[corner_name]
+    results = synthetic(name, corner)
+    library_cell, sides = charz.assemble(CELLS[name], 1.0, corner, results)
+    wanted, leakage = expected(name, corner, results)
+    return library_cell, sides, wanted, leakage, results
+
+
+def near(value):
+    # femtofarads and femtojoules sit far below pytest's default absolute tolerance of 1e-12
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def flat(table):
+    return [value for row in table for value in row]
+
+
+TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"), ("cell_fall", "fall", "delay"),
+          ("fall_transition", "fall", "slew"), ("rise_power", "rise", "energy"), ("fall_power", "fall", "energy"))
+
+
+@pytest.mark.parametrize("name", ["INVX1", "TH22RX1"])
+def test_assemble_places_each_capacitance(name):
+    library_cell, _, wanted, _, _ = assembled(name)
+    assert [pin.name for pin in library_cell.inputs] == list(CELLS[name].inputs)
+    for pin in library_cell.inputs:
+        rise, fall = wanted[pin.name]["capacitance"]["rise"], wanted[pin.name]["capacitance"]["fall"]
+        assert rise != near(fall)
+        assert (pin.rise_capacitance, pin.fall_capacitance) == (near(rise), near(fall)), pin.name
+
+
+def test_inverter_capacitance_by_hand():
+    # the rising input's charge at the grid's second point sets the rise capacitance, the falling one's the fall
+    library_cell, _, _, _, results = assembled("INVX1")
+    points = results[bench("INVX1", "INVX1.A.1")][charz.POINT]
+    assert library_cell.inputs[0].rise_capacitance == near(abs(points["input_1"].value) / 1.2)
+    assert library_cell.inputs[0].fall_capacitance == near(abs(points["input_2"].value) / 1.2)
+
+
+@pytest.mark.parametrize("name", ["INVX1", "TH22RX1"])
+def test_assemble_places_each_table(name):
+    library_cell, sides, wanted, _, _ = assembled(name)
+    senses = {"INVX1": {"A": "negative_unate"},
+              "TH22RX1": {"A": "positive_unate", "B": "positive_unate", "R": "negative_unate"}}[name]
+    assert {arc.pin: arc.sense for arc in library_cell.arcs} == senses
+    for arc in library_cell.arcs:
+        for table, output, kind in TABLES:
+            found = getattr(getattr(arc, output), kind)
+            other = wanted[arc.pin]["tables"]["fall" if output == "rise" else "rise"][kind]
+            assert flat(found) == near(flat(wanted[arc.pin]["tables"][output][kind])), (arc.pin, table)
+            assert all(value != near(unwanted) for value, unwanted in zip(flat(found), flat(other))), (arc.pin, table)
+        for output in ("rise", "fall"):
+            assert sides[(arc.pin, output)] == wanted[arc.pin]["sides"][output]
+
+
+def test_inverter_tables_by_hand():
+    # A rising moves Y down (event 1), A falling moves Y up (event 2)
+    library_cell, _, _, _, results = assembled("INVX1")
+    points = results[bench("INVX1", "INVX1.A.1")]
+    arc = library_cell.arcs[0]
+    for (slew, load), values in points.items():
+        assert arc.fall.delay[slew][load] == values["delay_1"].value
+        assert arc.fall.slew[slew][load] == values["slew_1"].value
+        assert arc.rise.delay[slew][load] == values["delay_2"].value
+        assert arc.rise.slew[slew][load] == values["slew_2"].value
+
+
+@pytest.mark.parametrize("name", ["INVX1", "TH22RX1"])
+def test_assemble_places_each_input_energy(name):
+    library_cell, _, wanted, _, _ = assembled(name)
+    for pin in library_cell.inputs:
+        quiet = wanted[pin.name]["quiet"]
+        if CELLS[name].hold:
+            assert pin.rise_energy == near(quiet["rise"]) and pin.fall_energy == near(quiet["fall"])
+            assert all(rise != near(fall) for rise, fall in zip(pin.rise_energy, pin.fall_energy))
+        else:
+            assert pin.rise_energy is None and pin.fall_energy is None
+
+
+@pytest.mark.parametrize("name", ["INVX1", "TH22RX1"])
+def test_assemble_places_each_leakage_state(name):
+    cell = CELLS[name]
+    library_cell, _, _, leakage, _ = assembled(name)
+    wanted = {when(cell, values, q): power for (values, q), power in leakage.items()}
+    assert len(set(wanted.values())) == len(wanted) == len(charz.settled_states(cell))
+    assert {item.when: item.power for item in library_cell.leakage} == near(wanted)
+    assert all(power > 0 for power in wanted.values())
+
+
+# leakage
+
+def leakage_text(cell, item, rows, skip=None, replace=None):
+    lines = ["Circuit: leakage", "Doing analysis at TEMP = 25.000000"]
+    for number, values in enumerate(rows, start=1):
+        if number == skip:
+            continue
+        lines.append(f"state {number}")
+        lines.append("No. of Data Rows : 1")
+        for name, value in zip(leakage_names(cell), values):
+            changed = replace is not None and (number, name) == replace[:2]
+            lines.append(replace[2] if changed else f"{name} = {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+INVERTER_LEAKAGE = [(1.2, -30e-12, 2e-12), (0.0, -50e-12, -10e-12)]
+
+
+def test_reads_each_leakage_state():
+    cell = CELLS["INVX1"]
+    item = bench("INVX1", "INVX1.leakage")
+    assert [state.text(cell) for state in item.states] == ["A=0 Y=1", "A=1 Y=0"]
+    states = charz.read_leakage(cell, item, CORNERS["tt"], leakage_text(cell, item, INVERTER_LEAKAGE))
+    assert states == {1: {"v(y)": 1.2, "vdd#branch": -30e-12, "va#branch": 2e-12},
+                      2: {"v(y)": 0.0, "vdd#branch": -50e-12, "va#branch": -10e-12}}
+
+
+def test_leakage_power_of_each_state():
+    # the supply's current, and an input's only while it is held at VDD
+    cell = CELLS["INVX1"]
+    item = bench("INVX1", "INVX1.leakage")
+    states = charz.read_leakage(cell, item, CORNERS["tt"], leakage_text(cell, item, INVERTER_LEAKAGE))
+    power = charz._leakage_power(cell, item, states, CORNERS["tt"])
+    assert power == {item.states[0]: pytest.approx(30e-12 * 1.2), item.states[1]: pytest.approx(60e-12 * 1.2)}
+    power = charz._leakage_power(cell, item, states, CORNERS["ss"])
+    assert power == {item.states[0]: pytest.approx(30e-12 * 1.08), item.states[1]: pytest.approx(60e-12 * 1.08)}
+
+
+def test_leakage_power_of_each_reset_state():
+    cell = CELLS["TH22RX1"]
+    item = bench("TH22RX1", "TH22RX1.leakage")
+    states = {number: {"v(q)": state.q * 1.2, "vdd#branch": -(10 + number) * 1e-12,
+                       "va#branch": -1e-12, "vb#branch": -2e-12, "vr#branch": -4e-12}
+              for number, state in enumerate(item.states, start=1)}
+    power = charz._leakage_power(cell, item, states, CORNERS["tt"])
+    for number, state in enumerate(item.states, start=1):
+        inputs = sum(current for current, level in zip((1e-12, 2e-12, 4e-12), state.values) if level)
+        assert power[state] == pytest.approx(((10 + number) * 1e-12 + inputs) * 1.2), state.text(cell)
+
+
+def test_missing_leakage_state_fails():
+    cell = CELLS["TH22RX1"]
+    item = bench("TH22RX1", "TH22RX1.leakage")
+    rows = [(0.0, -1e-11, 0.0, 0.0, 0.0)] * len(item.states)
+    assert charz.read_leakage(cell, item, CORNERS["ss"], leakage_text(cell, item, rows))
+    with pytest.raises(charz.CharzError, match=f"^TH22RX1 ss TH22RX1.leakage: state {item.states[2].text(cell)}: "
+                                               "no operating point$"):
+        charz.read_leakage(cell, item, CORNERS["ss"], leakage_text(cell, item, rows, skip=3))
+
+
+def test_unparsed_leakage_line_fails():
+    cell = CELLS["TH22RX1"]
+    item = bench("TH22RX1", "TH22RX1.leakage")
+    rows = [(0.0, -1e-11, 0.0, 0.0, 0.0)] * len(item.states)
+    text = leakage_text(cell, item, rows, replace=(2, "vdd#branch", "vdd#branch = garbage"))
+    with pytest.raises(charz.CharzError, match=f"^TH22RX1 tt TH22RX1.leakage: state {item.states[1].text(cell)}: "
+                                               ".*vdd#branch.*'garbage'"):
+        charz.read_leakage(cell, item, CORNERS["tt"], text)
+    text = leakage_text(cell, item, rows, replace=(4, "vr#branch", "vr#branch = 1.0 2.0"))
+    with pytest.raises(charz.CharzError, match=f"^TH22RX1 tt TH22RX1.leakage: state {item.states[3].text(cell)}: "
+                                               ".*vr#branch = 1.0 2.0"):
+        charz.read_leakage(cell, item, CORNERS["tt"], text)
+
+
+def test_leakage_state_out_of_range_fails():
+    cell = CELLS["INVX1"]
+    item = bench("INVX1", "INVX1.leakage")
+    text = leakage_text(cell, item, INVERTER_LEAKAGE) + "state 3\n"
+    with pytest.raises(charz.CharzError, match="^INVX1 tt INVX1.leakage: unexpected state line: 'state 3'$"):
+        charz.read_leakage(cell, item, CORNERS["tt"], text)
+
+
+# the settled output
+
+def levels_output(item, levels):
+    lines = []
+    for slew, load in charz.expected_points(item):
+        lines.append(f"point {charz._slew_text(liberty.SLEWS[slew])} {charz._load_text(liberty.LOADS[load])}")
+        for name in charz.measure_names(CELLS[item.cell], item):
+            value = levels.get(name, 1e-10)
+            line = f"{name:<20}=  {value:.6e}"
+            if name.startswith(("charge", "input")):
+                line += " from=  1.00000e-09 to=  2.00000e-09"
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# Y falls on event 1 and rises on event 2; the band is 2 % of 1.2 V, 24 mV
+@pytest.mark.parametrize("levels, passes", [
+    ({"level_1": 0.0239, "level_2": 1.2 - 0.0239}, True),
+    ({"level_1": 0.0241, "level_2": 1.2}, False),
+    ({"level_1": -0.0241, "level_2": 1.2}, False),
+    ({"level_1": 0.0, "level_2": 1.2 - 0.0241}, False),
+    ({"level_1": 0.0, "level_2": 1.2 + 0.0241}, False),
+])
+def test_settled_output_band(tmp_path, monkeypatch, levels, passes):
+    cell = CELLS["INVX1"]
+    item = bench("INVX1", "INVX1.A.1")
+    monkeypatch.setattr(charz, "run", lambda deck, folder: levels_output(item, levels))
+    if passes:
+        points = charz.simulate(cell, item, CORNERS["tt"], tmp_path / "INVX1.spice", tmp_path / "run")
+        assert len(points) == 49
+    else:
+        with pytest.raises(charz.CharzError, match=r"^INVX1 tt INVX1.A.1: Y ends at -?\d\.\d+ V after event \d "
+                                                   r"at point 18.6 ps, 1 fF, not within 2 % of"):
+            charz.simulate(cell, item, CORNERS["tt"], tmp_path / "INVX1.spice", tmp_path / "run")
+
+
+@pytest.mark.parametrize("level, passes", [(1.2 - 0.0239, True), (1.2 - 0.0241, False), (1.2 + 0.0241, False)])
+def test_settled_leakage_band(tmp_path, monkeypatch, level, passes):
+    cell = CELLS["INVX1"]
+    item = bench("INVX1", "INVX1.leakage")
+    rows = [(level, -30e-12, 2e-12), (0.0, -50e-12, -10e-12)]
+    monkeypatch.setattr(charz, "run", lambda deck, folder: leakage_text(cell, item, rows))
+    if passes:
+        assert charz.simulate(cell, item, CORNERS["tt"], tmp_path / "INVX1.spice", tmp_path / "run")[1]["v(y)"] == level
+    else:
+        with pytest.raises(charz.CharzError, match=r"^INVX1 tt INVX1.leakage: Y settles at 1\.\d+ V in state A=0 Y=1$"):
+            charz.simulate(cell, item, CORNERS["tt"], tmp_path / "INVX1.spice", tmp_path / "run")
+
+
+# rise and fall energy apart, against a hand calculation
+
+# zero-bias junction and overlap figures of the kit's sg13_lv_nmos and sg13_lv_pmos model cards (tt, and
+# pre_layout=0 as the extracted netlist sets it): cjorbot in F/m2, cjorsti and cjorgat in F/m, lov and toxovo in m
+EPSILON_OXIDE = 3.9 * 8.854e-12
+NMOS = {"cjorbot": 0.00097636, "cjorsti": 2.5279e-11, "cjorgat": 3e-11, "lov": 2.9423e-08 - 9e-09,
+        "toxovo": 2.2404e-09}
+PMOS = {"lov": 2.5254e-08 - 8.85e-09, "toxovo": 1.9704e-09}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def value(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)([fpnu]?)", text)
+    if not found:
+        raise ValueError(f"unparsed value {text!r}")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1)
+
+
+def rising_capacitance(text, node):
+    # the capacitance that the supply charges through the PMOS as the node rises: wires and the NMOS drain
+    # junction to VSS, and wires and both gate overlaps to the falling input; a capacitance to VDD takes
+    # no charge from VDD on this edge
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0].startswith("C"):
+            if len(words) != 4:
+                raise ValueError(f"unparsed line {line!r}")
+            if node in words[1:3] and "VDD" not in words[1:3]:
+                total += value(words[3])
+        elif words[0].startswith("X"):
+            drain, model = words[1], words[5]
+            sizes = dict(word.split("=", 1) for word in words[6:])
+            if drain != node:
+                continue
+            width = value(sizes["w"])
+            card = NMOS if model == "sg13_lv_nmos" else PMOS
+            total += EPSILON_OXIDE * card["lov"] * width / card["toxovo"]
+            if model == "sg13_lv_nmos":
+                total += (NMOS["cjorbot"] * value(sizes["ad"]) + NMOS["cjorsti"] * value(sizes["pd"])
+                          + NMOS["cjorgat"] * width)
+        else:
+            raise ValueError(f"unparsed line {line!r}")
+    return total
+
+
+def test_rising_capacitance_fails_on_a_garbled_line():
+    with pytest.raises(ValueError, match="unparsed"):
+        rising_capacitance(".subckt INVX1 A Y VDD VSS\nCw0 Y VSS\n.ends\n", "Y")
+    with pytest.raises(ValueError, match="unparsed value"):
+        rising_capacitance("Cw0 Y VSS 1.2x\n", "Y")
+
+
+def test_inverter_energy_apart_by_hand():
+    # at the sharpest slew and least load, the rising edge carries at least the node's own C V^2, and the
+    # PMOS channel charge drawn from VDD as A falls, which the hand figure leaves out, keeps it under 3x;
+    # the falling edge carries none of it
+    netlist, library = ROOT / "build" / "extracted" / "INVX1.spice", ROOT / "build" / "lib" / "fithel_tt_1p20V_25C.lib"
+    for path in (netlist, library):
+        if not path.is_file():
+            pytest.fail(f"{path}: missing; the characterisation runs before the tests")
+    hand = rising_capacitance(netlist.read_text(), "Y") * 1.2 ** 2
+    tables = liberty.read(library)["INVX1"]["Y"]["A"]
+    rise, fall = tables["rise_power"].values[0][0], tables["fall_power"].values[0][0]
+    assert hand <= rise <= 3 * hand, (rise, hand)
+    assert fall < 0.5 * hand, (fall, hand)
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_each_side_state_is_swept_once(name):
+    # one bench an edge's side state, so a state that one edge has more of than the other runs alone
+    cell = CELLS[name]
+    for pin in cell.inputs:
+        arcs = [item for item in charz.benches(cell) if item.kind == "arc" and item.pin == pin]
+        for level, position in ((1, 0), (0, 1)):
+            swept = [item.sides[position] for item in arcs if item.sides[position] is not None]
+            assert sorted(swept) == sorted(sides(name, pin, level)), (pin, level)
+            measured = [event for item in arcs for event in item.events
+                        if event.measured and event.pin == pin and event.level == level]
+            assert len(measured) == len(swept), (pin, level)
+
+
+def test_side_states_of_unequal_count():
+    # R rises from the three states with Q = 1 and falls from one; TH23X1's A rises from two and falls from one
+    assert (len(sides("TH22RX1", "R", 1)), len(sides("TH22RX1", "R", 0))) == (3, 1)
+    assert (len(sides("TH23X1", "A", 1)), len(sides("TH23X1", "A", 0))) == (2, 1)
+    resets = [item for item in charz.benches(CELLS["TH22RX1"]) if item.kind == "arc" and item.pin == "R"]
+    assert [item.sides[1] is None for item in resets] == [False, True, True]

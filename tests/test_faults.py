@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -36,9 +37,33 @@ def close_pairs(pieces, space):
 
 def test_patches_say_they_are_test_bugs():
     patches = sorted(FAULTS.glob("*.patch"))
-    assert [p.name for p in patches] == ["pin_shift.patch", "router_spacing.patch"]
+    assert [p.name for p in patches] == ["charz_capacitance_swap.patch", "charz_leakage_sign.patch",
+                                         "charz_table_swap.patch", "pin_shift.patch", "router_spacing.patch"]
     for patch in patches:
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
+
+
+CHARZ_FAULTS = [
+    ("charz_capacitance_swap.patch", "test_assemble_places_each_capacitance"),
+    ("charz_table_swap.patch", "test_assemble_places_each_table"),
+    ("charz_leakage_sign.patch", "test_assemble_places_each_leakage_state"),
+]
+
+
+@pytest.mark.parametrize("patch, test", CHARZ_FAULTS)
+def test_charz_fault_fails_its_test(tmp_path, patch, test):
+    # the clean copy passes the named test, the patched copy fails it
+    for folder, patched in ((tmp_path / "clean", False), (tmp_path / "patched", True)):
+        copy_sources(folder)
+        if patched:
+            apply_patch(folder, FAULTS / patch)
+        (folder / "tests").mkdir()
+        shutil.copy(ROOT / "tests" / "test_charz.py", folder / "tests")
+        result = run(folder, "pytest", "-q", "-p", "no:cacheprovider", f"tests/test_charz.py::{test}")
+        assert (result.returncode != 0) == patched, result.stdout[-2000:] + result.stderr[-2000:]
+        if patched:
+            summary = result.stdout.strip().splitlines()[-1]
+            assert " failed" in summary and "error" not in summary, summary
 
 
 def test_pin_shift_acts_on_a_pin_with_two_points():

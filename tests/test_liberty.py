@@ -152,12 +152,17 @@ def test_read_round_trips(tmp_path):
         for arc in cell.arcs:
             written = {"cell_rise": arc.rise.delay, "rise_transition": arc.rise.slew,
                        "cell_fall": arc.fall.delay, "fall_transition": arc.fall.slew}
+            energies = {"rise_power": arc.rise.energy, "fall_power": arc.fall.energy}
+            assert sorted(tables[arc.pin]) == sorted([*written, *energies])
             for kind, values in written.items():
                 table = tables[arc.pin][kind]
                 assert table.slews == pytest.approx(SLEWS, rel=1e-6)
                 assert table.loads == pytest.approx(LOADS, rel=1e-6)
                 for row, expected in zip(table.values, values):
                     assert row == pytest.approx(expected, rel=5e-6)
+            for kind, values in energies.items():
+                for row, expected in zip(tables[arc.pin][kind].values, values):
+                    assert row == pytest.approx(expected, rel=5e-6, abs=0)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -168,6 +173,7 @@ def test_read_round_trips(tmp_path):
      "is not the kit's grid"),
     ('"0.0123456, ', '"', "INVX1: pin Y, related A: cell_rise: row 0 has 6 values, not 7"),
     ("cell_fall (TIMING", "cell_fell (TIMING", "INVX1: pin Y, related A: cell_fall: missing"),
+    ("fall_power (POWER", "fall_pover (POWER", "INVX1: pin Y, internal_power of A: fall_power: missing"),
 ])
 def test_read_garbled_fails(old, new, message, tmp_path):
     path = tmp_path / "fithel_tt_1p20V_25C.lib"

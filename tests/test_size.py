@@ -178,7 +178,7 @@ def test_read_fights_missing_point_raises():
 def test_read_fights_missing_vector_raises():
     blocks = [(point, fight_values()) for point in points()]
     del blocks[2][1]["xset0.inner"]
-    with pytest.raises(SizeError, match="printed vm xreset.inner"):
+    with pytest.raises(SizeError, match=r"point \(1.08, 125.0\): .* missing, the first v\(xset0.inner\)$"):
         size.read_fights(fight_output(blocks), cell("TH22X1"))
 
 
@@ -230,7 +230,7 @@ def test_read_measures_reads_every_name():
 
 def test_read_measures_missing_measure_raises():
     values = {name: f"{value:.6e}" for name, value in clean_halves().items()}
-    with pytest.raises(SizeError, match="measure charge"):
+    with pytest.raises(SizeError, match="measures missing, the first charge$"):
         size.read_measures(measures_output(values), size.HALVES + ["charge"])
 
 
@@ -671,7 +671,7 @@ def test_read_charges_missing_point_raises():
 def test_read_charges_missing_measure_raises():
     blocks = [charge_block(point) for point in points()]
     del blocks[2][3]
-    with pytest.raises(SizeError, match="measure inner_high failed or was not printed"):
+    with pytest.raises(SizeError, match=r"point \(1.08, 125.0\): .* missing, the first inner_high$"):
         size.read_charges(charge_output(blocks))
 
 
@@ -723,7 +723,7 @@ def test_read_holds_moves_from_each_rail():
 def test_read_holds_missing_state_raises():
     gate = cell("TH23X1")
     output = "\n".join(hold_output(gate, {}).splitlines()[:-1])
-    with pytest.raises(SizeError, match="measure hold5 failed or was not printed"):
+    with pytest.raises(SizeError, match="TH23X1: .* missing, the first hold5$"):
         size.read_holds(output, gate)
 
 
@@ -1014,3 +1014,181 @@ def test_liberty_cross_fails_on_a_garbled_liberty(tmp_path):
     path.write_text(path.read_text().replace("cell_fall (TIMING_DELAY_7x7)", "cell_fall (TIMING_DELAY_7x7) }"))
     verdict, line = size.liberty_cross(candidate(0.74, 1.50, toggle=1e9), path)
     assert not verdict and "cannot read the Liberty" in line
+
+
+# the sweep reads no Liberty; the check recomputes the report's line against it
+
+SCHEMATIC_LINE = ("cross-check TH22X1: toggle 1.250 GHz against 1 / (2 x 400.0 ps) = 1.250 GHz, +0.0 %, "
+                  "band 25 %: pass")
+
+
+def no_liberty(monkeypatch):
+    def read(path):
+        raise AssertionError(f"read {path}")
+    monkeypatch.setattr(liberty, "read", read)
+
+
+def test_sweep_cross_checks_read_no_liberty(tmp_path, monkeypatch):
+    no_liberty(monkeypatch)
+    row = next(row for row in size.read_report()["TH22X1"] if row.role == "chosen")
+    made = Candidate("TH22X1", row.point, toggle=row.toggle, power=row.power)
+    made.rise = made.fall = 1 / (2 * row.toggle)
+    build = tmp_path / "build"
+    passed, lines = size.cross_checks(cell("TH22X1"), made, build / "size" / "cross")
+    assert passed, lines
+    assert len(lines) == 2 and not any("Liberty" in line for line in lines)
+    assert not (build / "lib").exists()
+
+
+def test_sweep_writes_the_report_without_the_liberty_line(tmp_path, monkeypatch):
+    no_liberty(monkeypatch)
+    monkeypatch.setattr(size, "sweep", lambda work, workers, build, cells=size.CELLS:
+                        [candidate(point.set_n, point.reset_p, gate=name) for name, point in work])
+    monkeypatch.setattr(size, "write_benches", lambda: [])
+    monkeypatch.setattr(size, "comparison", lambda chosen, folder: [])
+    monkeypatch.setattr(size, "cross_checks", lambda gate, made, folder: (True, [SCHEMATIC_LINE]))
+    for name in ("REPORT", "SIZES", "PROBE_SIZES"):
+        monkeypatch.setattr(size, name, tmp_path / name.lower())
+    assert size.main(["sweep", "--jobs", "1", "--build", str(tmp_path / "build")]) == 0
+    text = (tmp_path / "report").read_text()
+    assert f"- {SCHEMATIC_LINE}" in text.splitlines()
+    assert size.liberty_line(text.splitlines(), "report") == (None, None)
+    assert "`python -m fithel.size liberty` writes it" in text
+
+
+def committed_report(folder, lines):
+    results, chosen = swept()
+    path = Path(folder) / "sizes.report.md"
+    path.write_text(size.report(results, chosen, size.cross_section([SCHEMATIC_LINE, *lines]), 10, 60.0, 5.0))
+    return path
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
+def test_liberty_check_band(tmp_path, ratio, passes):
+    library = typical_library(tmp_path)
+    made = candidate(0.74, 1.25, toggle=ratio / (2 * stage_time()))
+    report = committed_report(tmp_path, [size.liberty_cross(made, library)[1]])
+    passed, lines = size.liberty_check(made, report, library)
+    assert passed is passes, lines
+
+
+def test_liberty_check_fails_without_the_liberty(tmp_path):
+    made = candidate(0.74, 1.25)
+    report = committed_report(tmp_path, [size.liberty_cross(made, typical_library(tmp_path))[1]])
+    passed, lines = size.liberty_check(made, report, tmp_path / "absent.lib")
+    assert not passed and "cannot read the Liberty" in lines[0], lines
+
+
+def test_liberty_check_fails_without_the_report(tmp_path):
+    passed, lines = size.liberty_check(candidate(0.74, 1.25), tmp_path / "absent.md", typical_library(tmp_path))
+    assert not passed and "cannot read" in lines[-1], lines
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset, passes", [(1e-3, False), (-1e-3, True)])
+def test_liberty_check_toggle_against_the_report(tmp_path, sign, offset, passes):
+    library = typical_library(tmp_path)
+    report = committed_report(tmp_path, [size.liberty_cross(candidate(toggle=1.25e9), library)[1]])
+    rerun = candidate(toggle=1.25e9 * (1 + sign * (size.FREQUENCY_TOLERANCE + offset)))
+    passed, lines = size.liberty_check(rerun, report, library)
+    assert passed is passes, lines
+    assert passes or "toggle" in lines[1]
+
+
+# 3.7 ps on the stage of 367 ps is 1 % of its rate
+@pytest.mark.parametrize("shift, passes", [(3.0e-12, True), (4.5e-12, False), (-3.0e-12, True), (-4.5e-12, False)])
+def test_liberty_check_rate_against_the_report(tmp_path, shift, passes):
+    made = candidate(toggle=1.25e9)
+    report = committed_report(tmp_path, [size.liberty_cross(made, typical_library(tmp_path / "committed"))[1]])
+    library = typical_library(tmp_path / "rerun", fall_delay=220e-12 + shift)
+    passed, lines = size.liberty_check(made, report, library)
+    assert passed is passes, lines
+    assert passes or "Liberty rate" in lines[1]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda line: [], "has no line against the tt Liberty"),
+    (lambda line: [line, line], "2 lines against the tt Liberty"),
+    (lambda line: [line.replace(" GHz from", " GHz, from")], "unparsed line"),
+    (lambda line: [line.replace(": pass", ": fail")], "verdict pass, the report says fail"),
+    (lambda line: [line.replace("band 25 %", "band 30 %")], "band 25, the report says 30"),
+])
+def test_liberty_check_against_a_wrong_report_line(tmp_path, edit, message):
+    library = typical_library(tmp_path)
+    made = candidate(toggle=1.25e9)
+    report = committed_report(tmp_path, edit(size.liberty_cross(made, library)[1]))
+    passed, lines = size.liberty_check(made, report, library)
+    assert not passed and any(message in line for line in lines), lines
+
+
+def test_record_liberty_writes_and_replaces_one_line(tmp_path):
+    report = committed_report(tmp_path, [])
+    verdict, line = size.record_liberty(report, typical_library(tmp_path / "first"))
+    lines = report.read_text().splitlines()
+    assert verdict and lines[-2:] == [f"- {SCHEMATIC_LINE}", f"- {line}"]
+    assert line.startswith("cross-check TH22X1: toggle 1.250 GHz against")
+    verdict, again = size.record_liberty(report, typical_library(tmp_path / "second", fall_delay=300e-12))
+    assert verdict and again != line
+    assert report.read_text().splitlines() == lines[:-1] + [f"- {again}"]
+    assert size.liberty_check(candidate(toggle=1.25e9), report, tmp_path / "second" / "fithel_tt_1p20V_25C.lib")[0]
+
+
+def test_record_liberty_without_the_liberty_leaves_the_report(tmp_path):
+    report = committed_report(tmp_path, [])
+    before = report.read_text()
+    with pytest.raises(SizeError, match="cannot read the Liberty"):
+        size.record_liberty(report, tmp_path / "absent.lib")
+    assert report.read_text() == before
+
+
+def test_record_liberty_needs_the_cross_checks_section(tmp_path):
+    with pytest.raises(SizeError, match="no '## Cross-checks' section"):
+        size.record_liberty(write_report(tmp_path), typical_library(tmp_path))
+
+
+@pytest.mark.parametrize("present, status", [(True, 0), (False, 1)])
+def test_liberty_action_reads_the_build(tmp_path, monkeypatch, present, status):
+    report = committed_report(tmp_path, [])
+    monkeypatch.setattr(size, "REPORT", report)
+    if present:
+        typical_library(tmp_path / "build" / "lib")
+    assert size.main(["liberty", "--build", str(tmp_path / "build")]) == status
+    assert (size.liberty_line(report.read_text().splitlines(), report)[0] is not None) is present
+
+
+def rerun_library(tmp_path, monkeypatch):
+    # a report and sizes of every gate with a hold state, and a rerun that repeats them without ngspice
+    results = {name: [candidate(point.set_n, point.reset_p, gate=name) for point in size.grid()] for name in GATES}
+    chosen = {name: size.select(made) for name, made in results.items()}
+    report, sizes = tmp_path / "sizes.report.md", tmp_path / "sizes.toml"
+    (tmp_path / "cells.toml").write_text(size.CELLS.read_text())
+    report.write_text(size.report(results, chosen, size.cross_section([SCHEMATIC_LINE]), 10, 60.0, 5.0))
+    sizes.write_text(size.sizes_text(chosen, results))
+    made = {(made.gate, made.point): made for group in results.values() for made in group}
+    monkeypatch.setattr(size, "sweep", lambda work, workers, build, cells=size.CELLS:
+                        [dataclasses.replace(made[job]) for job in work])
+    monkeypatch.setattr(size, "cross_checks", lambda gate, rerun, folder: (True, [SCHEMATIC_LINE]))
+    return report, sizes
+
+
+def test_check_passes_with_the_recorded_line(tmp_path, monkeypatch):
+    report, sizes = rerun_library(tmp_path, monkeypatch)
+    build = tmp_path / "build"
+    assert size.record_liberty(report, typical_library(build / "lib"))[0]
+    passed, lines = size.check(1, build, report_path=report, sizes_path=sizes)
+    assert passed, lines
+
+
+def test_check_fails_without_the_liberty(tmp_path, monkeypatch):
+    report, sizes = rerun_library(tmp_path, monkeypatch)
+    assert size.record_liberty(report, typical_library(tmp_path / "elsewhere"))[0]
+    passed, lines = size.check(1, tmp_path / "build", report_path=report, sizes_path=sizes)
+    assert not passed and any("cannot read the Liberty" in line for line in lines), lines
+
+
+def test_check_fails_without_the_recorded_line(tmp_path, monkeypatch):
+    report, sizes = rerun_library(tmp_path, monkeypatch)
+    build = tmp_path / "build"
+    typical_library(build / "lib")
+    passed, lines = size.check(1, build, report_path=report, sizes_path=sizes)
+    assert not passed and any("has no line against the tt Liberty" in line for line in lines), lines

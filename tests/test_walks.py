@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from fithel import schematic, spec, walks
-from fithel.sequences import STEP, WaveformError, judge_step
+from fithel.sequences import STEP, judge_step
+from fithel.spice import OutputError
 from fithel.walks import FORK_BAND, Move, Outcome, Run, WalkError, compare, read_columns, read_states
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,12 +121,12 @@ def test_garbled_columns_fail(tmp_path, damage, message):
     times, values = waveform(ramp(0, VDD))
     path = write_columns(tmp_path / "q.txt", times, [values, values], ["v(q_0)", "v(q_1)"])
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
-    with pytest.raises(WaveformError, match=message):
+    with pytest.raises(OutputError, match=message):
         read_columns(path, ["v(q_0)", "v(q_1)"], STEP)
 
 
 def test_missing_columns_fail(tmp_path):
-    with pytest.raises(WaveformError, match="missing"):
+    with pytest.raises(OutputError, match="missing"):
         read_columns(tmp_path / "q.txt", ["v(q_0)"], STEP)
 
 

@@ -31,6 +31,6 @@ module TH22RX1 (A, B, R, Q);
   specify
     (A => Q) = (0.2159, 0.2455);
     (B => Q) = (0.2141, 0.2408);
-    (R => Q) = (0.3230, 0.2303);
+    (R => Q) = (0.3223, 0.2303);
   endspecify
 endmodule

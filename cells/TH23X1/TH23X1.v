@@ -32,7 +32,7 @@ module TH23X1 (A, B, C, Q);
   buf drive (Q, state);
 
   specify
-    (A => Q) = (0.2553, 0.3890);
+    (A => Q) = (0.2553, 0.3889);
     (B => Q) = (0.2736, 0.3959);
     (C => Q) = (0.2651, 0.3907);
   endspecify

@@ -1,10 +1,9 @@
 from pathlib import Path
 
-import jinja2
 import klayout.db as db
 
-TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).with_name("templates")),
-                               keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
+from fithel.views.text import TEMPLATES, write
+
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
@@ -18,14 +17,6 @@ def um(value):
 
 def rect_text(box):
     return " ".join(um(v) for v in (box.left, box.bottom, box.right, box.top))
-
-
-def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial")
-    partial.write_text(text)
-    partial.replace(path)
 
 
 def write_site(template, path):

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from fithel import spec
-from fithel.views.lef import TEMPLATES, write as write_text
+from fithel.views.text import TEMPLATES, write as write_text
 
 # the kit's own grid of input slews (20 % to 80 %) and output loads
 SLEWS = (18.6e-12, 96.6e-12, 174e-12, 329.4e-12, 640.8e-12, 1.263e-9, 2.5074e-9)
@@ -14,6 +14,7 @@ LOADS = (1e-15, 23.4e-15, 39e-15, 64.8e-15, 108e-15, 180e-15, 300e-15)
 SENSES = ("positive_unate", "negative_unate")
 LOGIC = ("threshold", "inverter", "buffer")
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 STATE_NODE = "IQ"
 # the file's units: ns, pF, pW, and pJ for energy
 NANOSECOND = 1e9
@@ -440,7 +441,7 @@ def _parse_numbers(fail, text, place):
     return found
 
 
-def _read_table(fail, group, templates):
+def _read_table(fail, group, templates, scale=NANOSECOND):
     slews = _index(fail, group, templates, "index_1", SLEWS, NANOSECOND)
     loads = _index(fail, group, templates, "index_2", LOADS, PICOFARAD)
     rows = group.attributes.get("values")
@@ -451,7 +452,7 @@ def _read_table(fail, group, templates):
         numbers = _parse_numbers(fail, row, f"row {row_number}")
         if len(numbers) != len(LOADS):
             fail(f"row {row_number} has {len(numbers)} values, not {len(LOADS)}")
-        values.append([value / NANOSECOND for value in numbers])
+        values.append([value / scale for value in numbers])
     return Table(slews, loads, values)
 
 
@@ -498,6 +499,19 @@ def read(path) -> dict:
                         fail("missing" if not found else f"{len(found)} tables, not one")
                     tables[kind] = _read_table(fail, found[0], templates)
                 related[source] = tables
+            for power in pin.children("internal_power"):
+                source = power.attributes.get("related_pin")
+                where = f"pin {output}, internal_power of {source}"
+                if source not in related:
+                    _failure(f"{path}: {name}", where)("no timing group of the same pin")
+                for kind in POWER_TABLES:
+                    fail = _failure(f"{path}: {name}", f"{where}: {kind}")
+                    if kind in related[source]:
+                        fail("a second table")
+                    found = power.children(kind)
+                    if len(found) != 1:
+                        fail("missing" if not found else f"{len(found)} tables, not one")
+                    related[source][kind] = _read_table(fail, found[0], templates, PICOJOULE)
             pins[output] = related
         cells[name] = pins
     return cells

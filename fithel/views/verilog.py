@@ -6,14 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import jinja2
-
 from fithel import spec
-from fithel.views.lef import write
+from fithel.views.text import TEMPLATES, write
 
 ROOT = Path(__file__).resolve().parents[2]
-TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).with_name("templates")),
-                               keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
 LOGIC = ("threshold", "inverter", "buffer")
 # guards a hung compile or simulation; the bench itself has a fixed number of steps
 TIMEOUT = 60

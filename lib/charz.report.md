@@ -15,7 +15,7 @@ Each table of an arc keeps, at every point of the grid, the slowest of the side 
 | TH22X1 | B | rise | A=1 Q=0 | 182.8 | 113.6 |
 | TH22X1 | B | fall | A=0 Q=1 | 215.9 | 98.7 |
 | TH23X1 | A | rise | B=1 C=0 Q=0 | 255.3 | 124.1 |
-| TH23X1 | A | fall | B=0 C=0 Q=1 | 389.0 | 124.6 |
+| TH23X1 | A | fall | B=0 C=0 Q=1 | 388.9 | 124.6 |
 | TH23X1 | B | rise | A=0 C=1 Q=0 | 273.6 | 123.4 |
 | TH23X1 | B | fall | A=0 C=0 Q=1 | 395.9 | 124.6 |
 | TH23X1 | C | rise | A=0 B=1 Q=0 | 265.1 | 123.4 |
@@ -30,7 +30,7 @@ Each table of an arc keeps, at every point of the grid, the slowest of the side 
 | TH22RX1 | A | fall | B=0 R=0 Q=1 | 245.5 | 102.8 |
 | TH22RX1 | B | rise | A=1 R=0 Q=0 | 214.1 | 118.1 |
 | TH22RX1 | B | fall | A=0 R=0 Q=1 | 240.8 | 102.8 |
-| TH22RX1 | R | rise | A=1 B=1 Q=0 | 323.0 | 118.3 |
+| TH22RX1 | R | rise | A=1 B=1 Q=0 | 322.3 | 118.3 |
 | TH22RX1 | R | fall | A=1 B=1 Q=1 | 230.3 | 88.0 |
 | TH12X1 | A | rise | B=0 Q=0 | 150.5 | 104.2 |
 | TH12X1 | A | fall | B=0 Q=1 | 162.9 | 84.4 |
@@ -48,7 +48,7 @@ Each table of an arc keeps, at every point of the grid, the slowest of the side 
 | TH22X1 | B | rise | A=1 Q=0 | 268.2 | 174.8 |
 | TH22X1 | B | fall | A=0 Q=1 | 315.4 | 157.1 |
 | TH23X1 | A | rise | B=1 C=0 Q=0 | 382.6 | 190.5 |
-| TH23X1 | A | fall | B=0 C=0 Q=1 | 549.8 | 190.9 |
+| TH23X1 | A | fall | B=0 C=0 Q=1 | 549.7 | 190.9 |
 | TH23X1 | B | rise | A=0 C=1 Q=0 | 414.6 | 189.6 |
 | TH23X1 | B | fall | A=0 C=0 Q=1 | 565.7 | 190.9 |
 | TH23X1 | C | rise | A=0 B=1 Q=0 | 403.3 | 189.5 |
@@ -63,7 +63,7 @@ Each table of an arc keeps, at every point of the grid, the slowest of the side 
 | TH22RX1 | A | fall | B=0 R=0 Q=1 | 357.7 | 163.1 |
 | TH22RX1 | B | rise | A=1 R=0 Q=0 | 320.9 | 181.5 |
 | TH22RX1 | B | fall | A=0 R=0 Q=1 | 356.8 | 163.0 |
-| TH22RX1 | R | rise | A=1 B=1 Q=0 | 514.6 | 181.9 |
+| TH22RX1 | R | rise | A=1 B=1 Q=0 | 513.2 | 181.9 |
 | TH22RX1 | R | fall | A=1 B=1 Q=1 | 352.2 | 143.4 |
 | TH12X1 | A | rise | B=0 Q=0 | 218.4 | 161.8 |
 | TH12X1 | A | fall | B=0 Q=1 | 243.1 | 138.5 |
