@@ -5,7 +5,8 @@ Each row is a finding from a review of the plan: L1 to L5 from the first review 
 S1 to S3 from the second review of the plan and the specification, and the later findings of the design
 review of the architecture, each group under the section of its name: O1 to O5 (ordinary operation),
 B1 to B6 (budgets), M1 to M3 (measurements of the first cells), R1 to R4 (review of the changes),
-C2 (characterisation), P1 (gate pads) and K1 and K2 (gated keeper).
+C2 (characterisation), P1 (gate pads), K1 and K2 (gated keeper) and D1 to D9 (review of the
+characterisation, Liberty and gate-pad work).
 B6 is a budget finding that stands under the review of the changes. A row gives the failing case, its
 severity, the fix in the design and the test or run that covers it. Where the part is not built yet,
 the row says so and the same case stands in ``signoff/pending``.
@@ -450,3 +451,14 @@ the row says so and the same case stands in ``signoff/pending``.
      - The README names the run, ``part:route-flow`` is gone from ``signoff/pending``, and ``.ci/run``
        checks every tool of the README's table after its installs.
      - ``.ci/run`` on a clean clone.
+   * - D9
+     - After the least width the placer minimised the summed span of the nets and then packing, where
+       the architecture's Flow section and the specification ask for the most pin access, and no
+       pending row said so.
+     - medium
+     - Three measures of access were tried as the objective after width with span as the tie-break;
+       the two nearest the count of ``fithel/pins.py`` passed the budgets, and the one that settled
+       counts INVX1's Y one point short of its drawn pin. The span objective stays and the gap is
+       listed.
+     - Pending: ``part:place-pins``, with the measured figures of each try; the README's Build section
+       gives them.

@@ -622,19 +622,35 @@ def rising_capacitance(text, node):
             if node in words[1:3] and "VDD" not in words[1:3]:
                 total += value(words[3])
         elif words[0].startswith("X"):
-            drain, model = words[1], words[5]
+            # Magic may write either diffusion of a device first, so the node may be either
+            drain, source, model = words[1], words[3], words[5]
             sizes = dict(word.split("=", 1) for word in words[6:])
-            if drain != node:
-                continue
             width = value(sizes["w"])
             card = NMOS if model == "sg13_lv_nmos" else PMOS
-            total += EPSILON_OXIDE * card["lov"] * width / card["toxovo"]
-            if model == "sg13_lv_nmos":
-                total += (NMOS["cjorbot"] * value(sizes["ad"]) + NMOS["cjorsti"] * value(sizes["pd"])
-                          + NMOS["cjorgat"] * width)
+            for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                if terminal != node:
+                    continue
+                total += EPSILON_OXIDE * card["lov"] * width / card["toxovo"]
+                if model == "sg13_lv_nmos":
+                    total += (NMOS["cjorbot"] * value(sizes[area]) + NMOS["cjorsti"] * value(sizes[perimeter])
+                              + NMOS["cjorgat"] * width)
         else:
             raise ValueError(f"unparsed line {line!r}")
     return total
+
+
+def test_rising_capacitance_of_either_diffusion():
+    # the same inverter with its PMOS written source first gives the same figure
+    drain_first = "X1 Y A VDD VDD sg13_lv_pmos ad=0.43p pd=3u as=0.43p ps=3u w=1.12u l=0.13u\n"
+    source_first = "X1 VDD A Y VDD sg13_lv_pmos ad=0.43p pd=3u as=0.43p ps=3u w=1.12u l=0.13u\n"
+    nmos = "X0 Y A VSS VSS sg13_lv_nmos ad=0.28p pd=2.25u as=0.28p ps=2.25u w=0.74u l=0.13u\n"
+    overlap = EPSILON_OXIDE * PMOS["lov"] * 1.12e-6 / PMOS["toxovo"]
+    assert rising_capacitance(drain_first, "Y") == pytest.approx(overlap, rel=1e-12)
+    assert rising_capacitance(source_first, "Y") == pytest.approx(overlap, rel=1e-12)
+    junction = 0.00097636 * 0.28e-12 + 2.5279e-11 * 2.25e-6 + 3e-11 * 0.74e-6
+    gate = EPSILON_OXIDE * NMOS["lov"] * 0.74e-6 / NMOS["toxovo"]
+    assert rising_capacitance(nmos + source_first + "Cw0 Y VDD 1f\nCw1 VSS Y 2f\n", "Y") == \
+        pytest.approx(overlap + junction + gate + 2e-15, rel=1e-12)
 
 
 def test_rising_capacitance_fails_on_a_garbled_line():

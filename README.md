@@ -78,7 +78,9 @@ the step and the reason.
    sizer's simulation shows the lost margin (`tests/cases/switch/TH23X1_keeper_gate_on_Q.cdl`).
 3. Devices taller than their diffusion band are folded into equal fingers. The placer finds the
    least width in whole sites, over column counts from the least up to two more, with columns
-   that hold a P finger alone or an N finger alone.
+   that hold a P finger alone or an N finger alone. At that width it places for the least summed
+   span of the nets; the most pin access that the architecture asks first is not an objective yet
+   (`part:place-pins`).
 4. The search routes the placer's order at that width. An order that the router proves INFEASIBLE
    is cut from the placer's model and the next order of the same width is tried, four orders a
    width, before the cell is widened by a site, twice at most. A route that ends with any other
@@ -91,9 +93,19 @@ The placer's span solve counts a net's span as the gaps between columns that hav
 sides, one Boolean a gap, and it and the packing solve bound their objectives by unsatisfiable cores
 (`optimize_with_core`). With a minimum and a maximum of column indices a net, the span solve of the
 gated TH23X1 at 10 columns ended FEASIBLE at 20 deterministic s (design review K1); it now proves its
-optimum in 8.8, in `tests/test_place.py::test_gated_th23_span_settles`. A build of every library cell
-with this placer gave the same GDS, CDL and LEF bytes as the build before it, and TH23X1's solves
-came to 216.2 deterministic s against 227.7.
+optimum within the placer's limit in `tests/test_place.py::test_gated_th23_span_settles`.
+
+Three measures of pin access were tried as the objective after width, with span as the tie-break, in
+builds of every library cell with `python -m fithel.build`, and none was kept:
+
+| measure of a pin's access | result |
+|---|---|
+| distinct Metal2 tracks within one gate step of each terminal | TH22RX1's solves took 113.0 deterministic s against its budget of 100, and TH23X1's C fell from 4 access points to 2 |
+| the tracks between the pin's outermost terminals | TH23X1's span went from 15 to 23; TH22RX1 took 101.3 against 100, TH23X1 443.8 against 400, and the build 20.2 core-minutes against 12 |
+| the same, up to the 2 points of `fithel/pins.py` | every solve OPTIMAL within its budget and no pin count changed, but the measure disagrees with the count: it gives INVX1's Y, with both drain strips on one track, one point where the drawn pin has two, and it flips INVX1's P finger into a crossed column for it |
+
+The router draws every pin over two Metal2 tracks, so a measure that the solves settle is not the
+count, and the one nearest the count passes the budgets (`part:place-pins`).
 
 The span solve also refuses an order that no single-layer route can join. A contact strip of a
 signal net reaches from its row's edge to the gate tracks, and no Metal1 track passes between a strip
@@ -221,7 +233,7 @@ the simulator's order: the library's earlier models did, and from A = 0, B = 1, 
 TH22X1 a Q of 1 on A rising with B falling, where the reference model holds 0
 (`tests/test_logic.py`). The stage runs the benches of both corners in a pool of one ngspice process a core, each
 on one thread, and prints its wall time and core-minutes beside the architecture's 20; in the CI run
-of this change, which made the committed Liberty, it took 10.41 core-minutes in 112 s wall on 8 cores.
+of this change, which made the committed Liberty, it took 7.83 core-minutes in 60 s wall on 8 cores.
 
 ## Sizer
 
@@ -376,19 +388,21 @@ by 0.000 % of VDD in every sample.
 
 | cell | walks | steps a corner | ngspice runs a corner | ms a step, tt | ms a step, ss | fork, inner nodes (% of VDD) | logic walks | logic steps |
 |---|---|---|---|---|---|---|---|---|
-| INVX1 | 1 | 9 | 9 | 291.0 | 338.5 | 0.000 | 1 | 10 |
-| TH12X1 | 64 | 135 | 11 | 85.5 | 101.5 | 0.020 | 68 | 800 |
-| TH22X1 | 64 | 137 | 11 | 111.2 | 139.5 | 0.049 | 70 | 820 |
-| TH22RX1 | 729 | 1137 | 26 | 150.2 | 136.6 | 0.023 | 769 | 9100 |
-| TH23X1 | 729 | 1143 | 28 | 139.0 | 152.2 | 0.029 | 773 | 10686 |
-| TH33X1 | 729 | 1155 | 28 | 121.4 | 130.1 | 0.026 | 785 | 10866 |
+| INVX1 | 1 | 9 | 9 | 109.0 | 125.2 | 0.000 | 1 | 10 |
+| TH12X1 | 64 | 135 | 11 | 31.9 | 32.0 | 0.020 | 68 | 800 |
+| TH22X1 | 64 | 137 | 11 | 41.3 | 40.0 | 0.049 | 70 | 820 |
+| TH22RX1 | 729 | 1137 | 26 | 62.2 | 63.9 | 0.023 | 769 | 9100 |
+| TH23X1 | 729 | 1143 | 28 | 60.3 | 62.6 | 0.029 | 773 | 10686 |
+| TH33X1 | 729 | 1155 | 28 | 50.6 | 56.8 | 0.026 | 785 | 10866 |
 
-Every walk and logic walk passed. The walks took 131.7 s wall and 9.2 core-minutes for 3716 steps a
+Every walk and logic walk passed. The walks took 57.8 s wall and 7.2 core-minutes for 3716 steps a
 corner, and the sequences stage, with the fixed event lists at tt, ss and fs and the logic walks,
-146 s and 9.46 core-minutes against its line of 30. INVX1 runs one step a depth, so its cost is
-mostly the load of the kit's models. The other cells' 85.5 to 152.2 ms a step is several times the
-0.012 to 0.04 s a step of the architecture's Verification section; at about 0.14 s a step, the
-5,460 steps a corner of each 4-input cell would add about 51 core-minutes at tt and ss, an estimate
+70 s and 7.47 core-minutes against its line of 30. INVX1 runs one step a depth, so its cost is
+mostly the load of the kit's models. The cost is wall time and grows with the machine's load: an
+earlier run of the same walks, beside the sizer's sweep and two builds, took 85.5 to 152.2 ms a step
+on the cells other than INVX1. The 31.9 to 63.9 ms a step here lie above the 0.012 to 0.04 s of the
+architecture's Verification section; at 0.06 s a step, the 5,460 steps a corner of each 4-input cell
+would add about 22 core-minutes at tt and ss, bringing the stage to about 29 of its 30, an estimate
 that `signoff/pending` carries as `figure:step-cost`.
 
 `make test` runs each stage through `fithel/stage.py`, which prints its wall time and its
