@@ -233,7 +233,7 @@ the simulator's order: the library's earlier models did, and from A = 0, B = 1, 
 TH22X1 a Q of 1 on A rising with B falling, where the reference model holds 0
 (`tests/test_logic.py`). The stage runs the benches of both corners in a pool of one ngspice process a core, each
 on one thread, and prints its wall time and core-minutes beside the architecture's 20; in the CI run
-of this change, which made the committed Liberty, it took 7.83 core-minutes in 60 s wall on 8 cores.
+of this change, which made the committed Liberty, it took 7.57 core-minutes in 58 s wall on 8 cores.
 
 ## Sizer
 
@@ -388,19 +388,19 @@ by 0.000 % of VDD in every sample.
 
 | cell | walks | steps a corner | ngspice runs a corner | ms a step, tt | ms a step, ss | fork, inner nodes (% of VDD) | logic walks | logic steps |
 |---|---|---|---|---|---|---|---|---|
-| INVX1 | 1 | 9 | 9 | 109.0 | 125.2 | 0.000 | 1 | 10 |
-| TH12X1 | 64 | 135 | 11 | 31.9 | 32.0 | 0.020 | 68 | 800 |
-| TH22X1 | 64 | 137 | 11 | 41.3 | 40.0 | 0.049 | 70 | 820 |
-| TH22RX1 | 729 | 1137 | 26 | 62.2 | 63.9 | 0.023 | 769 | 9100 |
-| TH23X1 | 729 | 1143 | 28 | 60.3 | 62.6 | 0.029 | 773 | 10686 |
-| TH33X1 | 729 | 1155 | 28 | 50.6 | 56.8 | 0.026 | 785 | 10866 |
+| INVX1 | 1 | 9 | 9 | 109.7 | 110.0 | 0.000 | 1 | 10 |
+| TH12X1 | 64 | 135 | 11 | 33.6 | 32.3 | 0.020 | 68 | 800 |
+| TH22X1 | 64 | 137 | 11 | 44.1 | 42.5 | 0.049 | 70 | 820 |
+| TH22RX1 | 729 | 1137 | 26 | 63.2 | 63.2 | 0.023 | 769 | 9100 |
+| TH23X1 | 729 | 1143 | 28 | 64.3 | 66.2 | 0.029 | 773 | 10686 |
+| TH33X1 | 729 | 1155 | 28 | 51.2 | 54.9 | 0.026 | 785 | 10866 |
 
-Every walk and logic walk passed. The walks took 57.8 s wall and 7.2 core-minutes for 3716 steps a
+Every walk and logic walk passed. The walks took 58.8 s wall and 7.4 core-minutes for 3716 steps a
 corner, and the sequences stage, with the fixed event lists at tt, ss and fs and the logic walks,
-70 s and 7.47 core-minutes against its line of 30. INVX1 runs one step a depth, so its cost is
+71 s and 7.59 core-minutes against its line of 30. INVX1 runs one step a depth, so its cost is
 mostly the load of the kit's models. The cost is wall time and grows with the machine's load: an
 earlier run of the same walks, beside the sizer's sweep and two builds, took 85.5 to 152.2 ms a step
-on the cells other than INVX1. The 31.9 to 63.9 ms a step here lie above the 0.012 to 0.04 s of the
+on the cells other than INVX1. The 32.3 to 66.2 ms a step here lie above the 0.012 to 0.04 s of the
 architecture's Verification section; at 0.06 s a step, the 5,460 steps a corner of each 4-input cell
 would add about 22 core-minutes at tt and ss, bringing the stage to about 29 of its 30, an estimate
 that `signoff/pending` carries as `figure:step-cost`.
