@@ -44,8 +44,21 @@ class SequenceError(Exception):
     pass
 
 
+class Transition:
+    # what Q must do over a step, from the reference model's value before it and after it
+    @property
+    def changes(self) -> bool:
+        return self.before != self.after
+
+    @property
+    def expected(self) -> str:
+        if not self.changes:
+            return f"hold {self.after}"
+        return "rise" if self.after else "fall"
+
+
 @dataclass(frozen=True)
-class Step:
+class Step(Transition):
     kind: str
     pin: str | None
     level: int | None
@@ -57,16 +70,6 @@ class Step:
         if self.pin is None:
             return "none"
         return f"{self.pin} {'up' if self.level else 'down'}"
-
-    @property
-    def changes(self) -> bool:
-        return self.before != self.after
-
-    @property
-    def expected(self) -> str:
-        if not self.changes:
-            return f"hold {self.after}"
-        return "rise" if self.after else "fall"
 
 
 @dataclass

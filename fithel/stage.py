@@ -1,10 +1,11 @@
 import argparse
-import resource
 import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
+
+from fithel.usage import children_minutes
 
 ROOT = Path(__file__).resolve().parent.parent
 LINES = ROOT / "specs" / "stages.toml"
@@ -37,11 +38,6 @@ def report(name, wall, used, budget):
     return text
 
 
-def children():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fithel.stage")
     parser.add_argument("name")
@@ -56,13 +52,13 @@ def main(argv=None):
     except StageError as error:
         print(f"fithel: stage {args.name}: {error}", file=sys.stderr)
         return 2
-    start, before = time.monotonic(), children()
+    start, before = time.monotonic(), children_minutes()
     try:
         status = subprocess.call(command)
     except OSError as error:
         print(f"fithel: stage {args.name}: cannot run {command[0]}: {error.strerror}", file=sys.stderr)
         return 2
-    print(report(args.name, time.monotonic() - start, children() - before, table.get(args.name)))
+    print(report(args.name, time.monotonic() - start, children_minutes() - before, table.get(args.name)))
     return status
 
 

@@ -28,7 +28,7 @@ class WalkError(Exception):
 
 
 @dataclass(frozen=True)
-class Move:
+class Move(sequences.Transition):
     kind: str
     flips: tuple[tuple[str, int], ...]
     before: int
@@ -39,16 +39,6 @@ class Move:
         if not self.flips:
             return "none"
         return "+".join(f"{pin} {'up' if level else 'down'}" for pin, level in self.flips)
-
-    @property
-    def changes(self) -> bool:
-        return self.before != self.after
-
-    @property
-    def expected(self) -> str:
-        if not self.changes:
-            return f"hold {self.after}"
-        return "rise" if self.after else "fall"
 
 
 @dataclass(frozen=True)
@@ -194,7 +184,6 @@ def netlist_nodes(netlist: Path, name: str):
     return ports, inside
 
 
-
 def state_vectors(cell, inside, copy):
     # the vectors that carry one copy's state, by the node's name inside the cell: Q and every inner node
     output = cell.outputs[0].lower()
@@ -312,9 +301,8 @@ def describe(tree, index):
     return ", ".join(node.move.event for node in tree.path(index)[tree.start + 1:])
 
 
-def walk(cell, corner, netlist, folder, pool, batch=BATCH):
+def walk(cell, corner, netlist, ports, inside, folder, pool, batch=BATCH):
     tree_ = tree(cell)
-    ports, inside = netlist_nodes(netlist, cell.name)
     record = Run(cell.name, corner.name)
     states = {}
     shutil.rmtree(folder, ignore_errors=True)
@@ -396,8 +384,7 @@ def compare(tree, record, index, times, columns, vdd):
     return problems, worst, inner
 
 
-def fork_sample(tree, record, cell, corner, netlist, folder):
-    ports, inside = netlist_nodes(netlist, cell.name)
+def fork_sample(tree, record, cell, corner, netlist, ports, inside, folder):
     lines, passed, worst, inner = [], True, 0.0, 0.0
     names = [f"v({cell.outputs[0].lower()})"] + [f"v(xcell.{node.lower()})" for node in inside]
     for index in sample(tree):
@@ -421,8 +408,9 @@ def check(name, corner_name, build, pool, cells=ROOT / "specs" / "cells.toml"):
     cell = spec.cell(name, path=cells)
     netlist = build / "extracted" / f"{name}.spice"
     folder = build / "walks" / f"{name}.{corner.name}"
-    tree_, record = walk(cell, corner, netlist, folder, pool)
-    passed, worst, inner, fork_lines = fork_sample(tree_, record, cell, corner, netlist, folder)
+    ports, inside = netlist_nodes(netlist, name)
+    tree_, record = walk(cell, corner, netlist, ports, inside, folder, pool)
+    passed, worst, inner, fork_lines = fork_sample(tree_, record, cell, corner, netlist, ports, inside, folder)
     failed = sum(not outcome.result.passed for outcome in record.outcomes.values())
     summary = (f"{tree_.walks} walks of {DEPTH} events, {len(tree_.nodes)} steps, {failed} failed, "
                f"{record.processes} ngspice runs, {1000 * record.cost:.1f} ms a step; "
